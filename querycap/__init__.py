@@ -1,0 +1,1 @@
+"""querycap: capacitance-to-digital macro on IHP SG13G2."""
