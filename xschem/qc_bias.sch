@@ -1,0 +1,45 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -1200 40 0 0 {name=p1 lab=ibias}
+C {opin.sym} -1200 80 0 0 {name=p2 lab=pb}
+C {iopin.sym} -1200 120 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -1200 160 0 0 {name=p4 lab=vss}
+T {BENCH CURRENT IN} -300 -300 0 0 0.4 0.4 {}
+T {The 1 uA diode sets nb for every starving source; the mirror\noutputs sit beside their OTAs (qc_int1 x6, qc_int2 x1 and its replica).} -300 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=MND l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} -180 -30 0 1 {name=l1 lab=ibias}
+C {lab_pin.sym} -180 30 0 1 {name=l2 lab=vss}
+C {lab_pin.sym} -220 0 0 0 {name=l3 lab=ibias}
+C {lab_pin.sym} -180 0 0 1 {name=l4 lab=vss}
+T {2u/4u: same unit as every starving source, 8 um2 for flicker} -260 45 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=CNB model=cap_cmim w=36.4e-6 l=36.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 -30 0 1 {name=l5 lab=ibias}
+C {lab_pin.sym} 100 30 0 1 {name=l6 lab=vss}
+T {2 pF: holds nb against the starving drains\nswinging through their Cgd} 40 45 0 0 0.25 0.25 {}
+T {PMOS BIAS} 400 -300 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 60 0 0 {name=MNP l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 520 30 0 1 {name=l7 lab=pb}
+C {lab_pin.sym} 520 90 0 1 {name=l8 lab=vss}
+C {lab_pin.sym} 480 60 0 0 {name=l9 lab=ibias}
+C {lab_pin.sym} 520 60 0 1 {name=l10 lab=vss}
+T {1 uA into the PMOS diode} 440 105 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -120 0 0 {name=MPD l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 520 -90 0 1 {name=l11 lab=pb}
+C {lab_pin.sym} 520 -150 0 1 {name=l12 lab=vdd}
+C {lab_pin.sym} 480 -120 0 0 {name=l13 lab=pb}
+C {lab_pin.sym} 520 -120 0 1 {name=l14 lab=vdd}
+T {4u/4u diode: the cascode feeds in qc_int1 are 1u/4u, 0.25 uA} 440 -75 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -120 0 0 {name=CPB model=cap_cmim w=25.7e-6 l=25.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -150 0 1 {name=l15 lab=pb}
+C {lab_pin.sym} 800 -90 0 1 {name=l16 lab=vdd}
+T {1 pF: pb to its source rail} 740 -75 0 0 0.25 0.25 {}
