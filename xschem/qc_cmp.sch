@@ -48,7 +48,7 @@ C {lab_pin.sym} 1240 0 0 0 {name=l15 lab=out2}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=vss}
 T {half of M1: its channel empties as the tail
 fills M1, so the kickback on out2 cancels
-during the integration (offset 5 mV -> 0.5 mV
+during the integration (kickback offset 3 mV -> under 0.5 mV
 with 300 fF on out2 and 1 pF on ref2)} 1200 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=MK2 l=0.25u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -250,7 +250,7 @@ C {lab_pin.sym} 20 2070 0 1 {name=l117 lab=bs}
 C {lab_pin.sym} 20 2130 0 1 {name=l118 lab=vss}
 C {lab_pin.sym} -20 2100 0 0 {name=l119 lab=nb}
 C {lab_pin.sym} 20 2100 0 1 {name=l120 lab=vss}
-T {edge under 5 ns into 40 fF at ss_cold} -60 2145 0 0 0.2 0.2 {}
+T {edge about 1 ns into 40 fF at ss_cold} -60 2145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 2100 0 0 {name=MBSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}

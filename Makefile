@@ -1,0 +1,51 @@
+# querycap build, tests and sign-off
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := qc_bias qc_exc qc_int1 qc_int2 qc_cmp qc_clkgen
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PYTHON   ?= python3
+
+.PHONY: all netlists cosim logic-bench test signoff convert clean
+
+all: netlists cosim
+
+# NETLISTS FROM THE SCHEMATICS
+# One xschem start per cell; undo_type memory keeps quick successive starts from failing.
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+
+# SEQUENCER FOR THE WHOLE-MACRO BENCHES
+cosim: build/cosim/qc_ctrl.vvp
+
+build/cosim/qc_ctrl.vvp: rtl/qc_ctrl.sv rtl/qc_ctrl_cosim.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -s qc_ctrl_cosim -o $@ $^
+
+# SEQUENCER TESTBENCH (the sign-off's logic bench)
+logic-bench:
+	@mkdir -p build/tb
+	@iverilog -g2012 -o build/tb/qc_ctrl_tb.vvp rtl/qc_ctrl.sv tb/qc_ctrl_tb.sv
+	@vvp -n build/tb/qc_ctrl_tb.vvp
+
+# PYTHON TESTS
+test:
+	$(PYTHON) -m pytest -q
+
+# SIGN-OFF OF EVERY CONFIGURATION
+signoff: all
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+# ONE CONVERSION AT TYPICAL ON THE DEFAULT ELEMENT
+convert: all
+	signoff sim signoff/querycap.toml convert --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,51 @@
+int1_settle: first integrator's full-scale transfer step against its final value
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+
+* FIXTURE
+* Clock generator, bias, excitation at BASE = 30 and the element: Cx = 2.03 pF against
+* Coff = 2.00 pF with bs held at 0 puts 0.28 pC into Cint1 each cycle, so the second
+* cycle's transfer steps OUT1 about 185 mV from its auto-zero level: the largest step
+* within the state's +-0.2 V. 0.5 pF stands for Cs2 into OTA2's virtual ground.
+.subckt settle_fixture clk rst out1 vdd
+ibias vdd ibias 1u
+xbias ibias pb vdd 0 qc_bias
+xclk clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd 0 qc_clkgen
+rone one vdd 1k
+rzero zero 0 1k
+xint vg out1 out1 p1 p1b p2 p2b p1d p1db p2d p2db zero one rst ibias pb vdd 0 qc_int1
+xexc cxd vg zero one one one one zero p1d p1db p2d p2db vdd 0 qc_exc
+cx cxd vg 2.03p
+rx cxd vg 10g
+cp1 cxd 0 5p
+cp2 vg 0 5p
+xcs2 out1 0 cap_cmim w=18.2e-6 l=18.2e-6 m=1
+cstrobe strobe 0 20f
+.ends
+
+* 200 KHZ COPY
+* Reset for the first cycle; both clocks and the reset come through 1 kOhm with 10 ns edges.
+vclka clksa 0 pulse(0 {vdd} 1u 10n 10n 2.49u 5u)
+rclka clksa clka 1k
+vrsta rstsa 0 pwl(0 0 1.005u 0 1.015u {vdd} 6.005u {vdd} 6.015u 0)
+xrsta rsta rstsa vdd 0 sg13g2_buf_1
+xa clka rsta out1a vdd settle_fixture
+
+* FINAL VALUE: THE SAME SEQUENCE WITH PHASES TWICE AS LONG
+vclkb clksb 0 pulse(0 {vdd} 1u 10n 10n 4.99u 10u)
+rclkb clksb clkb 1k
+vrstb rstsb 0 pwl(0 0 1.005u 0 1.015u {vdd} 11.005u {vdd} 11.015u 0)
+xrstb rstb rstsb vdd 0 sg13g2_buf_1
+xb clkb rstb out1b vdd settle_fixture
+
+.save v(out1a) v(out1b)
+.tran 20n 31.1u 0 200n
+
+* second cycle: p1 ends near 13.5 us, p2 near 16 us (31 us in the slow copy)
+.meas tran vaz find v(out1a) at=13.49u
+.meas tran va find v(out1a) at=15.99u
+.meas tran vb find v(out1b) at=30.99u
+.meas tran step_mV param='(va-vaz)*1e3'
+.meas tran err_mV param='abs(va-vb)*1e3'
+.end

@@ -1,0 +1,254 @@
+"""Whole-macro conversions in ngspice: the production trim of the corner's die, then three test points."""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from querycap import decoder, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+PERIOD_US = 5.0
+CLOCK_DELAY_US = 2.5      # first rising edge of CLK
+START_US = (3.0, 9.0)     # START high between these times: sampled at the CLK edge of 7.5 us
+SAMPLE_US = 3.0           # bs is read this far into each busy cycle, inside p2
+TEST_PF = (1.92, 2.00, 2.08)
+CP1_PF = 5.0
+CP2_PF = 5.0
+RX_OHM = 10e9
+LEN_CODE = {96: (0, 0), 256: (0, 1), 512: (1, 0), 1024: (1, 1)}
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run failed or gave no usable bitstream."""
+
+
+@dataclass(frozen=True)
+class Conditions:
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Conversion:
+    name: str
+    cx_pf: float
+    base: int
+    cycles: int           # cycles decoded; the sequencer runs 96 of them or more
+    conditions: Conditions
+
+
+@dataclass(frozen=True)
+class Result:
+    conversion: Conversion
+    bits: str
+    x: float
+    idd_ua: float
+
+
+def corner_header(text, conditions):
+    """The corner's header with its supply and temperature set to `conditions` (same die, same models)."""
+    text, temps = re.subn(r"(?im)^\.temp\s+\S+", f".temp {conditions.temp:g}", text)
+    text, vdds = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+", f".param vdd={conditions.vdd:g}", text)
+    if temps != 1 or vdds != 1:
+        raise SimulationError("the corner header must set .temp and .param vdd exactly once")
+    return text
+
+
+def deck(conversion, header_path, netlist_path):
+    c = conversion
+    length = max(96, c.cycles)
+    if length not in LEN_CODE:
+        raise ValueError(f"no LEN code runs {c.cycles} cycles")
+    len1, len0 = LEN_CODE[length]
+    stop_us = CLOCK_DELAY_US + (2 + c.cycles) * PERIOD_US + 0.5
+    base_bits = [(c.base >> bit) & 1 for bit in range(5, -1, -1)]
+    level = lambda bit: "vdd_bench" if bit else "0"
+    vdd = c.conditions.vdd
+
+    lines = [
+        f"querycap conversion: {c.name}, Cx = {c.cx_pf} pF, BASE = {c.base}, {c.cycles} cycles",
+        f".include {header_path}",
+        f".include {netlist_path}",
+        f".include {STDCELLS}",
+        f".include {ROOT / 'spice/qc_logic.spice'}",
+        f".include {ROOT / 'spice/querycap.spice'}",
+        "",
+        "* SUPPLIES",
+        "vdd vdd 0 {vdd}",
+        "vbench vdd_bench 0 {vdd}",
+        "ibias vdd_bench ibias 1u",
+        "",
+        "* CLOCK AND CONTROL, THROUGH 1 KOHM",
+        f"vclk clk_s 0 pulse(0 {{vdd}} {CLOCK_DELAY_US}u 10n 10n {PERIOD_US / 2 - 0.01:g}u {PERIOD_US}u)",
+        "rclk clk_s clk 1k",
+        "vrstn rstn_s 0 pwl(0 0 1u 0 1.01u {vdd})",
+        "rrstn rstn_s rstn 1k",
+        f"vstart start_s 0 pwl(0 0 {START_US[0]}u 0 {START_US[0] + 0.01}u {{vdd}} {START_US[1]}u {{vdd}} {START_US[1] + 0.01}u 0)",
+        "rstart start_s start 1k",
+        f"rlen1 len1 {level(len1)} 1k",
+        f"rlen0 len0 {level(len0)} 1k",
+    ]
+    lines += [f"rbase{5 - i} base{5 - i} {level(bit)} 1k" for i, bit in enumerate(base_bits)]
+    lines += [
+        "",
+        "* ELEMENT",
+        f"cx cxd cxs {c.cx_pf}p",
+        f"rx cxd cxs {RX_OHM:g}",
+        f"cp1 cxd 0 {CP1_PF}p",
+        f"cp2 cxs 0 {CP2_PF}p",
+        "",
+        "* MACRO, BS LOADED BY A PAD",
+        "xq vdd 0 ibias clk rstn start len1 len0 base5 base4 base3 base2 base1 base0 cxd cxs bs busy done querycap",
+        "cbs bs 0 200f",
+        "cbusy busy 0 50f",
+        "cdone done 0 50f",
+        "",
+        ".save v(bs) v(busy) i(vdd)",
+        f".tran 20n {stop_us:g}u 0 200n",
+        ".control",
+        f"shell ln -sf {ROOT / 'build/cosim/qc_ctrl.vvp'} qc_ctrl.vvp",
+        "run",
+        "wrdata bits.txt v(bs) v(busy) i(vdd)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_bits(path, conversion):
+    """Comparator bits of the conversion's busy cycles, and the average VDD current over them."""
+    try:
+        table = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{path}: no waveform ({error})") from None
+    if table.ndim != 2 or table.shape[1] < 6:
+        raise SimulationError(f"{path}: expected time and three values, got shape {table.shape}")
+    time, bs, busy, idd = table[:, 0], table[:, 1], table[:, 3], -table[:, 5]
+    half = conversion.conditions.vdd / 2
+
+    rising = np.flatnonzero((busy[:-1] < half) & (busy[1:] >= half))
+    if len(rising) != 1:
+        raise SimulationError(f"{path}: BUSY rose {len(rising)} times, expected once")
+    busy_start = time[rising[0] + 1]
+    samples = busy_start + (np.arange(conversion.cycles) * PERIOD_US + SAMPLE_US) * 1e-6
+    if samples[-1] > time[-1]:
+        raise SimulationError(f"{path}: the run ends before cycle {conversion.cycles}")
+    if np.interp(samples, time, busy).min() < half:
+        raise SimulationError(f"{path}: BUSY fell before cycle {conversion.cycles}")
+    levels = np.interp(samples, time, bs)
+    if np.any(np.abs(levels - half) < 0.25 * conversion.conditions.vdd):
+        raise SimulationError(f"{path}: bs is not at a logic level in every sampled cycle")
+    bits = "".join("1" if level > half else "0" for level in levels)
+
+    window = (time >= busy_start) & (time <= busy_start + conversion.cycles * PERIOD_US * 1e-6)
+    t, i = time[window], idd[window]
+    idd_ua = np.sum(np.diff(t) * (i[1:] + i[:-1]) / 2) / (t[-1] - t[0]) * 1e6
+    return bits, idd_ua
+
+
+def run(conversion, folder, header_text, netlist_path):
+    """Simulate one conversion in its own folder on one thread and decode it."""
+    folder = Path(folder) / conversion.name
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = KIT / "libs.tech/ngspice/osdi"
+    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / name}" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    (folder / "header.spice").write_text(corner_header(header_text, conversion.conditions))
+    (folder / "run.sp").write_text(deck(conversion, folder / "header.spice", netlist_path))
+    with open(folder / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if status.returncode != 0:
+        raise SimulationError(f"{folder}: ngspice exited with {status.returncode}; see run.log")
+    bits, idd_ua = read_bits(folder / "bits.txt", conversion)
+    return Result(conversion, bits, decoder.decode(bits, conversion.cycles), idd_ua)
+
+
+def run_all(conversions, folder, header_text, netlist_path):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(conversions)) as pool:
+        futures = [pool.submit(run, c, folder, header_text, netlist_path) for c in conversions]
+        return [future.result() for future in futures]
+
+
+def convert_bench(folder, header_text, netlist_path, tester, corner):
+    """Trim the die at the tester's conditions, then convert the test points at the corner's own."""
+    # STEP 1: 32-cycle probes at three codes
+    probes = [
+        Conversion(f"probe_{code}_{int(round(c * 100))}", c, code, trim.PROBE_CYCLES, tester)
+        for code in trim.probe_codes()
+        for c in (trim.C_LO_PF, trim.C_HI_PF)
+    ]
+    probe_results = run_all(probes, folder, header_text, netlist_path)
+    points = {}
+    for result in probe_results:
+        points.setdefault(result.conversion.base, []).append((result.conversion.cx_pf, result.x))
+        print(f"probe BASE {result.conversion.base} at {result.conversion.cx_pf} pF: x = {result.x:.4f}")
+    mim = trim.estimate_mim(points)
+    base = trim.choose_base(points)
+
+    # STEP 2: trim points and test points side by side
+    trims = [Conversion(f"trim_{int(round(c * 100))}", c, base, trim.TRIM_CYCLES, tester)
+             for c in (trim.C_LO_PF, trim.C_HI_PF)]
+    tests = [Conversion(f"test_{int(round(c * 100))}", c, base, trim.TRIM_CYCLES, corner) for c in TEST_PF]
+    results = run_all(trims + tests, folder, header_text, netlist_path)
+    coefficients = trim.fit(base, [(r.conversion.cx_pf, r.x) for r in results[:2]])
+    trim.write_coefficients(Path(folder) / "trim.json", coefficients)
+
+    figures = {"mim_scale": mim, "base": base, "trim_gain_pF": coefficients.gain,
+               "trim_offset_pF": coefficients.offset}
+    errors = []
+    for result in results:
+        tag = int(round(result.conversion.cx_pf * 100))
+        figures[f"x_{result.conversion.name}"] = result.x
+        if result.conversion in tests:
+            decoded = coefficients.capacitance(result.x)
+            error = (decoded - result.conversion.cx_pf) * 1e3
+            errors.append(abs(error))
+            figures[f"cx_{tag}_pF"] = decoded
+            figures[f"err_{tag}_fF"] = error
+            if math.isclose(result.conversion.cx_pf, 2.00):
+                figures["idd_uA"] = result.idd_ua
+    figures["err_fF"] = max(errors)
+    return figures, results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args(argv)
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        corner = Conditions(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+        tester = Conditions(float(os.environ["SIGNOFF_VTRIM"]), float(os.environ["SIGNOFF_TTRIM"]))
+    except (KeyError, OSError, ValueError) as error:
+        print(f"convert: the sign-off environment is incomplete: {error!r}", file=sys.stderr)
+        return 2
+    if not (ROOT / "build/cosim/qc_ctrl.vvp").is_file():
+        print("convert: build/cosim/qc_ctrl.vvp is missing; run make first", file=sys.stderr)
+        return 2
+    try:
+        figures, results = convert_bench(folder, header, netlist, tester, corner)
+    except (SimulationError, trim.TrimError, ValueError) as error:
+        print(f"convert: {error}", file=sys.stderr)
+        return 1
+    for result in results:
+        print(f"{result.conversion.name}: {result.bits}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
