@@ -1,7 +1,8 @@
 int1_offset: first integrator's residual offset after auto-zero, at the corner and at the tester's conditions
 
 * SUPPLIES AND CONDITIONS
-Vdd vdd 0 {vdd}
+* The supply ramps up in 0.5 us from zero, before the first phase.
+Vdd vdd 0 pwl(0 0 0.5u {vdd})
 vtrim ntrim 0 {vtrim}
 vttrim nttrim 0 {ttrim}
 ibias vdd ibias 1u
@@ -50,7 +51,7 @@ xcs2 out1 0 cap_cmim w=18.2e-6 l=18.2e-6 m=1
 * own input capacitance is left out, which reads vos slightly high.
 let cint1 = 3.0e-12
 let cvg = 4.2e-12
-tran 20n 21u 0 100n
+tran 20n 21u 0 100n uic
 meas tran o2 find v(out1) at=15.98u
 meas tran o3 find v(out1) at=20.98u
 let vos = -cint1 * (o3 - o2) / cvg * 1e3
@@ -67,7 +68,7 @@ set vos_corner = "$&vos"
 alterparam vdd = $vtv
 option temp = $ttv
 reset
-tran 20n 21u 0 100n
+tran 20n 21u 0 100n uic
 meas tran t2 find v(out1) at=15.98u
 meas tran t3 find v(out1) at=20.98u
 let vos_trim = -3.0e-12 * (t3 - t2) / 4.2e-12 * 1e3

@@ -1,13 +1,17 @@
 int1_settle: first integrator's full-scale transfer step against its final value
 
 * SUPPLY
-Vdd vdd 0 {vdd}
+* The supply ramps up in 0.5 us from zero, so no operating point is solved with the
+* clock generators' latches undecided.
+Vdd vdd 0 pwl(0 0 0.5u {vdd})
 
 * FIXTURE
 * Clock generator, bias, excitation at BASE = 30 and the element: Cx = 2.03 pF against
 * Coff = 2.00 pF with bs held at 0 puts 0.28 pC into Cint1 each cycle, so the second
 * cycle's transfer steps OUT1 about 185 mV from its auto-zero level: the largest step
-* within the state's +-0.2 V. 0.5 pF stands for Cs2 into OTA2's virtual ground.
+* within the state's +-0.2 V. Cx is a cap_cmim here, so that the charge, a ratio of MIM
+* capacitors, gives the same step at every cap corner. 0.5 pF stands for Cs2 into OTA2's
+* virtual ground.
 .subckt settle_fixture clk rst out1 vdd
 ibias vdd ibias 1u
 xbias ibias pb vdd 0 qc_bias
@@ -16,7 +20,7 @@ rone one vdd 1k
 rzero zero 0 1k
 xint vg out1 out1 p1 p1b p2 p2b p1d p1db p2d p2db zero one rst ibias pb vdd 0 qc_int1
 xexc cxd vg zero one one one one zero p1d p1db p2d p2db vdd 0 qc_exc
-cx cxd vg 2.03p
+xcx vg cxd cap_cmim w=36.735e-6 l=36.735e-6 m=1
 rx cxd vg 10g
 cp1 cxd 0 5p
 cp2 vg 0 5p
@@ -40,7 +44,7 @@ xrstb rstb rstsb vdd 0 sg13g2_buf_1
 xb clkb rstb out1b vdd settle_fixture
 
 .save v(out1a) v(out1b)
-.tran 20n 31.1u 0 200n
+.tran 20n 31.1u 0 200n uic
 
 * second cycle: p1 ends near 13.5 us, p2 near 16 us (31 us in the slow copy)
 .meas tran vaz find v(out1a) at=13.49u

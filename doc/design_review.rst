@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the
+specification and the plan and worked concrete cases through it. A second reading of the plan
+followed once the first integrator existed. Each finding below names the failing case, its
+severity, what we changed and the test or run that now covers it. Figures name their source
+(schematic or model) and the bench that made them; the runs are `signoff sim` at the corner given.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Cref2 stepped like Cref. Through Cs2's second inversion OUT2 follows +U1, so the
+       comparator's own decision pushed OUT2 further and U2 diverged for either comparator
+       polarity.
+     - serious
+     - Cref2's plate takes bsb in p1d and bs in p2d; bs = 1 when OUT2 > REF2.
+     - ``tests/test_loop.py`` (both states bounded over x in +-0.75); the convert bench at tt.
+   * - DR2
+     - Switches at a trip point measured 22 to 34 kOhm at ss_cold as 2 um/0.13 um TGs, a pole
+       inside OTA1's loops.
+     - serious
+     - AZ1, Cint1's switch and the reset are 3 um N and 6 um P TGs.
+     - ``ota1_ac`` prints ``ron_az_kohm`` beside both margins. Still open: 28.3 kOhm worst over
+       trip +-0.2 V at ss_cold (schematic), against the plan's 7 kOhm; the margins stay above
+       95 degrees there, so we left the size and list it.
+   * - DR3
+     - Two starving sources in series fight; a 5 % mirror error pushes an input device into
+       triode at ss_cold.
+     - serious
+     - One NMOS starving source (6 x 2u/4u from the bias diode); the P side is a 20u/0.5u
+       triode device; cascode gates come from diodes on the virtual rails.
+     - ``ota1_ac`` gain_dB: 60.0 / 59.8 / 49.3 dB at tt / ss_cold / ff_hot (schematic).
+   * - DR4
+     - Finite gain leaks (lambda/g)(Cx - Coff); a trim that keeps the first in-range BASE
+       leaves Cx 140 fF off centre and misses the 4 fF row.
+     - serious
+     - g = 1 (Cs2 0.5 pF, Cint1 3 pF, Cref 200 fF, Cref2 33 fF); the trim centres BASE; gain is
+       held as the lowest slope over OUT1 +-0.2 V.
+     - ``tests/test_trim.py`` (off-centre die at +3 %); ``convert`` (function_typical).
+   * - DR5
+     - A VG residual of +-0.5 mV at trim and corner passes the offset row yet misses the
+       function row by 5 fF.
+     - serious
+     - ``int1_offset`` prints ``vos_drift_mV`` against the tester's conditions on the same
+       seed.
+     - ``int1_offset``, 20 seeds a corner.
+   * - DR6
+     - The convert bench as one batch overloads the loop at the MIM corners and needs 3 to 5
+       dependent stages.
+     - serious
+     - Two stages: six 32-cycle probes, then the two trim points and the three test points side
+       by side.
+     - ``querycap.convert``; CI wall time in the README.
+   * - DR7
+     - A 0/1 decoder adds a term in 1/N, so a 96-cycle trim errs by 5.6 fF at 1024 cycles.
+     - minor
+     - d in {-1, +1} in the one decoder definition.
+     - ``tests/test_decoder.py`` at 96 and 1024 cycles.
+   * - DR8
+     - OUT2 reaches 257 to 313 mV with Cint2 = 1 pF.
+     - minor
+     - Cint2 = 1.5 pF; the centred trim keeps |x| <= 0.55.
+     - ``tests/test_loop.py``; state histograms wait for the model.
+   * - DR9
+     - The noise budget left out flicker after auto-zero and the starving source's flicker.
+     - minor
+     - The starving source has 48 um2 of gate against the inputs' 8 and 80 um2.
+     - ``ota1_noise``; the resolution row waits for the model.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - The trim tried only BASE 41, 30 and 21. A die with MIM at 0.95 keeps code 30, puts
+       C_hi at x = 1.05 and overloads; only dies near 0.9, 1.0 and 1.1 trim well.
+     - serious
+     - Step 1 estimates the MIM scale from every unsaturated probe point and takes the nearest
+       of all 64 codes.
+     - ``tests/test_trim.py`` at MIM 0.95 and 1.03 and over a sweep; one die at 0.905 stays a
+       listed miss (|x| = 0.602 against 0.6).
+   * - R2-2
+     - OUT1's range was budgeted at ss_cold only; with both inputs at VG the virtual rails
+       could leave no swing at ff_hot.
+     - serious
+     - The range is measured at every corner: ``gain_dB`` is the lowest slope over OUT1 +-0.2 V.
+     - ``ota1_ac``: 49.3 dB over the range at ff_hot, output span 0.85 V (schematic). The case
+       does not hold for this OTA.
+   * - R2-3
+     - The VG shift between phases cannot see AZ-switch injection, which OTA1 moves into Cint1.
+     - serious
+     - ``vos_mV`` is Cint1 times the change of OUT1 per cycle over C_VG, with zero input charge
+       and Cp2 = 0.
+     - ``int1_offset``.
+   * - R2-4
+     - Which N bits the decoder sums was left open; d1..dN in place of d0..d(N-1) shifts a
+       96-cycle trim by 3.8 fF at 1024 cycles.
+     - minor
+     - p1 starts on CLK's rising edge; bit k is the one applied in cycle k, the first being the
+       decision at the end of the reset cycle. ``querycap.convert`` reads bs inside p2 of each
+       busy cycle.
+     - ``tests/test_convert.py``; the RTL decoder and its comparison on a live BS stream are
+       not built yet (listed).
+   * - R2-5
+     - The noise deck drove OTA1's bias ports from the bench and missed the mirrored diode
+       noise, about 24 nV/rtHz.
+     - serious
+     - ``ota1_noise`` contains qc_bias.
+     - ``ota1_noise``: 29.7 nV/rtHz at tt (schematic), over the 20 nV row and listed.

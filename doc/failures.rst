@@ -1,0 +1,53 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix that stands.
+
+Circuits
+--------
+
+- **MOS capacitors leaked.** Thin-oxide gate capacitors drew microamperes at ff_hot and added
+  noise. Cause: gate tunnelling. Fix: every capacitor is a cap_cmim.
+- **Three probe codes could not trim every die.** A die with MIM at 0.95 kept BASE 30 and put
+  C_hi at x = 1.05. Cause: the trim chose among the three probe codes only. Fix: the MIM scale is
+  estimated from the unsaturated probe points and the nearest of all 64 codes is taken.
+- **OTA2's trip point sat too high.** With a 2u/1u PMOS the trip reached 0.97 V at ff_hot and the
+  gain fell to 22 dB at +0.2 V. Cause: the PMOS was too strong for 1 uA. Fix: PMOS 1u/4u and NMOS
+  4u/2u, which place the trip at 0.42 to 0.74 V over the corners.
+- **OTA2 settled slower with its virtual rail decoupled.** A 1 pF capacitor on vn2 put a doublet
+  near crossover; OUT2 was 10 mV off 0.5 us into p2. Cause: the N input's gm appears only above
+  gm_n/C. Fix: no capacitor; the steps into Cint2 need no class-AB current.
+- **REF2 sat 16 to 22 mV off OTA2's trip.** Cause: halving the replica's width brought in the
+  narrow-width effect. Fix: the replica is halved by length (PMOS 1u/8u), 0 to 16 mV off.
+- **The comparator repeated its last decision.** Cause: the StrongARM outputs drove the NAND
+  latch directly, whose gate load depends on its state. Fix: an inverter pair on each output.
+- **Kickback decided 2 mV inputs wrongly.** Cause: the input pair's channel charge, about 6 mV
+  on OUT2 against 2 mV on REF2. Fix: half-size dummy devices whose channels empty at the same
+  edge.
+
+Benches and netlists
+--------------------
+
+- **xschem wrote the leaf as a top level.** Cause: two ``--tcl`` options; only the last one
+  counts. Fix: one ``--tcl`` with both settings.
+- **A subcircuit parameter named ``ln`` broke the excitation netlist.** Cause: it clashes with
+  the logarithm function. Fix: renamed.
+- **The OTA1 loop gain read -11 at 10 Hz.** Cause: the copies of the bench shared their bias
+  and static phase nets, and the current-injected copy swings about 1e5 times more than the
+  others. Fix: every copy is its own fixture with its own bias diode and phase levels.
+- **The transfer-phase operating point railed OUT1 at 52 mV.** Cause: with the AZ switch open,
+  VG's DC level rests on leakage, and junction leakage outweighs the open switch. Fix: the bench
+  puts 1 GOhm (OTA1) or 100 MOhm (OTA2) across the open AZ switch; the pole lies far below
+  crossover.
+- **A three-cycle clock bench took 112 s.** Cause: ngspice takes the ``.tran`` step as its
+  largest step, and 0.2 ns was given. Fix: 20 ns steps with a 200 ns ceiling; the edges are
+  still resolved by the step control.
+- **The macro stopped with "timestep too small" at the bias node.** Cause: reltol = 1e-3,
+  tried for speed, 117 us into a 32-cycle probe. Fix: the header's reltol = 1e-4 for every
+  conversion. Letting XSPICE keep trtol = 7 (``xtrtol``) was faster but gave wrong bits (1111
+  where 0101 is right at x = 0), so the forced trtol = 1 stays.
+- **The offset bench moved Cref's plate.** Cause: bs and bsb were held at opposite levels, so
+  the plate stepped by VDD every cycle. Fix: both at 0 while measuring the offset.
+- **The comparator latch flipped by itself while holding, in simulation only.** Cause:
+  ngspice's default chgtol is larger than the charge on those few-fF nodes. Fix: the
+  comparator's own bench sets chgtol = 1e-16.

@@ -1,0 +1,81 @@
+import numpy as np
+import pytest
+
+from querycap import convert
+
+TT = convert.Conditions(1.2, 27.0)
+
+
+def waveform(path, bits, busy_start_us=12.5, cycles_after=1, idd_ua=10.0, vdd=1.2):
+    """A wrdata-style file: bs changes 20 ns into each cycle, BUSY high for len(bits) cycles."""
+    period = convert.PERIOD_US * 1e-6
+    start = busy_start_us * 1e-6
+    time = np.arange(0.0, start + (len(bits) + cycles_after) * period, 10e-9)
+    busy = np.where((time >= start) & (time < start + len(bits) * period), vdd, 0.0)
+    cycle = np.floor((time - start - 20e-9) / period).astype(int)
+    level = np.array([int(bits[k]) if 0 <= k < len(bits) else 0 for k in cycle]) * vdd
+    current = np.full_like(time, -idd_ua * 1e-6)
+    table = np.column_stack([time, level, time, busy, time, current])
+    np.savetxt(path, table)
+    return path
+
+
+def test_bits_and_current_read_back(tmp_path):
+    bits = "0110100111010010" * 2
+    path = waveform(tmp_path / "bits.txt", bits, idd_ua=12.5)
+    conversion = convert.Conversion("probe", 2.0, 30, 32, TT)
+    read, idd = convert.read_bits(path, conversion)
+    assert read == bits
+    assert idd == pytest.approx(12.5, rel=1e-6)
+
+
+def test_first_cycle_is_the_one_after_busy_rises(tmp_path):
+    # a stream shifted by one cycle must not read back as the original
+    bits = "1" + "0" * 31
+    path = waveform(tmp_path / "bits.txt", bits)
+    read, _ = convert.read_bits(path, convert.Conversion("probe", 2.0, 30, 32, TT))
+    assert read[0] == "1" and read[1:] == "0" * 31
+
+
+def test_busy_too_short_is_refused(tmp_path):
+    path = waveform(tmp_path / "bits.txt", "01" * 16)
+    with pytest.raises(convert.SimulationError):
+        convert.read_bits(path, convert.Conversion("trim", 2.0, 30, 96, TT))
+
+
+def test_missing_and_garbled_waveforms_are_refused(tmp_path):
+    conversion = convert.Conversion("probe", 2.0, 30, 32, TT)
+    with pytest.raises(convert.SimulationError):
+        convert.read_bits(tmp_path / "none.txt", conversion)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1.2 0\nnot a number\n")
+    with pytest.raises(convert.SimulationError):
+        convert.read_bits(garbled, conversion)
+
+
+def test_mid_level_bs_is_refused(tmp_path):
+    path = waveform(tmp_path / "bits.txt", "01" * 16)
+    table = np.loadtxt(path)
+    table[:, 1] = 0.6
+    np.savetxt(path, table)
+    with pytest.raises(convert.SimulationError):
+        convert.read_bits(path, convert.Conversion("probe", 2.0, 30, 32, TT))
+
+
+def test_header_takes_the_tester_conditions():
+    header = ".lib models mos_ss\n.temp -40\n.param vdd=1.08\n.param vtrim=1.2\n"
+    text = convert.corner_header(header, convert.Conditions(1.2, 27.0))
+    assert ".temp 27\n" in text and ".param vdd=1.2\n" in text
+    assert ".lib models mos_ss" in text and ".param vtrim=1.2" in text
+    with pytest.raises(convert.SimulationError):
+        convert.corner_header(".lib models mos_ss\n", TT)
+
+
+def test_deck_sets_the_base_pins_and_length():
+    conversion = convert.Conversion("test_200", 2.0, 41, 96, TT)
+    text = convert.deck(conversion, "header.spice", "cells.spice")
+    # 41 = 101001
+    assert "rbase5 base5 vdd_bench 1k" in text and "rbase4 base4 0 1k" in text
+    assert "rbase0 base0 vdd_bench 1k" in text and "rbase1 base1 0 1k" in text
+    assert "rlen1 len1 0 1k" in text and "rlen0 len0 0 1k" in text
+    assert "cx cxd cxs 2.0p" in text
