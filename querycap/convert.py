@@ -66,6 +66,22 @@ def corner_header(text, conditions):
     return text
 
 
+def clock_pwl(stop_us):
+    """CLK as a PWL source with every edge listed, 10 ns edges.
+
+    A PULSE source stopped two of five 96-cycle runs with 'timestep too small' 157.5 us in,
+    on a clock edge, with a step of 2.5e-19 s: its breakpoints drift by rounding over many
+    periods. Listed edges keep every breakpoint where it belongs.
+    """
+    points = ["0 0"]
+    rise = CLOCK_DELAY_US
+    while rise < stop_us:
+        fall = rise + PERIOD_US / 2
+        points += [f"{rise:.3f}u 0", f"{rise + 0.01:.3f}u {{vdd}}", f"{fall - 0.01:.3f}u {{vdd}}", f"{fall:.3f}u 0"]
+        rise += PERIOD_US
+    return "vclk clk_s 0 pwl(" + " ".join(points) + ")"
+
+
 def deck(conversion, header_path, netlist_path):
     c = conversion
     length = max(96, c.cycles)
@@ -96,7 +112,7 @@ def deck(conversion, header_path, netlist_path):
         "ibias vdd_bench ibias 1u",
         "",
         "* CLOCK AND CONTROL, THROUGH 1 KOHM",
-        f"vclk clk_s 0 pulse(0 {{vdd}} {CLOCK_DELAY_US}u 10n 10n {PERIOD_US / 2 - 0.01:g}u {PERIOD_US}u)",
+        clock_pwl(stop_us),
         "rclk clk_s clk 1k",
         "vrstn rstn_s 0 pwl(0 0 1u 0 1.01u {vdd})",
         "rrstn rstn_s rstn 1k",

@@ -79,3 +79,13 @@ def test_deck_sets_the_base_pins_and_length():
     assert "rbase0 base0 vdd_bench 1k" in text and "rbase1 base1 0 1k" in text
     assert "rlen1 len1 0 1k" in text and "rlen0 len0 0 1k" in text
     assert "cx cxd cxs 2.0p" in text
+
+
+def test_clock_edges_listed_at_the_period():
+    line = convert.clock_pwl(20.0)
+    values = line[line.index("(") + 1:-1].split()
+    times = [float(t[:-1]) for t in values[2::2]]
+    # four points an edge pair, rising at 2.5 + 5 k us, high for 2.5 us less the edges
+    assert times[:8] == [2.5, 2.51, 4.99, 5.0, 7.5, 7.51, 9.99, 10.0]
+    assert times == sorted(times)
+    assert len(times) == 4 * 4
