@@ -46,6 +46,13 @@ Benches and netlists
   tried for speed, 117 us into a 32-cycle probe. Fix: the header's reltol = 1e-4 for every
   conversion. Letting XSPICE keep trtol = 7 (``xtrtol``) was faster but gave wrong bits (1111
   where 0101 is right at x = 0), so the forced trtol = 1 stays.
+- **Two of five 96-cycle conversions stopped 157.5 us in.** ngspice reported "timestep too
+  small" with a step of 2.5e-19 s on a clock edge, naming the bias node. Cause: the PULSE clock's
+  breakpoints drift by rounding over many periods and collide with a neighbour. The 1 TOhm shunt
+  did not help. Fix: the convert bench lists every clock edge in a PWL source.
+- **The full-scale step of the settling bench shrank to 35 mV at ss_cold.** Cause: an ideal
+  2.03 pF element against a baseline 10 % larger at the wcs cap corner. Fix: the element is a
+  cap_cmim in that bench, so the charge is a ratio of MIM capacitors at every corner.
 - **The offset bench moved Cref's plate.** Cause: bs and bsb were held at opposite levels, so
   the plate stepped by VDD every cycle. Fix: both at 0 while measuring the offset.
 - **The comparator latch flipped by itself while holding, in simulation only.** Cause:

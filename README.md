@@ -50,7 +50,9 @@ in the gap after p2, and bs = 1 when OUT2 > REF2. A conversion starts with one r
 applied in cycle k (k = 1 to N) is the decision taken at the end of cycle k - 1, the first being the
 reset cycle's. With d = 2 bs - 1 the decoder is
 
-    D = sum over j of (N - j + 1) d_j,   x = D / (N (N + 1) / 2),   Cx = offset + gain x
+    D = sum over j = 0 .. N-1 of (N - j + 1) d_j,   x = D / (N (N + 1) / 2),   Cx = offset + gain x
+
+where d_0 is the reset cycle's decision.
 
 and the trim (`querycap.trim`) takes two 32-cycle probes at three BASE codes, estimates the MIM
 scale of the die, chooses the BASE code that centres 2.00 pF, then fits offset and gain from two
