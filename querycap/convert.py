@@ -96,8 +96,9 @@ def deck(conversion, header_path, netlist_path):
     lines = [
         f"querycap conversion: {c.name}, Cx = {c.cx_pf} pF, BASE = {c.base}, {c.cycles} cycles",
         f".include {header_path}",
-        "* 1 TOhm from every node to ground: without it one probe in six stopped with",
-        "* 'timestep too small' at the bias node. It leaks about 1 aC a cycle from vg.",
+        "* 1 TOhm from every node to ground, added against 'timestep too small' stops whose",
+        "* cause proved to be the clock's breakpoints; every recorded run has it. It leaks",
+        "* about 1 aC a cycle from vg.",
         ".option rshunt=1e12",
         f".include {netlist_path}",
         f".include {STDCELLS}",

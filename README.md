@@ -60,11 +60,34 @@ scale of the die, chooses the BASE code that centres 2.00 pF, then fits offset a
 
 ## Results
 
-Figures from `signoff sim signoff/querycap.toml BENCH --corner C` on the schematics with estimated
-wire loads, run on 2026-12-20, unless the row says otherwise. Rows marked pending stand in
-`signoff/pending` with their reason.
+Figures from the CI run of 2026-12-20 (`bash .ci/run` on a clean clone of commit 0e7a295, whose
+`signoff run signoff/querycap.toml` ended SIGNOFF OPEN), on the schematics with estimated wire loads.
+Rows marked pending stand in `signoff/pending` with their reason. Rows that the specification
+judges on the extracted first integrator stand on its schematic until it is drawn.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| Whole modulator at typical, worst of 1.92, 2.00, 2.08 pF after the die's trim (function_typical) | <= 4 fF | 0.086 | | | schematic | met |
+| The same at every corner (function_corners) | <= 4 fF | 0.086 | 0.54 | 0.78 | schematic | met |
+| Supply current over the 2.00 pF conversion (supply_current) | <= 40 uA | 11.1 | 8.3 | 12.7 | schematic | met at tt |
+| OTA1 lowest DC gain over OUT1 +-0.2 V (ota1_gain) | >= 42 dB | 60.0 | 59.8 | 49.3 | schematic | met, not yet extracted |
+| The same, stretch (ota1_gain_stretch) | >= 50 dB | 60.0 | 59.8 | 49.3 | schematic | missed at ff_hot |
+| OTA1 input noise at 100 kHz, bias included (ota1_noise) | <= 20 nV/rtHz | 29.7 | 16.0 | 34.2 | schematic | pending |
+| OUT1 error at the end of p2 after a full-scale step, Cp2 = 5 pF (int1_settling) | <= 1 mV | 0.25 | 0.15 | 0.55 | schematic | met, not yet extracted |
+| Residual offset after auto-zero, worst of 20 seeds (int1_offset) | within +-1 mV | 0.029 | -0.0094 | 0.154 | schematic | met, not yet extracted |
+| Offset drift from the tester's conditions, worst of 20 seeds (printed beside it) | plan: 0.1 mV | 0 | 0.0028 | -0.016 | schematic | within the plan |
+| OTA1 loop margin in transfer, Cp2 0 and 5 pF (ota1_stability_transfer) | >= 60 deg | 101.9 | 95.5 | 101.0 | schematic | met, not yet extracted |
+| OTA1 loop margin in auto-zero (ota1_stability_autozero) | >= 60 deg | 102.5 | 95.6 | 101.9 | schematic | met, not yet extracted |
+| OTA2 loop margin, worst phase (ota2_stability) | >= 60 deg | 91.9 | 93.2 | 91.6 | schematic | met |
+| Start-up after a 10 us supply ramp (startup) | <= 50 us | 4.98 | 4.98 | 4.98 | schematic | met |
+| Sequencer testbench failures, reset unknowns (logic_bench, logic_reset) | 0, 0 | 0, 0 | | | RTL | met |
+| Resolution over 1024 cycles (resolution), model against transistors (model_agreement) | 20 aF, 1 fF | | | | model | pending: no model yet |
+| Decoder flow slack and violations (flow_slack, flow_violations) | >= 0 ns, 0 | | | | flow | pending: no decoder RTL yet |
+
+The trim chose BASE 30 at tt (MIM scale 1.001 from the probes), 21 at ss_cold (1.099) and 41 at
+ff_hot (0.904). The start-up figure is the first sample after the ramp, so it says only that every
+level had settled within one clock cycle. The AZ switch measures 28.3 kOhm at ss_cold against the
+plan's 7 kOhm and is listed in `signoff/pending`.
 
 ## Commands
 
@@ -88,4 +111,8 @@ last line, is signed off; SIGNOFF OPEN means that everything that failed is list
 `signoff/pending`. It also needs ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog 13,
 the IHP SG13G2 kit under `PDK_ROOT`, and Python 3 with NumPy and pytest.
 
-CI_TIME
+## CI
+
+`.ci/run` took 62 minutes on the 8-core machine in the run above, against an aim of 30. The convert
+bench takes most of it: 17 conversions a corner (six 32-cycle probes, then five 96-cycle
+conversions side by side) at about 13 s of one core per clock cycle, with all three corners at once.
