@@ -113,6 +113,7 @@ the IHP SG13G2 kit under `PDK_ROOT`, and Python 3 with NumPy and pytest.
 
 ## CI
 
-`.ci/run` took 62 minutes on the 8-core machine in the run above, against an aim of 30. The convert
+`.ci/run` took 62 minutes on the 8-core machine in the run above, and 66 minutes on a clean clone of
+6685c19 (same figures), against an aim of 30. The convert
 bench takes most of it: 17 conversions a corner (six 32-cycle probes, then five 96-cycle
 conversions side by side) at about 13 s of one core per clock cycle, with all three corners at once.
