@@ -91,14 +91,13 @@ def deck(conversion, header_path, netlist_path):
     stop_us = CLOCK_DELAY_US + (2 + c.cycles) * PERIOD_US + 0.5
     base_bits = [(c.base >> bit) & 1 for bit in range(5, -1, -1)]
     level = lambda bit: "vdd_bench" if bit else "0"
-    vdd = c.conditions.vdd
 
     lines = [
         f"querycap conversion: {c.name}, Cx = {c.cx_pf} pF, BASE = {c.base}, {c.cycles} cycles",
         f".include {header_path}",
         "* 1 TOhm from every node to ground, added against 'timestep too small' stops whose",
-        "* cause proved to be the clock's breakpoints; every recorded run has it. It leaks",
-        "* about 1 aC a cycle from vg.",
+        "* cause proved to be the clock's breakpoints; every recorded run has it. It takes",
+        "* about 3 aC a cycle from vg (0.6 V over 1 TOhm for 5 us).",
         ".option rshunt=1e12",
         f".include {netlist_path}",
         f".include {STDCELLS}",
