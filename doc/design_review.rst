@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 specification and the plan and worked concrete cases through it. A second reading of the plan
 followed once the first integrator existed. Each finding below names the failing case, its
-severity, what we changed and the test or run that now covers it. Figures name their source
-(schematic or model) and the bench that made them; the runs are `signoff sim` at the corner given.
+severity, what we changed and the test or run that now covers it. Figures are on the schematics
+with estimated wire loads, from the CI run of 2026-12-20 on commit 0e7a295 (``signoff run
+signoff/querycap.toml``), bench and corner as given.
 
 First review
 ------------

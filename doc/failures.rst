@@ -2,6 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix that stands.
+Figures here come from single-bench runs (``signoff sim`` or plain ngspice) on the schematics,
+made while designing on 2026-12-20.
 
 Circuits
 --------
