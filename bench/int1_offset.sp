@@ -49,12 +49,12 @@ xcs2 out1 0 cap_cmim w=18.2e-6 l=18.2e-6 m=1
 .control
 * vos = Cint1 dOUT1 / C_VG per cycle, with C_VG = Cx + Coff(30) + Cref = 4.2 pF; the OTA's
 * own input capacitance is left out, which reads vos slightly high.
-let cint1 = 3.0e-12
-let cvg = 4.2e-12
+set cint1 = 3.0e-12
+set cvg = 4.2e-12
 tran 20n 21u 0 100n uic
 meas tran o2 find v(out1) at=15.98u
 meas tran o3 find v(out1) at=20.98u
-let vos = -cint1 * (o3 - o2) / cvg * 1e3
+let vos = -$cint1 * (o3 - o2) / $cvg * 1e3
 let vt = v(ntrim)[0]
 let tt = v(nttrim)[0]
 set vtv = "$&vt"
@@ -71,7 +71,7 @@ reset
 tran 20n 21u 0 100n uic
 meas tran t2 find v(out1) at=15.98u
 meas tran t3 find v(out1) at=20.98u
-let vos_trim = -3.0e-12 * (t3 - t2) / 4.2e-12 * 1e3
+let vos_trim = -$cint1 * (t3 - t2) / $cvg * 1e3
 let drift = $vos_corner - vos_trim
 echo "vos_trim_mV = $&vos_trim"
 echo "vos_drift_mV = $&drift"
