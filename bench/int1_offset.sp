@@ -5,6 +5,7 @@ int1_offset: first integrator's residual offset after auto-zero, at the corner a
 Vdd vdd 0 pwl(0 0 0.5u {vdd})
 vtrim ntrim 0 {vtrim}
 vttrim nttrim 0 {ttrim}
+vmim nmim 0 {cap_carea / 1.5e-15}
 ibias vdd ibias 1u
 xbias ibias pb vdd 0 qc_bias
 
@@ -44,14 +45,19 @@ rx cxd vg 10g
 cp1 cxd 0 5p
 xcs2 out1 0 cap_cmim w=18.2e-6 l=18.2e-6 m=1
 
-.save v(out1) v(ntrim) v(nttrim)
+.save v(out1) v(ntrim) v(nttrim) v(nmim)
 
 .control
-* vos = Cint1 dOUT1 / C_VG per cycle, with C_VG = Cx + Coff(30) + Cref = 4.2 pF; the OTA's
-* own input capacitance is left out, which reads vos slightly high.
-set cint1 = 3.0e-12
-set cvg = 4.2e-12
+* vos = Cint1 dOUT1 / C_VG per cycle, with C_VG = Cx + Coff(30) + Cref. The MIM parts move
+* with the corner's cap_carea (the kit's 1.5 fF/um2 at typical) and the bench's 2 pF Cx does
+* not. The OTA's own input capacitance is left out, which reads vos slightly high.
 tran 20n 21u 0 100n uic
+let mim = v(nmim)[0]
+let cint1_f = 3.0e-12 * mim
+let cvg_f = 2.0e-12 + 2.2e-12 * mim
+set cint1 = "$&cint1_f"
+set cvg = "$&cvg_f"
+echo "mim_scale = $&mim"
 meas tran o2 find v(out1) at=15.98u
 meas tran o3 find v(out1) at=20.98u
 let vos = -$cint1 * (o3 - o2) / $cvg * 1e3
