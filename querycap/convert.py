@@ -95,10 +95,6 @@ def deck(conversion, header_path, netlist_path):
     lines = [
         f"querycap conversion: {c.name}, Cx = {c.cx_pf} pF, BASE = {c.base}, {c.cycles} cycles",
         f".include {header_path}",
-        "* 1 TOhm from every node to ground, added against 'timestep too small' stops whose",
-        "* cause proved to be the clock's breakpoints; every recorded run has it. It takes",
-        "* about 3 aC a cycle from vg (0.6 V over 1 TOhm for 5 us).",
-        ".option rshunt=1e12",
         f".include {netlist_path}",
         f".include {STDCELLS}",
         f".include {ROOT / 'spice/qc_logic.spice'}",
