@@ -5,9 +5,9 @@ CELLS    := qc_bias qc_exc qc_int1 qc_int2 qc_cmp qc_clkgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists cosim logic-bench test signoff convert clean
+.PHONY: all netlists layout cosim logic-bench test signoff convert clean
 
-all: netlists cosim
+all: netlists layout cosim
 
 # NETLISTS FROM THE SCHEMATICS
 # One xschem start per cell; undo_type memory keeps quick successive starts from failing.
@@ -18,6 +18,17 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+
+# LAYOUT OF THE FIRST INTEGRATOR
+# The script takes every device's size from the schematic's netlist.
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/gds/qc_int1.gds
+
+build/gds/qc_int1.gds: layout/qc_int1.py build/xschem/qc_int1.spice
+	@mkdir -p build/gds
+	klayout -zz -rd netlist=build/xschem/qc_int1.spice -rd gds=$@ -r layout/qc_int1.py
 
 # SEQUENCER FOR THE WHOLE-MACRO BENCHES
 cosim: build/cosim/qc_ctrl.vvp
