@@ -39,7 +39,8 @@ PITCH = 8.2          # unit pitch: M5 plates 6.92 wide, 1.28 between them for vg
 # placed exactly once, and sizes come from the netlist.
 NMOS_ROW = ["MNS", "MNIN", "MNCAS", "MNCD", "MNCSK", "MNAZ", "MNI", "MNR", "MNRI", "MNRA", "MNRB"]
 PMOS_ROW = ["MPT", "MPIN", "MPCAS", "MPCD", "MPCF", "MPAZ", "MPI", "MPR", "MPRI", "MPRA", "MPRB"]
-PLAIN_CAPS = ["CVP", "CVN", "CCP", "CCN"]
+PLAIN_CAPS_BELOW = ["CCP", "CCN"]
+PLAIN_CAPS_ABOVE = ["CVN", "CVP"]
 ARRAY = 8            # inner units a side; Cref takes the centre 2 x 2
 
 
@@ -80,7 +81,7 @@ def microns(value):
 
 PORTS, DEVICES = read_netlist(NETLIST)
 unit_names = [name for name in DEVICES if re.fullmatch(r"C(INT1_\d+|REF\d+|DUM\d+)", name)]
-placed = set(NMOS_ROW + PMOS_ROW + PLAIN_CAPS + unit_names)
+placed = set(NMOS_ROW + PMOS_ROW + PLAIN_CAPS_BELOW + PLAIN_CAPS_ABOVE + unit_names)
 missing = sorted(set(DEVICES) - placed)
 absent = sorted(placed - set(DEVICES))
 if missing or absent:
@@ -311,34 +312,53 @@ cap_stubs.append(("vg", vg_island[0], vg_island[1], "m5"))
 tv1_cuts.append(vg_island)
 array_width = side * PITCH
 
-# the other capacitors in a row to the right, bottoms aligned with the array's
-x = array_width + 2.0
-for name in PLAIN_CAPS:
-    device = DEVICES[name]
-    size_w, size_l = microns(device["params"]["w"]), microns(device["params"]["l"])
-    cell = pcell("cmim", {"model": "cap_cmim", "w": device["params"]["w"], "l": device["params"]["l"]})
-    top_net, bottom_net = device["nets"]
-    cap_items.append((cell, x, 0.0))
-    # bottom plate through the Metal5 margin above the MIM
-    cap_stubs.append((bottom_net, x + size_w / 2 - 1.5, size_l + 0.3, "m5"))
-    # top plate up a TopMetal1 strap to a Metal5 island above the plate
-    island = (x + size_w / 2 + 1.5, size_l + 0.6 + 0.6 + TV1_M5 / 2)
-    tm1_fill.append((island[0] - TV1_TM1 / 2, size_l - 0.34 - 1.0, island[0] + TV1_TM1 / 2, island[1] + TV1_TM1 / 2))
-    tv1_cuts.append(island)
-    cap_stubs.append((top_net, island[0], island[1], "m5"))
-    x += cell.dbbox().width() + 2.0
-caps_width = x
-caps_height = max(side * PITCH, max(microns(DEVICES[n]["params"]["l"]) for n in PLAIN_CAPS) + 3.0)
 for net, sx, sy, lower in cap_stubs:
     stub("low", net, sx, sy, SPINE_W, "m3")
+for name in PLAIN_CAPS_BELOW + PLAIN_CAPS_ABOVE:
+    for net in DEVICES[name]["nets"]:
+        channels["low"].track(net)
 
 # VERTICAL PLAN
-channels["low"].base = caps_height + 1.5
+channels["low"].base = side * PITCH + 1.5
 nmos_y = channels["low"].base + channels["low"].height() + 1.5
 channels["nsd"].base = nmos_y + nmos_height + 1.0
 channels["psd"].base = channels["nsd"].base + channels["nsd"].height() + 1.0
 pmos_y = channels["psd"].base + channels["psd"].height() + 1.5
 channels["pg"].base = pmos_y + pmos_height + 1.0
+
+
+# THE OTHER CAPACITORS
+# Beside the array, stubs up; and in a column beside the transistor rows, stubs down. Each
+# has its bottom plate through the Metal5 margin and its top plate up a TopMetal1 strap to a
+# Metal5 island past the plate, both on the channel's side; stacked ones take their own stub
+# columns.
+def plain_cap(name, x, y, facing, column):
+    device = DEVICES[name]
+    size_w, size_l = microns(device["params"]["w"]), microns(device["params"]["l"])
+    cell = pcell("cmim", {"model": "cap_cmim", "w": device["params"]["w"], "l": device["params"]["l"]})
+    top_net, bottom_net = device["nets"]
+    cap_items.append((cell, x, y))
+    edge = y + size_l if facing > 0 else y
+    inner = edge - facing * 0.34
+    offset = 1.5 + 3.0 * column
+    stub("low", bottom_net, x + size_w / 2 - offset, edge + facing * 0.3, SPINE_W, "m3")
+    island = (x + size_w / 2 + offset, edge + facing * (0.6 + 0.6 + TV1_M5 / 2))
+    tm1_fill.append((island[0] - TV1_TM1 / 2, inner - facing * 1.0, island[0] + TV1_TM1 / 2, island[1] + facing * TV1_TM1 / 2))
+    tv1_cuts.append(island)
+    stub("low", top_net, island[0], island[1], SPINE_W, "m3")
+    return cell.dbbox()
+
+
+x = side * PITCH + 2.0
+for name in PLAIN_CAPS_BELOW:
+    x += plain_cap(name, x, 0.0, +1, 0).width() + 2.0
+x = max(nmos_width, pmos_width) + 3.0
+y = channels["low"].base + channels["low"].height() + 3.0
+for column, name in enumerate(PLAIN_CAPS_ABOVE):
+    y += plain_cap(name, x, y, -1, column).height() + 3.0
+for name in PLAIN_CAPS_ABOVE[1:]:
+    if DEVICES[name]["params"]["w"] != DEVICES[PLAIN_CAPS_ABOVE[0]]["params"]["w"]:
+        fail(f"{name} is stacked on a capacitor of another width; its stubs would not clear")
 
 # DRAW DEVICES
 for items, y0 in ((nmos_items, nmos_y), (pmos_items, pmos_y)):
