@@ -5,7 +5,7 @@ CELLS    := qc_bias qc_exc qc_int1 qc_int2 qc_cmp qc_clkgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists layout cosim logic-bench test signoff convert clean
+.PHONY: all netlists layout layout-png cosim logic-bench test signoff convert clean
 
 all: netlists layout cosim
 
@@ -29,6 +29,10 @@ layout: build/gds/qc_int1.gds
 build/gds/qc_int1.gds: layout/qc_int1.py build/xschem/qc_int1.spice
 	@mkdir -p build/gds
 	klayout -zz -rd netlist=build/xschem/qc_int1.spice -rd gds=$@ -r layout/qc_int1.py
+
+# The datasheet's picture of the layout, committed; not part of all.
+layout-png: build/gds/qc_int1.gds
+	klayout -zz -rd gds=$< -rd png=doc/qc_int1_layout.png -r layout/render.py
 
 # SEQUENCER FOR THE WHOLE-MACRO BENCHES
 cosim: build/cosim/qc_ctrl.vvp
