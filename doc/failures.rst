@@ -60,3 +60,17 @@ Benches and netlists
 - **The comparator latch flipped by itself while holding, in simulation only.** Cause:
   ngspice's default chgtol is larger than the charge on those few-fF nodes. Fix: the
   comparator's own bench sets chgtol = 1e-16.
+
+Layout
+------
+
+Figures here come from ``signoff run signoff/qc_int1.toml --only drc`` on the first GDS that
+``layout/qc_int1.py`` wrote (2026-12-21, on commit 82f7216 before its fixes).
+
+- **Nine Metal2 and twelve Metal4 shapes failed the minimum area (M2.d, M4.d, 0.144 um2).**
+  Cause: a channel track reached by a single stub, and the Metal4 pad of a via stack down from
+  a capacitor plate, were one 0.31 um via pad (0.096 um2). Fix: tracks at least 0.6 um long, and
+  0.4 um pads on Metal3 to Metal5.
+- **LU.a: the top of OTA1's 80 um input PMOS lay more than 20 um from a well tie.** Cause: the
+  well taps were 2 um tall, at the foot of the PMOS row. Fix: each row's taps are as tall as its
+  widest finger, taken from the netlist.

@@ -31,7 +31,7 @@ the model, the decoder RTL and its flow follow.
 |---|---|---|
 | qc_bias | 1 uA diode (nb), PMOS bias (pb) | `xschem/qc_bias.sch` |
 | qc_exc | plate driver of CXD, 6-bit baseline array | `xschem/qc_exc.sch` |
-| qc_int1 | OTA1, AZ, Cint1 and its switch, reset, Cref | `xschem/qc_int1.sch` |
+| qc_int1 | OTA1, AZ, Cint1 and its switch, reset, Cref | `xschem/qc_int1.sch`, drawn by `layout/qc_int1.py` |
 | qc_int2 | OTA2, AZ, Cs2, Cint2, Cref2, REF2 replica | `xschem/qc_int2.sch` |
 | qc_cmp | StrongARM, SR latch | `xschem/qc_cmp.sch` |
 | qc_clkgen | non-overlapping phases and strobe | `xschem/qc_clkgen.sch` |
@@ -88,6 +88,29 @@ The trim chose BASE 30 at tt (MIM scale 1.001 from the probes), 21 at ss_cold (1
 ff_hot (0.904). The start-up figure is the first sample after the ramp, so it says only that every
 level had settled within one clock cycle. The AZ switch measures 28.3 kOhm at ss_cold against the
 plan's 7 kOhm and is listed in `signoff/pending`.
+
+## Layout of the first integrator
+
+`make layout` draws qc_int1 with the kit's PCells in KLayout (`layout/qc_int1.py`, which takes
+every device's size from the schematic's netlist) and writes `build/gds/qc_int1.gds`. Cint1 is 60
+units of the 5.72 um Cref unit in an 8 x 8 array, with Cref's four units at its centre and a ring
+of 36 dummies on vss. The transistors stand in an NMOS and a PMOS row, joined by straight stubs to
+one Metal2 track a net in the channels between them.
+
+![qc_int1 layout](doc/qc_int1_layout.png)
+
+`signoff/qc_int1.toml` signs the layout off on its own: DRC, LVS, the extraction (capacitance only)
+and one row on qc_int1 alone, OTA1's DC gain over OUT1 +-0.2 V of its auto-zero level
+(`bench/int1_gain.sp`, with a diode for each bias line). The macro's configuration simulates
+qc_int1's extraction in every bench. A planted fault (`tests/faults/cref_unit_off_plate.patch`)
+leaves one Cref unit off its plate and must fail LVS.
+
+| Figure (extracted, commit 477b61d, 2026-12-21) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Cell size | 144.6 x 211.4 um (30,570 um2) | | |
+| DRC errors, LVS | 0, match | | |
+| Wiring capacitance (qc_int1.wiring_fF) | 772 fF | | |
+| OTA1 DC gain, qc_int1 alone (int1_gain) | 59.3 dB | 59.2 dB | 49.4 dB |
 
 ## Commands
 
