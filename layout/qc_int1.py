@@ -1,5 +1,3 @@
-# klayout -zz -r layout/qc_int1.py [-rd netlist=...] [-rd gds=...]
-# with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout, from the project's root
 import re
 import sys
 
@@ -14,8 +12,8 @@ LAYERS = {
     "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0), "m4": (50, 0),
     "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0), "nwell": (31, 0),
 }
-LABEL = {"m2": (10, 25), "m3": (30, 25)}
-PIN = {"m2": (10, 2), "m3": (30, 2)}
+LABEL = (10, 25)     # Metal2 text
+PIN = (10, 2)
 
 # RULES USED (um)
 GAP = 0.8            # between device bounding boxes in a row
@@ -156,7 +154,7 @@ channels = {name: Channel(name) for name in ("low", "nsd", "psd", "pg")}
 
 
 def stub(channel, net, x, y_from, width, layer):
-    """A vertical stub from y_from (relative to its row until rows are placed) to net's track."""
+    """A vertical stub from y_from to the net's track; transistors give y_from in their row."""
     channels[channel].track(net)
     channels[channel].stubs.append({"net": net, "x": x, "y": y_from, "w": width, "layer": layer})
 
@@ -235,19 +233,14 @@ def transistor_row(names, kind):
 
 
 nmos_items, nmos_width, nmos_height = transistor_row(NMOS_ROW, "n")
-nsd_stub_start = len(channels["nsd"].stubs)
 pmos_items, pmos_width, pmos_height = transistor_row(PMOS_ROW, "p")
 
 # CAPACITORS
 # The array: Cint1's 60 units and Cref's 4 at its centre, inside a ring of dummies. Bottom
 # plates of one group are joined on Metal5 across the gaps; top plates on TopMetal1.
 cap_items = []          # (cell, x, y)
-cap_stubs = []          # (net, x, y, lower metal) for a via stack and a Metal3 stub up
+cap_stubs = []          # (net, x, y): a via stack down from Metal5 and a Metal3 stub up
 m5_fill, tm1_fill, tv1_cuts = [], [], []
-
-
-def unit_cell():
-    return pcell("cmim", {"model": "cap_cmim", "w": "5.72u", "l": "5.72u"})
 
 
 for name in unit_names:
@@ -273,7 +266,7 @@ def group_of(i, j):
     return "cref" if i in centre and j in centre else "c1"
 
 
-unit = unit_cell()
+unit = pcell("cmim", {"model": "cap_cmim", "w": f"{UNIT}u", "l": f"{UNIT}u"})
 for i in range(side):
     for j in range(side):
         cap_items.append((unit, i * PITCH, j * PITCH))
@@ -303,16 +296,15 @@ def mid_y(j):
 tm1_fill.append((PITCH + 0.34, PITCH + 0.34, ARRAY * PITCH + UNIT - 0.34, ARRAY * PITCH + UNIT - 0.34))
 # each connection at its own gap column, so that the Metal3 stubs up stay apart
 top_row = side - 1
-cap_stubs.append(("vss", gap_x(0), mid_y(top_row), "m5"))                 # dummies' bottom plates
+cap_stubs.append(("vss", gap_x(0), mid_y(top_row)))                 # dummies' bottom plates
 tv1_cuts.append((gap_x(side - 2), mid_y(top_row)))                        # dummies' top plates
-cap_stubs.append(("c1", gap_x(2), mid_y(ARRAY), "m5"))                    # Cint1's bottom plates
-cap_stubs.append(("cref", gap_x(ARRAY // 2), mid_y(ARRAY // 2 + 1), "m5"))  # Cref's bottom plates
+cap_stubs.append(("c1", gap_x(2), mid_y(ARRAY)))                    # Cint1's bottom plates
+cap_stubs.append(("cref", gap_x(ARRAY // 2), mid_y(ARRAY // 2 + 1)))  # Cref's bottom plates
 vg_island = (gap_x(ARRAY - 2), (ARRAY - 1) * PITCH + UNIT + (PITCH - UNIT) / 2)
-cap_stubs.append(("vg", vg_island[0], vg_island[1], "m5"))
+cap_stubs.append(("vg", vg_island[0], vg_island[1]))
 tv1_cuts.append(vg_island)
-array_width = side * PITCH
 
-for net, sx, sy, lower in cap_stubs:
+for net, sx, sy in cap_stubs:
     stub("low", net, sx, sy, SPINE_W, "m3")
 for name in PLAIN_CAPS_BELOW + PLAIN_CAPS_ABOVE:
     for net in DEVICES[name]["nets"]:
@@ -422,9 +414,9 @@ for port in PORTS:
         fail(f"the port {port} reaches no device")
     xs = [item["x"] for item in channel.stubs if item["net"] == port] + ([spine_x[port]] if port in spine_x else [])
     px, py = min(xs), channel.y(port)
-    top.shapes(layout.layer(*LABEL["m2"])).insert(pya.DText(port, pya.DTrans(px, py)))
+    top.shapes(layout.layer(*LABEL)).insert(pya.DText(port, pya.DTrans(px, py)))
     box_pin = pya.DBox(px - PAD / 2, py - TRACK_W / 2, px + PAD / 2, py + TRACK_W / 2)
-    top.shapes(layout.layer(*PIN["m2"])).insert(box_pin)
+    top.shapes(layout.layer(*PIN)).insert(box_pin)
 
 # WRITE
 options = pya.SaveLayoutOptions()
