@@ -105,12 +105,24 @@ and one row on qc_int1 alone, OTA1's DC gain over OUT1 +-0.2 V of its auto-zero 
 qc_int1's extraction in every bench. A planted fault (`tests/faults/cref_unit_off_plate.patch`)
 leaves one Cref unit off its plate and must fail LVS.
 
-| Figure (extracted, commit 477b61d, 2026-12-21) | tt | ss_cold | ff_hot |
+| Figure (extracted; `signoff run signoff/qc_int1.toml` on commit 3547121, 2026-12-21) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Cell size | 144.6 x 211.4 um (30,570 um2) | | |
 | DRC errors, LVS | 0, match | | |
 | Wiring capacitance (qc_int1.wiring_fF) | 772 fF | | |
 | OTA1 DC gain, qc_int1 alone (int1_gain) | 59.3 dB | 59.2 dB | 49.4 dB |
+
+The macro's first-integrator benches simulate qc_int1's extraction, with the other leaf cells as
+schematics (`signoff sim signoff/querycap.toml BENCH --corner C` on commit 3547121's layout):
+
+| Row (bench) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| OTA1 lowest DC gain over OUT1 +-0.2 V (ota1_ac) | >= 42 dB | 60.0 | 59.8 | 49.3 |
+| OTA1 loop margin in transfer, auto-zero (ota1_ac) | >= 60 deg | 101.7, 102.5 | 95.6, 95.7 | 101.7, 102.0 |
+| OTA1 input noise at 100 kHz (ota1_noise) | <= 20 nV/rtHz | 29.7 | 16.0 | 34.2 |
+| OUT1 error at the end of p2 after a full-scale step (int1_settle) | <= 1 mV | 0.22 | 0.14 | 0.42 |
+
+The noise row is still pending (see `signoff/pending`); the layout leaves it where the schematic had it.
 
 ## Commands
 
