@@ -9,8 +9,8 @@ offset and flicker noise. A production trim at the tester chooses the baseline c
 writes its offset and gain.
 
 The whole modulator converts at typical as transistors (schematics with estimated wire loads), with
-the sequencer's RTL running inside ngspice. Corners, mismatch, the layout of the first integrator,
-the model, the decoder RTL and its flow follow.
+the sequencer's RTL running inside ngspice. The first integrator is drawn, and every bench simulates
+its extraction. The model, the decoder RTL and its flow follow.
 
 ## Block diagram
 
