@@ -64,8 +64,8 @@ Benches and netlists
 Layout
 ------
 
-Figures here come from ``signoff run signoff/qc_int1.toml --only drc`` on the first GDS that
-``layout/qc_int1.py`` wrote (2026-12-21, on commit 82f7216 before its fixes).
+Figures here come from ``signoff run signoff/qc_int1.toml --only drc`` on the GDS of the first,
+uncommitted draft of ``layout/qc_int1.py`` (2026-12-21); commit 82f7216 holds the fixes.
 
 - **Nine Metal2 and twelve Metal4 shapes failed the minimum area (M2.d, M4.d, 0.144 um2).**
   Cause: a channel track reached by a single stub, and the Metal4 pad of a via stack down from
