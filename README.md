@@ -9,8 +9,8 @@ offset and flicker noise. A production trim at the tester chooses the baseline c
 writes its offset and gain.
 
 The whole modulator converts at typical as transistors (schematics with estimated wire loads), with
-the sequencer's RTL running inside ngspice. Corners, mismatch, the layout of the first integrator,
-the model, the decoder RTL and its flow follow.
+the sequencer's RTL running inside ngspice. The first integrator is drawn, and every bench simulates
+its extraction. The model, the decoder RTL and its flow follow.
 
 ## Block diagram
 
@@ -31,7 +31,7 @@ the model, the decoder RTL and its flow follow.
 |---|---|---|
 | qc_bias | 1 uA diode (nb), PMOS bias (pb) | `xschem/qc_bias.sch` |
 | qc_exc | plate driver of CXD, 6-bit baseline array | `xschem/qc_exc.sch` |
-| qc_int1 | OTA1, AZ, Cint1 and its switch, reset, Cref | `xschem/qc_int1.sch` |
+| qc_int1 | OTA1, AZ, Cint1 and its switch, reset, Cref | `xschem/qc_int1.sch`, drawn by `layout/qc_int1.py` |
 | qc_int2 | OTA2, AZ, Cs2, Cint2, Cref2, REF2 replica | `xschem/qc_int2.sch` |
 | qc_cmp | StrongARM, SR latch | `xschem/qc_cmp.sch` |
 | qc_clkgen | non-overlapping phases and strobe | `xschem/qc_clkgen.sch` |
@@ -88,6 +88,41 @@ The trim chose BASE 30 at tt (MIM scale 1.001 from the probes), 21 at ss_cold (1
 ff_hot (0.904). The start-up figure is the first sample after the ramp, so it says only that every
 level had settled within one clock cycle. The AZ switch measures 28.3 kOhm at ss_cold against the
 plan's 7 kOhm and is listed in `signoff/pending`.
+
+## Layout of the first integrator
+
+`make layout` draws qc_int1 with the kit's PCells in KLayout (`layout/qc_int1.py`, which takes
+every device's size from the schematic's netlist) and writes `build/gds/qc_int1.gds`. Cint1 is 60
+units of the 5.72 um Cref unit in an 8 x 8 array, with Cref's four units at its centre and a ring
+of 36 dummies on vss. The transistors stand in an NMOS and a PMOS row, joined by straight stubs to
+one Metal2 track a net in the channels between them.
+
+![qc_int1 layout](doc/qc_int1_layout.png)
+
+`signoff/qc_int1.toml` signs the layout off on its own: DRC, LVS, the extraction (capacitance only)
+and one row on qc_int1 alone, OTA1's DC gain over OUT1 +-0.2 V of its auto-zero level
+(`bench/int1_gain.sp`, with a diode for each bias line). The macro's configuration simulates
+qc_int1's extraction in every bench. A planted fault (`tests/faults/cref_unit_off_plate.patch`)
+leaves one Cref unit off its plate and must fail LVS.
+
+| Figure (extracted; `signoff run signoff/qc_int1.toml` on commit 3547121, 2026-12-21) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Cell size | 144.6 x 211.4 um (30,570 um2) | | |
+| DRC errors, LVS | 0, match | | |
+| Wiring capacitance (qc_int1.wiring_fF) | 772 fF | | |
+| OTA1 DC gain, qc_int1 alone (int1_gain) | 59.3 dB | 59.2 dB | 49.4 dB |
+
+The macro's first-integrator benches simulate qc_int1's extraction, with the other leaf cells as
+schematics (`signoff sim signoff/querycap.toml BENCH --corner C` on commit 3547121's layout):
+
+| Row (bench) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| OTA1 lowest DC gain over OUT1 +-0.2 V (ota1_ac) | >= 42 dB | 60.0 | 59.8 | 49.3 |
+| OTA1 loop margin in transfer, auto-zero (ota1_ac) | >= 60 deg | 101.7, 102.5 | 95.6, 95.7 | 101.7, 102.0 |
+| OTA1 input noise at 100 kHz (ota1_noise) | <= 20 nV/rtHz | 29.7 | 16.0 | 34.2 |
+| OUT1 error at the end of p2 after a full-scale step (int1_settle) | <= 1 mV | 0.22 | 0.14 | 0.42 |
+
+The noise row is still pending (see `signoff/pending`); the layout leaves it where the schematic had it.
 
 ## Commands
 
