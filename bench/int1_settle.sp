@@ -52,4 +52,9 @@ xb clkb rstb out1b vdd settle_fixture
 .meas tran vb find v(out1b) at=30.99u
 .meas tran step_mV param='(va-vaz)*1e3'
 .meas tran err_mV param='abs(va-vb)*1e3'
+
+* The step against its charge: two transfers of VDD (Cx - Coff + Cref) into Cint1, all four
+* MIM, so 2 x 0.23 pF / 3 pF of VDD at every corner. A switch on the wrong phase leaves no
+* step, or a railed one, and the settling figure above would then say nothing.
+.meas tran step_ratio param='-(va-vaz)/(2*vdd*0.23/3.0)'
 .end
