@@ -17,7 +17,7 @@ xint1 cxs out1 out1 p1 p1b p2 p2b p1d p1db p2d p2db bsi bsbi int_rst ibias pb vd
 
 * SECOND INTEGRATOR AND COMPARATOR
 xint2 out1 out2 out2 ref2 p1 p1b p2 p2b p1d p1db p2d p2db bsi bsbi int_rst ibias vdd vss qc_int2
-xcmp out2 ref2 strobe bsi bsbi vdd vss qc_cmp
+xcmp out2 ref2 strobe p2 p2d bsi bsbi vdd vss qc_cmp
 
 * BS PIN
 xbs bs bsi vdd vss sg13g2_buf_1

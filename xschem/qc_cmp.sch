@@ -8,6 +8,8 @@ T {PORTS} -700 -140 0 0 0.4 0.4 {}
 C {ipin.sym} -600 -80 0 0 {name=p1 lab=out2}
 C {ipin.sym} -600 -40 0 0 {name=p2 lab=ref2}
 C {ipin.sym} -600 0 0 0 {name=p3 lab=strobe}
+C {ipin.sym} -600 200 0 0 {name=p8 lab=p2}
+C {ipin.sym} -600 240 0 0 {name=p9 lab=p2d}
 C {opin.sym} -600 40 0 0 {name=p4 lab=bs}
 C {opin.sym} -600 80 0 0 {name=p5 lab=bsb}
 C {iopin.sym} -560 120 0 0 {name=p6 lab=vdd}
@@ -248,7 +250,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 20 2070 0 1 {name=l117 lab=bs}
 C {lab_pin.sym} 20 2130 0 1 {name=l118 lab=vss}
-C {lab_pin.sym} -20 2100 0 0 {name=l119 lab=nb}
+C {lab_pin.sym} -20 2100 0 0 {name=l119 lab=lq}
 C {lab_pin.sym} 20 2100 0 1 {name=l120 lab=vss}
 T {edge about 1 ns into 40 fF at ss_cold} -60 2145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 2100 0 0 {name=MBSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -256,7 +258,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 440 2070 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 440 2130 0 1 {name=l122 lab=bs}
-C {lab_pin.sym} 400 2100 0 0 {name=l123 lab=nb}
+C {lab_pin.sym} 400 2100 0 0 {name=l123 lab=lq}
 C {lab_pin.sym} 440 2100 0 1 {name=l124 lab=vdd}
 T {2x N for equal edges} 360 2145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 2100 0 0 {name=MBBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -264,12 +266,159 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 860 2070 0 1 {name=l125 lab=bsb}
 C {lab_pin.sym} 860 2130 0 1 {name=l126 lab=vss}
-C {lab_pin.sym} 820 2100 0 0 {name=l127 lab=na}
+C {lab_pin.sym} 820 2100 0 0 {name=l127 lab=lqb}
 C {lab_pin.sym} 860 2100 0 1 {name=l128 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2100 0 0 {name=MBBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1280 2070 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 1280 2130 0 1 {name=l130 lab=bsb}
-C {lab_pin.sym} 1240 2100 0 0 {name=l131 lab=na}
+C {lab_pin.sym} 1240 2100 0 0 {name=l131 lab=lqb}
 C {lab_pin.sym} 1280 2100 0 1 {name=l132 lab=vdd}
+T {OUTPUT LATCH: TRANSPARENT WHILE P2 AND P2D ARE BOTH LOW} -100 2370 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2500 0 0 {name=MENA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 20 2470 0 1 {name=l900 lab=en}
+C {lab_pin.sym} 20 2530 0 1 {name=l901 lab=vss}
+C {lab_pin.sym} -20 2500 0 0 {name=l902 lab=p2}
+C {lab_pin.sym} 20 2500 0 1 {name=l903 lab=vss}
+T {opens after p2d falls and closes as p2 rises} -60 2545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2500 0 0 {name=MENB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 440 2470 0 1 {name=l904 lab=en}
+C {lab_pin.sym} 440 2530 0 1 {name=l905 lab=vss}
+C {lab_pin.sym} 400 2500 0 0 {name=l906 lab=p2d}
+C {lab_pin.sym} 440 2500 0 1 {name=l907 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2500 0 0 {name=MENPA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 860 2470 0 1 {name=l908 lab=vdd}
+C {lab_pin.sym} 860 2530 0 1 {name=l909 lab=en_m}
+C {lab_pin.sym} 820 2500 0 0 {name=l910 lab=p2}
+C {lab_pin.sym} 860 2500 0 1 {name=l911 lab=vdd}
+T {series P 2x} 780 2545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2500 0 0 {name=MENPB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 1280 2470 0 1 {name=l912 lab=en_m}
+C {lab_pin.sym} 1280 2530 0 1 {name=l913 lab=en}
+C {lab_pin.sym} 1240 2500 0 0 {name=l914 lab=p2d}
+C {lab_pin.sym} 1280 2500 0 1 {name=l915 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2900 0 0 {name=MGSN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 20 2870 0 1 {name=l916 lab=sn}
+C {lab_pin.sym} 20 2930 0 1 {name=l917 lab=xs}
+C {lab_pin.sym} -20 2900 0 0 {name=l918 lab=nb}
+C {lab_pin.sym} 20 2900 0 1 {name=l919 lab=vss}
+T {gate NANDs: as the SR latch} -60 2945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2900 0 0 {name=MGSN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 440 2870 0 1 {name=l920 lab=xs}
+C {lab_pin.sym} 440 2930 0 1 {name=l921 lab=vss}
+C {lab_pin.sym} 400 2900 0 0 {name=l922 lab=en}
+C {lab_pin.sym} 440 2900 0 1 {name=l923 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2900 0 0 {name=MGSP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 860 2870 0 1 {name=l924 lab=vdd}
+C {lab_pin.sym} 860 2930 0 1 {name=l925 lab=sn}
+C {lab_pin.sym} 820 2900 0 0 {name=l926 lab=nb}
+C {lab_pin.sym} 860 2900 0 1 {name=l927 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2900 0 0 {name=MGSP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 1280 2870 0 1 {name=l928 lab=vdd}
+C {lab_pin.sym} 1280 2930 0 1 {name=l929 lab=sn}
+C {lab_pin.sym} 1240 2900 0 0 {name=l930 lab=en}
+C {lab_pin.sym} 1280 2900 0 1 {name=l931 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 2900 0 0 {name=MGRN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 1700 2870 0 1 {name=l932 lab=rn}
+C {lab_pin.sym} 1700 2930 0 1 {name=l933 lab=xr}
+C {lab_pin.sym} 1660 2900 0 0 {name=l934 lab=na}
+C {lab_pin.sym} 1700 2900 0 1 {name=l935 lab=vss}
+T {matches MGSN1: equal loads on na and nb} 1620 2945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2900 0 0 {name=MGRN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 2120 2870 0 1 {name=l936 lab=xr}
+C {lab_pin.sym} 2120 2930 0 1 {name=l937 lab=vss}
+C {lab_pin.sym} 2080 2900 0 0 {name=l938 lab=en}
+C {lab_pin.sym} 2120 2900 0 1 {name=l939 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MGRP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 20 3170 0 1 {name=l940 lab=vdd}
+C {lab_pin.sym} 20 3230 0 1 {name=l941 lab=rn}
+C {lab_pin.sym} -20 3200 0 0 {name=l942 lab=na}
+C {lab_pin.sym} 20 3200 0 1 {name=l943 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 3200 0 0 {name=MGRP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 440 3170 0 1 {name=l944 lab=vdd}
+C {lab_pin.sym} 440 3230 0 1 {name=l945 lab=rn}
+C {lab_pin.sym} 400 3200 0 0 {name=l946 lab=en}
+C {lab_pin.sym} 440 3200 0 1 {name=l947 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=MLQN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 20 3570 0 1 {name=l948 lab=lq}
+C {lab_pin.sym} 20 3630 0 1 {name=l949 lab=xq}
+C {lab_pin.sym} -20 3600 0 0 {name=l950 lab=sn}
+C {lab_pin.sym} 20 3600 0 1 {name=l951 lab=vss}
+T {holding NANDs: as the SR latch} -60 3645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 3600 0 0 {name=MLQN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 440 3570 0 1 {name=l952 lab=xq}
+C {lab_pin.sym} 440 3630 0 1 {name=l953 lab=vss}
+C {lab_pin.sym} 400 3600 0 0 {name=l954 lab=lqb}
+C {lab_pin.sym} 440 3600 0 1 {name=l955 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 3600 0 0 {name=MLQP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 860 3570 0 1 {name=l956 lab=vdd}
+C {lab_pin.sym} 860 3630 0 1 {name=l957 lab=lq}
+C {lab_pin.sym} 820 3600 0 0 {name=l958 lab=sn}
+C {lab_pin.sym} 860 3600 0 1 {name=l959 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3600 0 0 {name=MLQP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 1280 3570 0 1 {name=l960 lab=vdd}
+C {lab_pin.sym} 1280 3630 0 1 {name=l961 lab=lq}
+C {lab_pin.sym} 1240 3600 0 0 {name=l962 lab=lqb}
+C {lab_pin.sym} 1280 3600 0 1 {name=l963 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 3600 0 0 {name=MLBN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 1700 3570 0 1 {name=l964 lab=lqb}
+C {lab_pin.sym} 1700 3630 0 1 {name=l965 lab=xqb}
+C {lab_pin.sym} 1660 3600 0 0 {name=l966 lab=rn}
+C {lab_pin.sym} 1700 3600 0 1 {name=l967 lab=vss}
+T {matches MLQN1} 1620 3645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3600 0 0 {name=MLBN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 2120 3570 0 1 {name=l968 lab=xqb}
+C {lab_pin.sym} 2120 3630 0 1 {name=l969 lab=vss}
+C {lab_pin.sym} 2080 3600 0 0 {name=l970 lab=lq}
+C {lab_pin.sym} 2120 3600 0 1 {name=l971 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=MLBP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 20 3870 0 1 {name=l972 lab=vdd}
+C {lab_pin.sym} 20 3930 0 1 {name=l973 lab=lqb}
+C {lab_pin.sym} -20 3900 0 0 {name=l974 lab=rn}
+C {lab_pin.sym} 20 3900 0 1 {name=l975 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 3900 0 0 {name=MLBP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 440 3870 0 1 {name=l976 lab=vdd}
+C {lab_pin.sym} 440 3930 0 1 {name=l977 lab=lqb}
+C {lab_pin.sym} 400 3900 0 0 {name=l978 lab=lq}
+C {lab_pin.sym} 440 3900 0 1 {name=l979 lab=vdd}
