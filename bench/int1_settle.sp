@@ -43,7 +43,7 @@ vrstb rstsb 0 pwl(0 0 1.005u 0 1.015u {vdd} 11.005u {vdd} 11.015u 0)
 xrstb rstb rstsb vdd 0 sg13g2_buf_1
 xb clkb rstb out1b vdd settle_fixture
 
-.save v(out1a) v(out1b)
+.save v(out1a) v(out1b) v(xa.vg)
 .tran 20n 31.1u 0 200n uic
 
 * second cycle: p1 ends near 13.5 us, p2 near 16 us (31 us in the slow copy)
@@ -52,4 +52,19 @@ xb clkb rstb out1b vdd settle_fixture
 .meas tran vb find v(out1b) at=30.99u
 .meas tran step_mV param='(va-vaz)*1e3'
 .meas tran err_mV param='abs(va-vb)*1e3'
+
+* VG AND OUT1 AT THE PLATE EDGES OF THE SECOND CYCLE
+* p2d rises near 13.55 us, p1d near 16.1 us; VG is read just before each edge
+.meas tran vg_p2 find v(xa.vg) at=13.5u
+.meas tran vg_p2_min min v(xa.vg) from=13.5u to=14.5u
+.meas tran vg_p2_max max v(xa.vg) from=13.5u to=14.5u
+.meas tran vg_p1 find v(xa.vg) at=16.0u
+.meas tran vg_p1_min min v(xa.vg) from=16.0u to=17.0u
+.meas tran vg_p1_max max v(xa.vg) from=16.0u to=17.0u
+.meas tran out1_max max v(out1a) from=13.5u to=14.5u
+.meas tran vg_p2_dip_mV param='(vg_p2-vg_p2_min)*1e3'
+.meas tran vg_p2_rise_mV param='(vg_p2_max-vg_p2)*1e3'
+.meas tran vg_p1_dip_mV param='(vg_p1-vg_p1_min)*1e3'
+.meas tran vg_p1_rise_mV param='(vg_p1_max-vg_p1)*1e3'
+.meas tran out1_over_mV param='(out1_max-va)*1e3'
 .end

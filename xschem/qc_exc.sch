@@ -20,18 +20,18 @@ C {ipin.sym} -600 -610 0 0 {name=p12 lab=p2db}
 C {iopin.sym} -560 -580 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -560 -550 0 0 {name=p14 lab=vss}
 T {PLATE DRIVER OF CXD} -300 -1000 0 0 0.4 0.4 {}
-T {P 0.5/0.13: 4.7 k at ss_cold, so 7.1 pF reaches 1 mV of vdd
-in 0.31 us of the 2.4 us phase. N 0.3/0.13: 3.1 k.} -300 -960 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -240 -820 0 0 {name=MPCXD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {P 2/0.13 and N 0.5/0.13: their edges into Cx + Cp1 = 7 pF keep pace with
+the baseline's, so VG moves under 35 mV at each plate edge (int1_settle).} -300 -960 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -240 -820 0 0 {name=MPCXD l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} -220 -790 0 1 {name=l1 lab=cxd}
 C {lab_pin.sym} -220 -850 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} -260 -820 0 0 {name=l3 lab=p2db}
 C {lab_pin.sym} -220 -820 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -240 -700 0 0 {name=MNCXD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -240 -700 0 0 {name=MNCXD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} -220 -730 0 1 {name=l5 lab=cxd}
 C {lab_pin.sym} -220 -670 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} -260 -700 0 0 {name=l7 lab=p1d}
