@@ -27,6 +27,24 @@ Circuits
   on OUT2 against 2 mV on REF2. Fix: half-size dummy devices whose channels empty at the same
   edge.
 
+- **The comparator decided on a disturbed OUT2.** In a 24-cycle conversion at tt the strobe
+  rose 22 ns after p2 fell, and inputs 1 to 10 mV above REF2 were decided 0. Cause: CLK's rise
+  reached p2 through fewer gates than the strobe, so Cint2's switch was open and OUT2 was an
+  open-loop inverter output moving tens of mV. Fix: the strobe follows CLK's rise, p2 ends on
+  CLK delayed by three long-L stages (strobe 26 to 28 ns ahead of p2's fall, clkgen_timing at
+  tt, ss_cold and ff_hot), and qc_cmp holds its bit in a latch that opens only while p2 and
+  p2d are both low, so the reference plates never see a bit within the p2 that made it.
+- **VG dipped 107 mV at the p2 edge.** int1_settle at tt (new clock, schematic). Cause: CXD's
+  0.5u/0.13u P and 0.3u N took tens of nanoseconds for Cx + Cp1 = 7 pF, while the baseline's
+  minimum drivers switch 1.4 to 2 pF in a few. Fix: P 2u and N 0.5u, sized for 7 pF. VG now
+  moves 17 to 35 mV at either edge at the three corners, OUT1 no longer overshoots its
+  auto-zero level, and int1_settling is unchanged (0.26, 0.14, 0.56 mV).
+- **Kickback set the comparator's threshold once OTA2 held OUT2.** With half-size dummies the
+  threshold sat +5.5, +0.3 and +7.7 mV above REF2 at tt, ss_cold and ff_hot (cmp_decide).
+  Cause: OUT2 is held through Cint2 and Cs2, about 0.4 pF at nanosecond scale, against
+  REF2's 1 pF, so the same kick moved OUT2 about 5 mV and REF2 under 1 mV. Fix: dummies of
+  1u, two thirds of M1, which leave -0.3, -2.4 and +1.7 mV.
+
 Benches and netlists
 --------------------
 
@@ -59,4 +77,13 @@ Benches and netlists
   the plate stepped by VDD every cycle. Fix: both at 0 while measuring the offset.
 - **The comparator latch flipped by itself while holding, in simulation only.** Cause:
   ngspice's default chgtol is larger than the charge on those few-fF nodes. Fix: the
-  comparator's own bench sets chgtol = 1e-16.
+  comparator's bench set chgtol = 1e-16 while it held bits for microseconds; cmp_decide now
+  reads each bit 0.4 us after its decision and runs at the default (below).
+- **cmp_decide could not time a decision from bs.** When the new bit equals the held one, bs
+  does not move and the measure failed. Fix: the decision time runs from the strobe to the
+  point where the SR latch's inputs qa and qb part by half the supply, which happens at every
+  decision.
+- **A ramp through the threshold with OTA2 in the deck was too slow.** With chgtol = 1e-16 the
+  fixture took about 15 s of one core a cycle, and a ramp fine enough for a threshold needs
+  dozens of cycles. Fix: ten bisection runs of 6.5 us each, at the default chgtol; each run
+  reads bs 0.4 us after its decision, about 100 s a corner.

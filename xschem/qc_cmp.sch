@@ -41,20 +41,21 @@ C {lab_pin.sym} 860 30 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 820 0 0 0 {name=l11 lab=ref2}
 C {lab_pin.sym} 860 0 0 1 {name=l12 lab=vss}
 T {matches M1} 780 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=MK1 l=0.25u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=MK1 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.255p ad=0.255p ps=2.18u pd=2.18u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=strobe}
 C {lab_pin.sym} 1280 30 0 1 {name=l14 lab=strobe}
 C {lab_pin.sym} 1240 0 0 0 {name=l15 lab=out2}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=vss}
-T {half of M1: its channel empties as the tail
-fills M1, so the kickback on out2 cancels
-during the integration (kickback offset 3 mV -> under 0.5 mV
-with 300 fF on out2 and 1 pF on ref2)} 1200 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=MK2 l=0.25u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {two thirds of M1: its channel empties as the tail
+fills M1, so the kickback on out2 cancels. Sized with
+OTA2 holding out2 through Cint2 (cmp_decide): threshold
+-0.3 / -2.4 / +1.7 mV at tt / ss_cold / ff_hot, against
++5.5 / +0.3 / +7.7 mV at half of M1} 1200 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=MK2 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.255p ad=0.255p ps=2.18u pd=2.18u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1700 -30 0 1 {name=l17 lab=strobe}
 C {lab_pin.sym} 1700 30 0 1 {name=l18 lab=strobe}
 C {lab_pin.sym} 1660 0 0 0 {name=l19 lab=ref2}

@@ -23,7 +23,7 @@ the model, the decoder RTL and its flow follow.
  CXS = VG ---+--> qc_int1: Cref 200 fF (plate from bs), AZ switch, OTA1, Cint1 3 pF --> OUT1
                   qc_int2: Cs2 0.5 pF from OUT1, Cref2 33 fF (plate from bsb),
                            OTA2 with AZ, Cint2 1.5 pF, REF2 replica ----------------> OUT2, REF2
-                  qc_cmp:  StrongARM on OUT2 against REF2, SR latch ------------------> bs --> BS
+                  qc_cmp:  StrongARM on OUT2 against REF2, SR and output latches -----> bs --> BS
  START, LEN, RSTN --> qc_logic: sequencer RTL (int_rst, BUSY, DONE) through kit buffers
 ```
 
@@ -33,8 +33,8 @@ the model, the decoder RTL and its flow follow.
 | qc_exc | plate driver of CXD, 6-bit baseline array | `xschem/qc_exc.sch` |
 | qc_int1 | OTA1, AZ, Cint1 and its switch, reset, Cref | `xschem/qc_int1.sch` |
 | qc_int2 | OTA2, AZ, Cs2, Cint2, Cref2, REF2 replica | `xschem/qc_int2.sch` |
-| qc_cmp | StrongARM, SR latch | `xschem/qc_cmp.sch` |
-| qc_clkgen | non-overlapping phases and strobe | `xschem/qc_clkgen.sch` |
+| qc_cmp | StrongARM, SR latch, output latch open while p2 and p2d are low | `xschem/qc_cmp.sch` |
+| qc_clkgen | non-overlapping phases; the strobe on CLK's rise, before p2 falls | `xschem/qc_clkgen.sch` |
 | querycap | the macro, leaves joined, estimated wire loads | `spice/querycap.spice` |
 | qc_logic | sequencer RTL in d_cosim, kit output buffers | `rtl/qc_ctrl.sv`, `spice/qc_logic.spice` |
 
@@ -45,8 +45,13 @@ DONE. LEN selects 96, 256, 512 or 1024 cycles (0 to 3).
 
 Each clock cycle starts on CLK's rising edge with p1, the auto-zero phase, and ends with p2, the
 transfer phase. In p2 the element's driven plate rises, the selected baseline units fall and Cref's
-plate moves by -VDD (2 bs - 1), so Cint1 receives VDD (Cx - Coff - d Cref). The comparator decides
-in the gap after p2, and bs = 1 when OUT2 > REF2. A conversion starts with one reset cycle. The bit
+plate moves by -VDD (2 bs - 1), so Cint1 receives VDD (Cx - Coff - d Cref). CLK's rising edge
+strobes the comparator while p2 is still high, so OTA2 holds OUT2 through Cint2 while it decides,
+and bs = 1 when OUT2 > REF2. p2 ends about 26 ns later, on CLK delayed by three long-channel
+stages, whether or not the latch has resolved, so a metastable decision cannot stall the clock.
+The new bit waits in an output latch that opens only once p2 and p2d are both low, so the
+reference plates and the BS pin take it from p1 on and never within the p2 that produced it. A
+conversion starts with one reset cycle. The bit
 applied in cycle k (k = 1 to N) is the decision taken at the end of cycle k - 1, the first being the
 reset cycle's. With d = 2 bs - 1 the decoder is
 
