@@ -66,5 +66,6 @@ xb clkb rstb out1b vdd settle_fixture
 .meas tran vg_p2_rise_mV param='(vg_p2_max-vg_p2)*1e3'
 .meas tran vg_p1_dip_mV param='(vg_p1-vg_p1_min)*1e3'
 .meas tran vg_p1_rise_mV param='(vg_p1_max-vg_p1)*1e3'
-.meas tran out1_over_mV param='(out1_max-va)*1e3'
+* OUT1 steps down here, so its rise above the auto-zero level is the overshoot
+.meas tran out1_over_mV param='(out1_max-vaz)*1e3'
 .end

@@ -38,7 +38,11 @@ Circuits
   0.5u/0.13u P and 0.3u N took tens of nanoseconds for Cx + Cp1 = 7 pF, while the baseline's
   minimum drivers switch 1.4 to 2 pF in a few. Fix: P 2u and N 0.5u, sized for 7 pF. VG now
   moves 17 to 35 mV at either edge at the three corners, OUT1 no longer overshoots its
-  auto-zero level, and int1_settling is unchanged (0.26, 0.14, 0.56 mV).
+  auto-zero level, and int1_settling is unchanged (0.26, 0.14, 0.56 mV). In a 24-cycle
+  conversion at tt (Cx = 2.00 pF, BASE 30) the worst dip at the p2 edge fell from 152 to 80 mV
+  and OUT1's peak from 0.894 to 0.737 V, with the same bits. What is left comes from Cref's
+  plate, whose fast switch in qc_int1 steps 240 fC in either direction with the bit; a 4u P
+  turned the dip into a 69 mV rise in those cycles.
 - **Kickback set the comparator's threshold once OTA2 held OUT2.** With half-size dummies the
   threshold sat +5.5, +0.3 and +7.7 mV above REF2 at tt, ss_cold and ff_hot (cmp_decide).
   Cause: OUT2 is held through Cint2 and Cs2, about 0.4 pF at nanosecond scale, against

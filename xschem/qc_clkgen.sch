@@ -560,7 +560,7 @@ C {lab_pin.sym} 20 3970 0 1 {name=l900 lab=kd1}
 C {lab_pin.sym} 20 4030 0 1 {name=l901 lab=vss}
 C {lab_pin.sym} -20 4000 0 0 {name=l902 lab=ckb}
 C {lab_pin.sym} 20 4000 0 1 {name=l903 lab=vss}
-T {long L: 3 stages, about 25 ns at tt, 45 at ss_cold} -60 4045 0 0 0.2 0.2 {}
+T {long L: p2 ends 26 to 28 ns after the strobe at every corner, against a decision under 5 ns} -60 4045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 4000 0 0 {name=Kap l=3.75u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
