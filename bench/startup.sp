@@ -7,7 +7,20 @@ ibias vdd_bench ibias 1u
 
 * CLOCK AND CONTROL, THROUGH 1 KOHM
 * The sequencer is held in reset: the auto-zero runs in every p1 whatever it does.
-vclk clk_s 0 pulse(0 {vdd} 2.5u 10n 10n 2.49u 5u)
+* Every edge is listed: a PULSE source's breakpoints drift by rounding over many periods, and
+* one stopped this run 67.5 us in, on a clock edge, with 'timestep too small'.
+vclk clk_s 0 pwl(0 0 2.50u 0 2.51u {vdd} 4.99u {vdd} 5.00u 0 7.50u 0 7.51u {vdd} 9.99u {vdd}
++ 10.00u 0 12.50u 0 12.51u {vdd} 14.99u {vdd} 15.00u 0 17.50u 0 17.51u {vdd} 19.99u {vdd}
++ 20.00u 0 22.50u 0 22.51u {vdd} 24.99u {vdd} 25.00u 0 27.50u 0 27.51u {vdd} 29.99u {vdd}
++ 30.00u 0 32.50u 0 32.51u {vdd} 34.99u {vdd} 35.00u 0 37.50u 0 37.51u {vdd} 39.99u {vdd}
++ 40.00u 0 42.50u 0 42.51u {vdd} 44.99u {vdd} 45.00u 0 47.50u 0 47.51u {vdd} 49.99u {vdd}
++ 50.00u 0 52.50u 0 52.51u {vdd} 54.99u {vdd} 55.00u 0 57.50u 0 57.51u {vdd} 59.99u {vdd}
++ 60.00u 0 62.50u 0 62.51u {vdd} 64.99u {vdd} 65.00u 0 67.50u 0 67.51u {vdd} 69.99u {vdd}
++ 70.00u 0 72.50u 0 72.51u {vdd} 74.99u {vdd} 75.00u 0 77.50u 0 77.51u {vdd} 79.99u {vdd}
++ 80.00u 0 82.50u 0 82.51u {vdd} 84.99u {vdd} 85.00u 0 87.50u 0 87.51u {vdd} 89.99u {vdd}
++ 90.00u 0 92.50u 0 92.51u {vdd} 94.99u {vdd} 95.00u 0 97.50u 0 97.51u {vdd} 99.99u {vdd}
++ 100.00u 0 102.50u 0 102.51u {vdd} 104.99u {vdd} 105.00u 0 107.50u 0 107.51u {vdd}
++ 109.99u {vdd} 110.00u 0)
 rclk clk_s clk 1k
 rrstn rstn 0 1k
 rstart start 0 1k

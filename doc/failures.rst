@@ -91,3 +91,7 @@ Benches and netlists
   fixture took about 15 s of one core a cycle, and a ramp fine enough for a threshold needs
   dozens of cycles. Fix: ten bisection runs of 6.5 us each, at the default chgtol; each run
   reads bs 0.4 us after its decision, about 100 s a corner.
+- **The start-up run stopped 67.5 us in.** ngspice reported "timestep too small" on a clock
+  edge, naming the bias node, after the strobe moved onto CLK's rise (tt, schematic). Cause: the
+  same drifting PULSE breakpoints as in the convert bench. Fix: the start-up bench lists every
+  clock edge in a PWL source; it then settled in 4.98 us at tt.
