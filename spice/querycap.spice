@@ -8,12 +8,14 @@ xlogic clk rstn start len1 len0 int_rst busy done vdd vss qc_logic
 
 * CLOCK PHASES AND BIAS
 xclk clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd vss qc_clkgen
-xbias ibias pb vdd vss qc_bias
+* OTA1's starving gate is filtered while a conversion runs (busy high) and follows
+* the diode directly while the macro is idle, so the bias settles at power-up.
+xbias ibias pb nbf busy vdd vss qc_bias
 
 * EXCITATION AND FIRST INTEGRATOR
 * The sensed plate (cxs) is the first integrator's virtual ground.
 xexc cxd cxs base5 base4 base3 base2 base1 base0 p1d p1db p2d p2db vdd vss qc_exc
-xint1 cxs out1 out1 p1 p1b p2 p2b p1d p1db p2d p2db bsi bsbi int_rst ibias pb vdd vss qc_int1
+xint1 cxs out1 out1 p1 p1b p2 p2b p1d p1db p2d p2db bsi bsbi int_rst nbf pb vdd vss qc_int1
 
 * SECOND INTEGRATOR AND COMPARATOR
 xint2 out1 out2 out2 ref2 p1 p1b p2 p2b p1d p1db p2d p2db bsi bsbi int_rst ibias vdd vss qc_int2
@@ -42,6 +44,7 @@ cw_bs bsi vss 20f
 cw_bsb bsbi vss 20f
 cw_rst int_rst vss 30f
 cw_nb ibias vss 30f
+cw_nbf nbf vss 20f
 cw_pb pb vss 10f
 
 .ends querycap

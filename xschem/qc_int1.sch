@@ -24,22 +24,22 @@ C {iopin.sym} -1200 680 0 0 {name=p17 lab=vdd}
 C {iopin.sym} -1200 720 0 0 {name=p18 lab=vss}
 T {oa is the OTA drain and out1 the integrator node; the macro joins them.\nThey are two ports so that a testbench can break the loop there.} -1200 -120 0 0 0.25 0.25 {}
 T {OTA1: CASCODED CURRENT-STARVED INVERTER} 0 -700 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MPT l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MPT l=0.13u w=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=6.8p ps=40.68u pd=40.68u}
+as=13.6p ad=13.6p ps=80.68u pd=80.68u}
 C {lab_pin.sym} 20 -570 0 1 {name=l1 lab=vp}
 C {lab_pin.sym} 20 -630 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} -20 -600 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=vdd}
-T {20u/0.5u in triode, gate at vss: about 2 mV at 6 uA,\nso only the N side sets the current} -60 -555 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -450 0 0 {name=MPIN l=1u w=80u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {40u/0.13u in triode, gate at vss: under 1 mV at 8 uA, so only the N side\nsets the current; about 50 Ohm, whose noise on vp is 1 nV (4 at 20u/0.5u)} -60 -555 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -450 0 0 {name=MPIN l=1u w=160u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=27.2p ad=27.2p ps=160.7u pd=160.7u}
+as=54.4p ad=54.4p ps=320.7u pd=320.7u}
 C {lab_pin.sym} 20 -420 0 1 {name=l5 lab=xp}
 C {lab_pin.sym} 20 -480 0 1 {name=l6 lab=vp}
 C {lab_pin.sym} -20 -450 0 0 {name=l7 lab=vg}
 C {lab_pin.sym} 20 -450 0 1 {name=l8 lab=vdd}
-T {80u/1u: weak inversion for gm/I, 80 um2 for flicker} -60 -405 0 0 0.25 0.25 {}
+T {160u/1u: at 100 kHz only this gm refers the noise to the input, so deep weak\ninversion for gm/I and 160 um2 for flicker; its gate tunnelling, mostly at the\noverlaps, is most of the leakage into vg} -60 -405 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPCAS l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8p ad=6.8p ps=40.68u pd=40.68u}
@@ -64,14 +64,14 @@ C {lab_pin.sym} 20 30 0 1 {name=l18 lab=vn}
 C {lab_pin.sym} -20 0 0 0 {name=l19 lab=vg}
 C {lab_pin.sym} 20 0 0 1 {name=l20 lab=vss}
 T {4u/2u: weak inversion, 8 um2} -60 45 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MNS l=4u w=2u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MNS l=4u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 20 120 0 1 {name=l21 lab=vn}
 C {lab_pin.sym} 20 180 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} -20 150 0 0 {name=l23 lab=nb}
 C {lab_pin.sym} 20 150 0 1 {name=l24 lab=vss}
-T {6 x 2u/4u from the 1 uA diode: 6 uA, the only current source\nof the stack; 48 um2 of gate against the inputs flicker} -60 195 0 0 0.25 0.25 {}
+T {8 x 2u/4u from the 1 uA diode through the filter: 8 uA, the only current source\nof the stack; at 100 kHz its noise current reaches oa whole, so the top of\nthe budget, with noise falling as 1/sqrt(I); 64 um2 of gate for flicker} -60 195 0 0 0.25 0.25 {}
 T {VIRTUAL RAILS} 400 -700 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -600 0 0 {name=CVP model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -630 0 1 {name=l25 lab=vp}
@@ -83,14 +83,14 @@ C {lab_pin.sym} 400 180 0 1 {name=l28 lab=vss}
 T {4 pF} 340 195 0 0 0.25 0.25 {}
 T {CASCODE BIAS FROM THE VIRTUAL RAILS} 800 -700 0 0 0.4 0.4 {}
 T {Each diode rides on its rail, so the input devices keep about 0.1 V\nof Vds at every corner instead of a supply-referred share.} 800 -660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -450 0 0 {name=MPCD l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -450 0 0 {name=MPCD l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 820 -420 0 1 {name=l29 lab=vcasp}
 C {lab_pin.sym} 820 -480 0 1 {name=l30 lab=vp}
 C {lab_pin.sym} 780 -450 0 0 {name=l31 lab=vcasp}
 C {lab_pin.sym} 820 -450 0 1 {name=l32 lab=vdd}
-T {0.5u/4u diode at 0.25 uA: 30 times the density of MPCAS} 740 -405 0 0 0.25 0.25 {}
+T {0.5u/8u diode at 0.25 uA: 0.17 V of Vds for MPIN (0.09 V with 0.5u/4u,\nwhere MPIN's gds let vcasp's noise through at 5 nV)} 740 -405 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=MNCSK l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -124,7 +124,7 @@ C {lab_pin.sym} 1000 20 0 1 {name=l47 lab=vcasn}
 C {lab_pin.sym} 1000 80 0 1 {name=l48 lab=vn}
 T {0.5 pF: vcasn follows vn} 940 95 0 0 0.25 0.25 {}
 T {AUTO-ZERO AND INTEGRATOR SWITCHES} 1400 -700 0 0 0.4 0.4 {}
-T {These sit at the trip point inside the OTA loop: 3u N and 6u P keep\nthe TG under 7 kOhm at ss_cold over trip +-0.2 V.} 1400 -660 0 0 0.25 0.25 {}
+T {These sit at the trip point inside the OTA loop: 3u N and 6u P measure up to\n28 kOhm at ss_cold over trip +-0.2 V (1.7 to 3 kOhm at tt); both OTA1 margins\nand the settling hold with it, which is the budget.} 1400 -660 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -550 0 0 {name=MNAZ l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
