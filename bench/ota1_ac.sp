@@ -10,10 +10,10 @@ Vdd vdd 0 {vdd}
 * and 0.5 pF standing for Cs2 into OTA2's virtual ground.
 .subckt ota1_az vg oa out1 vdd
 ibias vdd ibias 1u
-xbias ibias pb vdd 0 qc_bias
+xbias ibias pb nbf one vdd 0 qc_bias
 rone one vdd 1k
 rzero zero 0 1k
-xint vg oa out1 one zero zero one one zero zero one zero one zero ibias pb vdd 0 qc_int1
+xint vg oa out1 one zero zero one one zero zero one zero one zero nbf pb vdd 0 qc_int1
 xexc cxd vg zero one one one one zero one zero zero one vdd 0 qc_exc
 cx cxd vg 2p
 rx cxd vg 10g
@@ -22,22 +22,22 @@ cp2 vg 0 5p
 xcs2 out1 0 cap_cmim w=18.2e-6 l=18.2e-6 m=1
 .ends
 
-* The AZ switch is open in transfer: 1 GOhm across it stands for the level that the
-* auto-zero leaves on vg, which leakage alone does not hold in a DC solution. Its pole,
-* about 15 Hz, lies far below the loop's crossover.
+* The AZ switch is open in transfer. The level that the auto-zero leaves on vg is held by
+* 10 GH across the switch: a short at DC, so OUT1 rests on the trip point whatever leaks
+* into vg, and above 1 Hz (its resonance with Cint1) far more than Cint1's impedance.
 .subckt ota1_xfer vg oa out1 vdd cp2=5p
 ibias vdd ibias 1u
-xbias ibias pb vdd 0 qc_bias
+xbias ibias pb nbf one vdd 0 qc_bias
 rone one vdd 1k
 rzero zero 0 1k
-xint vg oa out1 zero one one zero zero one one zero zero one zero ibias pb vdd 0 qc_int1
+xint vg oa out1 zero one one zero zero one one zero zero one zero nbf pb vdd 0 qc_int1
 xexc cxd vg zero one one one one zero zero one one zero vdd 0 qc_exc
 cx cxd vg 2p
 rx cxd vg 10g
 cp1 cxd 0 5p
 cp2 vg 0 {cp2}
 xcs2 out1 0 cap_cmim w=18.2e-6 l=18.2e-6 m=1
-rdc vg out1 1g
+ldc vg out1 10g
 .ends
 
 * AUTO-ZERO PHASE
@@ -62,23 +62,36 @@ vsxt0i oat0i nt0i 0
 vsyt0i nt0i outt0i 0
 izt0i 0 nt0i dc 0 ac 1
 
+* LEAKAGE INTO VG
+* Transfer phase, vg held at the trip point, oa and out1 joined as in the macro.
+.subckt ota1_leak vg vdd
+ibias vdd ibias 1u
+xbias ibias pb nbf one vdd 0 qc_bias
+rone one vdd 1k
+rzero zero 0 1k
+xint vg oa oa zero one one zero zero one one zero zero one zero nbf pb vdd 0 qc_int1
+xcs2 oa 0 cap_cmim w=18.2e-6 l=18.2e-6 m=1
+.ends
+xl vgl vdd ota1_leak
+vl vgl 0 dc 0.6
+
 * OPEN-LOOP GAIN
 * Both switches off; vg is swept around the trip point that the auto-zero copy settles to.
 ibg vdd ibg 1u
-xbg ibg pbg vdd 0 qc_bias
+xbg ibg pbg nbfg gone vdd 0 qc_bias
 rgone gone vdd 1k
 rgzero gzero 0 1k
-xg vgg oag outg gzero gone gzero gone gzero gone gzero gone gzero gone gzero ibg pbg vdd 0 qc_int1
+xg vgg oag outg gzero gone gzero gone gzero gone gzero gone gzero gone gzero nbfg pbg vdd 0 qc_int1
 vgin vgg 0 dc 0.6
 xcsg oag 0 cap_cmim w=18.2e-6 l=18.2e-6 m=1
 
 * AZ SWITCH RESISTANCE
 * p1 high; 1 mV across the switch between its two ports, swept over trip +-0.2 V.
 ibr vdd ibr 1u
-xbr ibr pbr vdd 0 qc_bias
+xbr ibr pbr nbfr rone vdd 0 qc_bias
 rrone rone vdd 1k
 rrzero rzero 0 1k
-xr rv1 oar rv2 rone rzero rzero rone rzero rone rzero rone rzero rone rzero ibr pbr vdd 0 qc_int1
+xr rv1 oar rv2 rone rzero rzero rone rzero rone rzero rone rzero rone rzero nbfr pbr vdd 0 qc_int1
 vr rv2 0 dc 0.6
 vdr rv1 rv2 dc 1m
 
@@ -87,6 +100,16 @@ op
 let trip = v(vgav)
 set vtrip = "$&trip"
 echo "trip_V = $vtrip"
+
+* OUT1 in the transfer fixture against the trip point
+let dout_xfer = (v(outtv) - trip) * 1e3
+echo "out1_xfer_offset_mV = $&dout_xfer"
+
+* current from the devices on vg into the source that holds it at the trip point
+alter vl dc = $vtrip
+op
+let leak = i(vl) * 1e9
+echo "vg_leak_nA = $&leak"
 
 * gain over the output range
 let lo = $vtrip - 4m
