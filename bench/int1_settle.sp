@@ -2,7 +2,8 @@ int1_settle: first integrator's full-scale transfer step against its final value
 
 * SUPPLY
 * The supply ramps up in 0.5 us from zero, so no operating point is solved with the
-* clock generators' latches undecided.
+* clock generators' latches undecided. The sequence starts 10 us later, once the bias
+* and OTA1's gate filter capacitor have settled, as in the macro before a conversion.
 Vdd vdd 0 pwl(0 0 0.5u {vdd})
 
 * FIXTURE
@@ -12,13 +13,14 @@ Vdd vdd 0 pwl(0 0 0.5u {vdd})
 * within the state's +-0.2 V. Cx is a cap_cmim here, so that the charge, a ratio of MIM
 * capacitors, gives the same step at every cap corner. 0.5 pF stands for Cs2 into OTA2's
 * virtual ground.
-.subckt settle_fixture clk rst out1 vdd
+* filt rises with the end of the reset cycle, as the sequencer's busy does in the macro.
+.subckt settle_fixture clk rst filt out1 vdd
 ibias vdd ibias 1u
-xbias ibias pb vdd 0 qc_bias
+xbias ibias pb nbf filt vdd 0 qc_bias
 xclk clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd 0 qc_clkgen
 rone one vdd 1k
 rzero zero 0 1k
-xint vg out1 out1 p1 p1b p2 p2b p1d p1db p2d p2db zero one rst ibias pb vdd 0 qc_int1
+xint vg out1 out1 p1 p1b p2 p2b p1d p1db p2d p2db zero one rst nbf pb vdd 0 qc_int1
 xexc cxd vg zero one one one one zero p1d p1db p2d p2db vdd 0 qc_exc
 xcx vg cxd cap_cmim w=36.735e-6 l=36.735e-6 m=1
 rx cxd vg 10g
@@ -29,27 +31,33 @@ cstrobe strobe 0 20f
 .ends
 
 * 200 KHZ COPY
-* Reset for the first cycle; both clocks and the reset come through 1 kOhm with 10 ns edges.
-vclka clksa 0 pulse(0 {vdd} 1u 10n 10n 2.49u 5u)
+* Reset for the first cycle; both clocks, the reset and filt come through 1 kOhm with 10 ns edges.
+vclka clksa 0 pulse(0 {vdd} 11u 10n 10n 2.49u 5u)
 rclka clksa clka 1k
-vrsta rstsa 0 pwl(0 0 1.005u 0 1.015u {vdd} 6.005u {vdd} 6.015u 0)
+vrsta rstsa 0 pwl(0 0 11.005u 0 11.015u {vdd} 16.005u {vdd} 16.015u 0)
 xrsta rsta rstsa vdd 0 sg13g2_buf_1
-xa clka rsta out1a vdd settle_fixture
+vfilta filtsa 0 pwl(0 0 16.005u 0 16.015u {vdd})
+rfilta filtsa filtra 1k
+xfilta filta filtra vdd 0 sg13g2_buf_1
+xa clka rsta filta out1a vdd settle_fixture
 
 * FINAL VALUE: THE SAME SEQUENCE WITH PHASES TWICE AS LONG
-vclkb clksb 0 pulse(0 {vdd} 1u 10n 10n 4.99u 10u)
+vclkb clksb 0 pulse(0 {vdd} 11u 10n 10n 4.99u 10u)
 rclkb clksb clkb 1k
-vrstb rstsb 0 pwl(0 0 1.005u 0 1.015u {vdd} 11.005u {vdd} 11.015u 0)
+vrstb rstsb 0 pwl(0 0 11.005u 0 11.015u {vdd} 21.005u {vdd} 21.015u 0)
 xrstb rstb rstsb vdd 0 sg13g2_buf_1
-xb clkb rstb out1b vdd settle_fixture
+vfiltb filtsb 0 pwl(0 0 21.005u 0 21.015u {vdd})
+rfiltb filtsb filtrb 1k
+xfiltb filtb filtrb vdd 0 sg13g2_buf_1
+xb clkb rstb filtb out1b vdd settle_fixture
 
 .save v(out1a) v(out1b)
-.tran 20n 31.1u 0 200n uic
+.tran 20n 41.1u 0 200n uic
 
-* second cycle: p1 ends near 13.5 us, p2 near 16 us (31 us in the slow copy)
-.meas tran vaz find v(out1a) at=13.49u
-.meas tran va find v(out1a) at=15.99u
-.meas tran vb find v(out1b) at=30.99u
+* second cycle: p1 ends near 23.5 us, p2 near 26 us (41 us in the slow copy)
+.meas tran vaz find v(out1a) at=23.49u
+.meas tran va find v(out1a) at=25.99u
+.meas tran vb find v(out1b) at=40.99u
 .meas tran step_mV param='(va-vaz)*1e3'
 .meas tran err_mV param='abs(va-vb)*1e3'
 .end
