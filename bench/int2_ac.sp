@@ -48,10 +48,10 @@ xd nb nb 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdut out1 oa out ref2 p1 p1b p2 p2b p1d p1db p2d p2db bs bsb rst nb vdut 0 qc_int2
 clo out 0 20f
 clr ref2 0 20f
-* vg2 floats in p2 and gate leakage would pull OTA2 off its trip point in a DC solution: 100 MOhm
-* across the open AZ switch sets the operating point (vg2 - out2 under 20 mV); at 1 MHz Cint2 is
-* 0.1 MOhm, so the loop gain near crossover is not changed.
-rdc xdut.vg2 out 100meg
+* vg2 floats in p2 and gate leakage would pull OTA2 off its trip point in a DC solution. 10 GH
+* across the open AZ switch holds OUT2 at the trip point whatever leaks, and above 1.3 Hz (its
+* resonance with Cint2) is far more than Cint2's impedance, so the loop gain is not changed.
+ldc xdut.vg2 out 10g
 .ends
 
 * SUPPLIES: vdda feeds the first copy's OTA2 and replica alone
@@ -81,10 +81,12 @@ let i_ota2 = -i(vdda)*1e6
 let trip_az = v(out_a1)
 let dvg_x = (v(xx1.xdut.vg2) - v(out_x1))*1e3
 let dref = (v(xa1.ref2) - v(out_a1))*1e3
+let dout_x = (v(out_x1) - v(out_a1))*1e3
 echo "i_ota2_uA = $&i_ota2"
 echo "trip_az2_v = $&trip_az"
 echo "vg2_minus_out2_xfer_mv = $&dvg_x"
 echo "ref2_minus_trip_mv = $&dref"
+echo "out2_xfer_offset_mv = $&dout_x"
 
 ac dec 100 1k 10G
 * Tv from the voltage copy, Ti from the current copy; T positive at low frequency
