@@ -27,6 +27,28 @@ Circuits
   on OUT2 against 2 mV on REF2. Fix: half-size dummy devices whose channels empty at the same
   edge.
 
+- **OTA1 read 29.7 / 16.0 / 34.2 nV/rtHz at 100 kHz (tt / ss_cold / ff_hot) with its bias
+  diode in the deck.** Cause: at 100 kHz the 4 pF rail capacitor does not ground the N input's
+  source, so the diode's noise on nb, mirrored into the starving source, and the starving source's
+  own noise reach the input through the P side's gm alone; per device at tt, the diode gave
+  21.4 nV, the P input 16.0 and the starving source 10.3. Fix: qc_bias filters OTA1's starving gate
+  (32 MOhm rhigh, 10 pF, bypassed while the macro is idle), the starving source carries 8 uA, and
+  the P input is 160u/1u. Now 15.2 / 11.9 / 17.7 nV/rtHz (schematic, ``ota1_noise``, 2026-12-21).
+- **The cascode bias noise doubled when OTA1's current rose to 8 uA.** The MPCD and MNCSK share
+  went from 4.1 and 3.6 to 7.7 and 6.9 nV/rtHz at tt. Cause: MPCAS's Vsg grew with the current
+  while its gate diode's stayed, so the P input kept 94 mV of Vds, and its gds let vcasp's noise
+  into oa. Fix: the diode is 0.5u/8u, which gives the P input 0.17 V; the share is now 2.1 nV.
+- **A 20 pF gate filter capacitor left the settling bench 34 mV off.** Cause: the 1 uA diode
+  charges the capacitor in about 16 us, and the bench's sequence started 1 us after the supply,
+  so the filter engaged on an unsettled gate and then moved for 0.2 ms. Fix: 10 pF with 32 MOhm
+  (the same fp/C, so the same noise) settles in 9 us; the filter is bypassed while the macro is
+  idle (busy low), and the block benches start their sequence 10 us after the supply.
+- **The leakage into VG rose with the wider P input.** 0.70 nA at ff_hot with VG at its trip
+  (0.48 nA with the 80u/1u input), of which the input's gate tunnelling, mostly at its overlaps,
+  is 0.57 nA and the AZ PMOS's junction 0.08 nA. Its slope on OUT1 (0.23 mV/us) now makes up
+  0.58 mV of ``int1_settle``'s 0.90 mV at ff_hot, because the reference copy's phase is 2.5 us
+  longer. Not fixed: a narrower input costs the noise row (120u/1.5u: 18.9 nV at ff_hot).
+
 Benches and netlists
 --------------------
 
@@ -41,6 +63,11 @@ Benches and netlists
   VG's DC level rests on leakage, and junction leakage outweighs the open switch. Fix: the bench
   puts 1 GOhm (OTA1) or 100 MOhm (OTA2) across the open AZ switch; the pole lies far below
   crossover.
+- **With 1 GOhm across the open AZ switch, OUT1 sat at 0.474 V against a 0.854 V trip at
+  ff_hot.** Cause: about 0.38 nA of leakage through the resistor, so the transfer margin was
+  taken off the operating point. Fix: 10 GH across the switch in ``ota1_ac`` and ``int2_ac``,
+  a short at DC and open above a few hertz; both print OUT's DC offset from the trip
+  (under 0.02 mV at every corner).
 - **A three-cycle clock bench took 112 s.** Cause: ngspice takes the ``.tran`` step as its
   largest step, and 0.2 ns was given. Fix: 20 ns steps with a 200 ns ceiling; the edges are
   still resolved by the step control.

@@ -16,7 +16,7 @@ the model, the decoder RTL and its flow follow.
 
 ```
  CLK ---> qc_clkgen ---> p1 p1d p2 p2d (and bars), strobe -----------------------------+
- IBIAS -> qc_bias ------> nb, pb: starving and cascode biases                          |
+ IBIAS -> qc_bias ------> nb, nbf (filtered), pb: starving and cascode biases          |
                                                                                        v
  CXD <--- qc_exc: plate driver of the element, baseline Coff = 1.40 pF + BASE x 20 fF   |
              |                                                                          |
@@ -29,7 +29,7 @@ the model, the decoder RTL and its flow follow.
 
 | Cell | Content | Source |
 |---|---|---|
-| qc_bias | 1 uA diode (nb), PMOS bias (pb) | `xschem/qc_bias.sch` |
+| qc_bias | 1 uA diode (nb), PMOS bias (pb), OTA1's starving gate filter (nbf, in while BUSY is high) | `xschem/qc_bias.sch` |
 | qc_exc | plate driver of CXD, 6-bit baseline array | `xschem/qc_exc.sch` |
 | qc_int1 | OTA1, AZ, Cint1 and its switch, reset, Cref | `xschem/qc_int1.sch` |
 | qc_int2 | OTA2, AZ, Cs2, Cint2, Cref2, REF2 replica | `xschem/qc_int2.sch` |
@@ -39,7 +39,9 @@ the model, the decoder RTL and its flow follow.
 | qc_logic | sequencer RTL in d_cosim, kit output buffers | `rtl/qc_ctrl.sv`, `spice/qc_logic.spice` |
 
 Macro pins: VDD, VSS, IBIAS, CLK, RSTN, START, LEN1, LEN0, BASE5 to BASE0, CXD, CXS, BS, BUSY,
-DONE. LEN selects 96, 256, 512 or 1024 cycles (0 to 3).
+DONE. LEN selects 96, 256, 512 or 1024 cycles (0 to 3). OTA1's gate filter is bypassed while the
+macro is idle, so the bias settles about 10 us after VDD and IBIAS come up; START should follow
+no earlier than that.
 
 ## Operation
 
