@@ -1,10 +1,11 @@
 int1_settle: first integrator's full-scale transfer step against its final value
 
 * SUPPLY
-* The supply ramps up in 0.5 us from zero, so no operating point is solved with the
-* clock generators' latches undecided. The sequence starts 10 us later, once the bias
-* and OTA1's gate filter capacitor have settled, as in the macro before a conversion.
-Vdd vdd 0 pwl(0 0 0.5u {vdd})
+* The supply ramps up in 1 us from zero, so no operating point is solved with the clock
+* generators' latches undecided (a 0.5 us ramp stopped at ss_cold with "timestep too small"
+* on the reset buffer's output). The sequence starts 10 us later, once the bias and OTA1's
+* gate filter capacitor have settled, as in the macro before a conversion.
+Vdd vdd 0 pwl(0 0 1u {vdd})
 
 * FIXTURE
 * Clock generator, bias, excitation at BASE = 30 and the element: Cx = 2.03 pF against
