@@ -68,6 +68,10 @@ Benches and netlists
   taken off the operating point. Fix: 10 GH across the switch in ``ota1_ac`` and ``int2_ac``,
   a short at DC and open above a few hertz; both print OUT's DC offset from the trip
   (under 0.02 mV at every corner).
+- **The settling bench stopped at ss_cold 0.18 us into its 0.5 us supply ramp** with
+  "timestep too small" on the reset buffer's output, once qc_bias carried the gate filter and
+  its bypass inverter. Cause: the step control during the ramp, with the logic undecided at
+  0.4 V. Fix: the supply ramps in 1 us, as in the convert bench.
 - **A three-cycle clock bench took 112 s.** Cause: ngspice takes the ``.tran`` step as its
   largest step, and 0.2 ns was given. Fix: 20 ns steps with a 200 ns ceiling; the edges are
   still resolved by the step control.
