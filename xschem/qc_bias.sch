@@ -58,7 +58,7 @@ m=1
 value=32M}
 C {lab_pin.sym} 1300 -30 0 1 {name=l17 lab=ibias}
 C {lab_pin.sym} 1300 30 0 1 {name=l18 lab=nbf}
-T {32 MOhm (120 x 90u/0.5u): 0.5 kHz with CF; its own noise on the gate,\nsqrt(4kT fp/(2 pi CF))/f, is about 2 nV at the input at 100 kHz} 1240 45 0 0 0.25 0.25 {}
+T {32 MOhm (120 x 90u/0.5u): 0.5 kHz with CF; its own noise on the gate,\nsqrt(4kT fp/(2 pi CF))/f, is about 2 nV at the input at 100 kHz. The starving\ngates' tunnelling (about 20 pA) drops 0.6 mV across it at tt.} 1240 45 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 60 0 0 {name=CF model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 30 0 1 {name=l19 lab=nbf}
 C {lab_pin.sym} 1600 90 0 1 {name=l20 lab=vss}

@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 -570 0 1 {name=l1 lab=vp}
 C {lab_pin.sym} 20 -630 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} -20 -600 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=vdd}
-T {40u/0.13u in triode, gate at vss: under 1 mV at 8 uA, so only the N side\nsets the current; about 50 Ohm, whose noise on vp is 1 nV (4 at 20u/0.5u)} -60 -555 0 0 0.25 0.25 {}
+T {40u/0.13u in triode, gate at vss: 84 Ohm, 0.6 mV at tt, so only the N side sets\nthe current; its noise on vp is 2 nV at the input (4.5 nV with 20u/0.5u)} -60 -555 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -450 0 0 {name=MPIN l=1u w=160u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=54.4p ad=54.4p ps=320.7u pd=320.7u}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 20 120 0 1 {name=l21 lab=vn}
 C {lab_pin.sym} 20 180 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} -20 150 0 0 {name=l23 lab=nb}
 C {lab_pin.sym} 20 150 0 1 {name=l24 lab=vss}
-T {8 x 2u/4u from the 1 uA diode through the filter: 8 uA, the only current source\nof the stack; at 100 kHz its noise current reaches oa whole, so the top of\nthe budget, with noise falling as 1/sqrt(I); 64 um2 of gate for flicker} -60 195 0 0 0.25 0.25 {}
+T {8 x 2u/4u from the 1 uA diode through the filter: 7.6 uA at tt, the only current source\nof the stack; at 100 kHz its noise current reaches oa whole, so the top of\nthe budget, with noise falling as 1/sqrt(I); 64 um2 of gate for flicker} -60 195 0 0 0.25 0.25 {}
 T {VIRTUAL RAILS} 400 -700 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -600 0 0 {name=CVP model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -630 0 1 {name=l25 lab=vp}
