@@ -124,7 +124,7 @@ C {lab_pin.sym} 1000 20 0 1 {name=l47 lab=vcasn}
 C {lab_pin.sym} 1000 80 0 1 {name=l48 lab=vn}
 T {0.5 pF: vcasn follows vn} 940 95 0 0 0.25 0.25 {}
 T {AUTO-ZERO AND INTEGRATOR SWITCHES} 1400 -700 0 0 0.4 0.4 {}
-T {These sit at the trip point inside the OTA loop: 3u N and 6u P measure up to\n28 kOhm at ss_cold over trip +-0.2 V (1.7 to 3 kOhm at tt); both OTA1 margins\nand the settling hold with it, which is the budget.} 1400 -660 0 0 0.25 0.25 {}
+T {These sit at the trip point inside the OTA loop. Cint1's switch is 3u N and 6u P: up to\n28.7 kOhm at ss_cold over trip +-0.2 V (1.5 kOhm at tt, as measured on the AZ switch at these\nsizes). The AZ switch's P is 2u, 52 kOhm at ss_cold at trip +0.2 V, because its junction\nis on vg: the margins and settling hold with it, which is the budget.} 1400 -660 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -550 0 0 {name=MNAZ l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
@@ -132,10 +132,10 @@ C {lab_pin.sym} 1420 -580 0 1 {name=l49 lab=vg}
 C {lab_pin.sym} 1420 -520 0 1 {name=l50 lab=out1}
 C {lab_pin.sym} 1380 -550 0 0 {name=l51 lab=p1}
 C {lab_pin.sym} 1420 -550 0 1 {name=l52 lab=vss}
-T {AZ: vg to out1 in p1} 1340 -505 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -550 0 0 {name=MPAZ l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {AZ: vg to out1 in p1; 2u P, since the N\ncarries it at ss_cold and its junction leaks into vg} 1340 -505 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -550 0 0 {name=MPAZ l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1620 -520 0 1 {name=l53 lab=vg}
 C {lab_pin.sym} 1620 -580 0 1 {name=l54 lab=out1}
 C {lab_pin.sym} 1580 -550 0 0 {name=l55 lab=p1b}
@@ -155,17 +155,17 @@ C {lab_pin.sym} 1620 -320 0 1 {name=l61 lab=c1}
 C {lab_pin.sym} 1620 -380 0 1 {name=l62 lab=out1}
 C {lab_pin.sym} 1580 -350 0 0 {name=l63 lab=p2b}
 C {lab_pin.sym} 1620 -350 0 1 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -150 0 0 {name=MNR l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -150 0 0 {name=MNR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1420 -180 0 1 {name=l65 lab=c1}
 C {lab_pin.sym} 1420 -120 0 1 {name=l66 lab=vg}
 C {lab_pin.sym} 1380 -150 0 0 {name=l67 lab=rst}
 C {lab_pin.sym} 1420 -150 0 1 {name=l68 lab=vss}
-T {reset: shorts Cint1 for the whole first cycle} 1340 -105 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -150 0 0 {name=MPR l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {reset: shorts Cint1 for the whole first cycle;\n1u N and 2u P (0.3 us with Cint1 at ss_cold), small for their leakage into vg} 1340 -105 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -150 0 0 {name=MPR l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1620 -120 0 1 {name=l69 lab=c1}
 C {lab_pin.sym} 1620 -180 0 1 {name=l70 lab=vg}
 C {lab_pin.sym} 1580 -150 0 0 {name=l71 lab=rstb}
