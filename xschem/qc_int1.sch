@@ -124,7 +124,7 @@ C {lab_pin.sym} 1000 20 0 1 {name=l47 lab=vcasn}
 C {lab_pin.sym} 1000 80 0 1 {name=l48 lab=vn}
 T {0.5 pF: vcasn follows vn} 940 95 0 0 0.25 0.25 {}
 T {AUTO-ZERO AND INTEGRATOR SWITCHES} 1400 -700 0 0 0.4 0.4 {}
-T {These sit at the trip point inside the OTA loop. Cint1's switch is 3u N and 6u P: up to\n28.7 kOhm at ss_cold over trip +-0.2 V (1.5 kOhm at tt, as measured on the AZ switch at these\nsizes). The AZ switch's P is 2u, 52 kOhm at ss_cold at trip +0.2 V, because its junction\nis on vg: the margins and settling hold with it, which is the budget.} 1400 -660 0 0 0.25 0.25 {}
+T {These sit at the trip point inside the OTA loop: 3u N and 6u P measure up to\n28.7 kOhm at ss_cold over trip +-0.2 V (1.5 kOhm at tt); both OTA1 margins\nand the settling hold with it, which is the budget. A 2u P would leak 0.06 nA less\ninto vg at ff_hot, but its injection no longer balances the N's: the offset then\ndrifts 0.11 mV from the trim conditions to ff_hot.} 1400 -660 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -550 0 0 {name=MNAZ l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
@@ -132,10 +132,10 @@ C {lab_pin.sym} 1420 -580 0 1 {name=l49 lab=vg}
 C {lab_pin.sym} 1420 -520 0 1 {name=l50 lab=out1}
 C {lab_pin.sym} 1380 -550 0 0 {name=l51 lab=p1}
 C {lab_pin.sym} 1420 -550 0 1 {name=l52 lab=vss}
-T {AZ: vg to out1 in p1; 2u P, since the N\ncarries it at ss_cold and its junction leaks into vg} 1340 -505 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -550 0 0 {name=MPAZ l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {AZ: vg to out1 in p1} 1340 -505 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -550 0 0 {name=MPAZ l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 1620 -520 0 1 {name=l53 lab=vg}
 C {lab_pin.sym} 1620 -580 0 1 {name=l54 lab=out1}
 C {lab_pin.sym} 1580 -550 0 0 {name=l55 lab=p1b}
