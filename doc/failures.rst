@@ -45,9 +45,13 @@ Circuits
   idle (busy low), and the block benches start their sequence 10 us after the supply.
 - **The leakage into VG rose with the wider P input.** 0.70 nA at ff_hot with VG at its trip
   (0.48 nA with the 80u/1u input), of which the input's gate tunnelling, mostly at its overlaps,
-  is 0.57 nA and the AZ PMOS's junction 0.08 nA. Its slope on OUT1 (0.23 mV/us) now makes up
-  0.58 mV of ``int1_settle``'s 0.90 mV at ff_hot, because the reference copy's phase is 2.5 us
-  longer. Not fixed: a narrower input costs the noise row (120u/1.5u: 18.9 nV at ff_hot).
+  is 0.57 nA and the AZ PMOS's junction 0.08 nA. Its slope on OUT1 (0.2 mV/us) makes up about
+  0.55 mV of ``int1_settle``'s error at ff_hot, because the reference copy's phase is 2.5 us
+  longer. Fix, in part: the reset switch is 1u N and 2u P (0.64 nA); the error is 0.92 mV.
+  The input stays: 120u/1.5u reads 18.9 nV/rtHz at ff_hot against 17.7.
+- **A 2u AZ PMOS cut the leakage to 0.58 nA but moved the offset drift to -0.11 mV** from the
+  trim conditions to ff_hot (20 seeds; -0.015 mV with 6u). Cause: its injection no longer
+  balances the 3u NMOS's. Fix: the AZ PMOS stays 6u.
 
 Benches and netlists
 --------------------
