@@ -88,8 +88,17 @@ judges on the extracted first integrator stand on its schematic until it is draw
 
 The trim chose BASE 30 at tt (MIM scale 1.001 from the probes), 21 at ss_cold (1.099) and 41 at
 ff_hot (0.904). The start-up figure is the first sample after the ramp, so it says only that every
-level had settled within one clock cycle. The AZ switch measures 28.3 kOhm at ss_cold against the
-plan's 7 kOhm and is listed in `signoff/pending`.
+level had settled within one clock cycle. The AZ switch measures 28.3 kOhm at ss_cold; the plan
+now takes OTA1's margins and settling as its budget, not a resistance.
+
+Since that run, OTA1's starving gate is filtered in qc_bias and OTA1 runs at 8 uA with a 160u/1u
+P input. Single-bench runs (`signoff sim`, schematics, 2026-12-21) read, at tt / ss_cold / ff_hot:
+ota1_noise 15.2 / 11.9 / 17.7 nV/rtHz; ota1_gain 64.5 / 59.7 / 51.5 dB; transfer margin 99.0 /
+92.3 / 98.9 degrees and auto-zero margin 99.2 / 92.7 / 99.1 degrees; int1_settling 0.37 / 0.17 /
+0.92 mV; int1_offset over 20 seeds 0.055 to 0.070 / 0.0006 to 0.0079 / 0.235 to 0.285 mV, with a
+drift from the trim conditions of at most 0.015 mV; the leakage into VG at its trip
+(``vg_leak_nA`` in ota1_ac) 0.18 / 0.05 / 0.64 nA; startup 4.98 us at each corner. The
+convert bench was not rerun, so the function and supply-current rows above predate the change.
 
 ## Commands
 
