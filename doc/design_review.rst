@@ -41,7 +41,7 @@ First review
      - serious
      - One NMOS starving source (8 x 2u/4u from the bias diode, through the gate filter); the
        P side is a 40u/0.13u triode device; cascode gates come from diodes on the virtual rails.
-     - ``ota1_ac`` gain_dB: 64.6 / 59.7 / 51.5 dB at tt / ss_cold / ff_hot (schematic).
+     - ``ota1_ac`` gain_dB: 64.5 / 59.7 / 51.5 dB at tt / ss_cold / ff_hot (schematic).
    * - DR4
      - Finite gain leaks (lambda/g)(Cx - Coff); a trim that keeps the first in-range BASE
        leaves Cx 140 fF off centre and misses the 4 fF row.
