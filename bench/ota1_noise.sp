@@ -36,8 +36,6 @@ alter vin dc = $vtrip
 op
 let vo = v(oan)
 echo "oa_at_trip_V = $&vo"
-let inb = @n.xn.xint.xmns.nsg13_lv_nmos[ids] * 1e6
-echo "i_starve_uA = $&inb"
 
 * the trailing 1 keeps each device's own spectrum
 noise v(oan) vin dec 20 1k 10meg 1
@@ -51,30 +49,10 @@ let vn10k = vn[20] * 1e9
 echo "vn_10k_nV = $&vn10k"
 echo "vn_nV = $&vn_nv"
 
-* CONTRIBUTORS AT 100 KHZ, REFERRED TO THE INPUT
-* Device names are the schematic's.
-let gain = onoise_spectrum[40] / inoise_spectrum[40]
-let c = onoise_n.xn.xint.xmpin.nsg13_lv_pmos[40] / gain * 1e9
-echo "vn_input_p_nV = $&c"
-let c = onoise_n.xn.xint.xmpin.nsg13_lv_pmos_flicker[40] / gain * 1e9
-echo "vn_input_p_flicker_nV = $&c"
-let c = onoise_n.xn.xint.xmns.nsg13_lv_nmos[40] / gain * 1e9
-echo "vn_starve_nV = $&c"
-let c = onoise_n.xn.xint.xmns.nsg13_lv_nmos_flicker[40] / gain * 1e9
-echo "vn_starve_flicker_nV = $&c"
-let c = onoise_n.xn.xint.xmnin.nsg13_lv_nmos[40] / gain * 1e9
-echo "vn_input_n_nV = $&c"
-let c = onoise_n.xn.xint.xmpt.nsg13_lv_pmos[40] / gain * 1e9
-echo "vn_triode_p_nV = $&c"
-let c = onoise_n.xn.xbias.xrf.nr1[40] / gain * 1e9
-echo "vn_filter_r_nV = $&c"
-let c = onoise_n.xn.xbias.xmnd.nsg13_lv_nmos[40] / gain * 1e9
-echo "vn_bias_diode_nV = $&c"
-let c1 = onoise_n.xn.xint.xmpcd.nsg13_lv_pmos[40]
-let c2 = onoise_n.xn.xint.xmncsk.nsg13_lv_nmos[40]
-let c3 = onoise_n.xn.xint.xmpcf.nsg13_lv_pmos[40]
-let c4 = onoise_n.xn.xint.xmncd.nsg13_lv_nmos[40]
-let c = sqrt(c1^2 + c2^2 + c3^2 + c4^2) / gain * 1e9
-echo "vn_cascode_bias_nV = $&c"
+* CONTRIBUTORS AT 100 KHZ
+* bench/noise_parts.py ranks every device's spectrum from this plot, so the names need not
+* survive the extraction, which renumbers qc_int1's devices.
+set filetype=ascii
+write noise1.raw
 .endc
 .end
