@@ -200,7 +200,7 @@ def run_all(conversions, folder, header_text, netlist_path):
 
 def convert_bench(folder, header_text, netlist_path, tester, corner):
     """Trim the die at the tester's conditions, then convert the test points at the corner's own."""
-    # STEP 1: 32-cycle probes at three codes
+    # STEP 1: 32-cycle probes of C_lo and C_hi at the nominal die's code
     probes = [
         Conversion(f"probe_{code}_{int(round(c * 100))}", c, code, trim.PROBE_CYCLES, tester)
         for code in trim.probe_codes()

@@ -50,8 +50,13 @@ def centring_code(mim_scale, centre=CENTRE_PF):
 
 
 def probe_codes():
-    """BASE codes of the step-1 probes, for MIM at 0.9, 1.0 and 1.1 of nominal."""
-    return tuple(centring_code(scale) for scale in MIM_SPREAD)
+    """BASE code of the step-1 probes: the one that centres 2.00 pF on a nominal die.
+
+    At MIM 0.9 to 1.1 of nominal one of C_lo and C_hi at least stays within the
+    loop's range there (x = -0.45 to 0.55 at the ends), which is all that the
+    estimate needs; probes at more codes cost CPU time in every corner's bench.
+    """
+    return (centring_code(1.0),)
 
 
 def _saturated(values, limit):
