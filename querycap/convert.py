@@ -27,6 +27,7 @@ TEST_PF = (1.92, 2.00, 2.08)
 CP1_PF = 5.0
 CP2_PF = 5.0
 RX_OHM = 10e9
+MAX_STEP_NS = (200, 100)  # the largest time step; a run stopped by "timestep too small" is rerun at the next
 LEN_CODE = {96: (0, 0), 256: (0, 1), 512: (1, 0), 1024: (1, 1)}
 
 
@@ -55,6 +56,7 @@ class Result:
     bits: str
     x: float
     idd_ua: float
+    reruns: int = 0
 
 
 def corner_header(text, conditions):
@@ -82,7 +84,7 @@ def clock_pwl(stop_us):
     return "vclk clk_s 0 pwl(" + " ".join(points) + ")"
 
 
-def deck(conversion, header_path, netlist_path):
+def deck(conversion, header_path, netlist_path, max_step_ns=MAX_STEP_NS[0]):
     c = conversion
     length = max(96, c.cycles)
     if length not in LEN_CODE:
@@ -95,6 +97,9 @@ def deck(conversion, header_path, netlist_path):
     lines = [
         f"querycap conversion: {c.name}, Cx = {c.cx_pf} pF, BASE = {c.base}, {c.cycles} cycles",
         f".include {header_path}",
+        "* KLU, and XSPICE's trtol left at 7: with the SPARSE solver, or with the trtol of 1 that",
+        "* XSPICE forces, conversions stopped on CLK edges with 'timestep too small' at the bias node.",
+        ".option klu xtrtol=7",
         f".include {netlist_path}",
         f".include {STDCELLS}",
         f".include {ROOT / 'spice/qc_logic.spice'}",
@@ -133,7 +138,7 @@ def deck(conversion, header_path, netlist_path):
         "cdone done 0 50f",
         "",
         ".save v(bs) v(busy) i(vdd)",
-        f".tran 20n {stop_us:g}u 0 200n uic",
+        f".tran 20n {stop_us:g}u 0 {max_step_ns}n uic",
         ".control",
         f"shell ln -sf {ROOT / 'build/cosim/qc_ctrl.vvp'} qc_ctrl.vvp",
         "run",
@@ -183,13 +188,20 @@ def run(conversion, folder, header_text, netlist_path):
     init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / name}" for name in OSDI]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     (folder / "header.spice").write_text(corner_header(header_text, conversion.conditions))
-    (folder / "run.sp").write_text(deck(conversion, folder / "header.spice", netlist_path))
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if status.returncode != 0:
-        raise SimulationError(f"{folder}: ngspice exited with {status.returncode}; see run.log")
+    for reruns, max_step_ns in enumerate(MAX_STEP_NS):
+        (folder / "run.sp").write_text(deck(conversion, folder / "header.spice", netlist_path, max_step_ns))
+        log_path = folder / f"run_{max_step_ns}ns.log"
+        with open(log_path, "w") as log:
+            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        if status.returncode == 0:
+            break
+        stopped = "Timestep too small" in log_path.read_text(errors="replace")
+        if not stopped or reruns == len(MAX_STEP_NS) - 1:
+            raise SimulationError(f"{folder}: ngspice exited with {status.returncode}; see {log_path.name}")
+        print(f"{conversion.name}: stopped with 'timestep too small' at a {max_step_ns} ns largest step; run again",
+              file=sys.stderr)
     bits, idd_ua = read_bits(folder / "bits.txt", conversion)
-    return Result(conversion, bits, decoder.decode(bits, conversion.cycles), idd_ua)
+    return Result(conversion, bits, decoder.decode(bits, conversion.cycles), idd_ua, reruns)
 
 
 def run_all(conversions, folder, header_text, netlist_path):
@@ -237,6 +249,7 @@ def convert_bench(folder, header_text, netlist_path, tester, corner):
             if math.isclose(result.conversion.cx_pf, 2.00):
                 figures["idd_uA"] = result.idd_ua
     figures["err_fF"] = max(errors)
+    figures["reruns"] = sum(result.reruns for result in probe_results + results)
     return figures, results
 
 
