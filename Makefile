@@ -63,13 +63,14 @@ convert: all
 	signoff sim signoff/querycap.toml convert --corner tt
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES (outside CI)
-# Each block's shortest bench at the five crossings; doc/crossings.rst is written from the runs.
+# Each block's shortest bench at the five crossings, and four mismatch seeds for the offset;
+# doc/crossings.rst is written from the runs.
 CROSSING_BENCHES := ota1_ac ota1_noise int1_settle int1_offset int2_ac cmp_decide clkgen_timing exc_drive startup
 CROSSING_CORNERS := ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs
 
 crossings: all
 	signoff sim crossings/querycap.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
-	  --out build/crossings -j $(shell nproc) > build/crossings.log 2>&1 || { cat build/crossings.log; exit 1; }
+	  --samples 4 --out build/crossings -j $(shell nproc) > build/crossings.log 2>&1 || { cat build/crossings.log; exit 1; }
 	cat build/crossings.log
 	$(PYTHON) crossings/table.py build/crossings
 

@@ -2,8 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix that stands.
-Figures here come from single-bench runs (``signoff sim`` or plain ngspice) on the schematics,
-made while designing on 2026-12-20.
+Figures here come from single-bench runs (``signoff sim`` or plain ngspice) made while designing
+on 2026-12-20 and 2026-12-21, on the schematics unless an entry names the extracted qc_int1.
 
 Circuits
 --------
@@ -129,6 +129,35 @@ Benches and netlists
   edge, naming the bias node, after the strobe moved onto CLK's rise (tt, schematic). Cause: the
   same drifting PULSE breakpoints as in the convert bench. Fix: the start-up bench lists every
   clock edge in a PWL source; it then settled in 4.98 us at tt.
+
+- **The settling row passed with no step at all.** With the AZ switch's PMOS on p1 in place of
+  p1b, OUT1 stepped 0.0008 mV and err_mV read 0.0001 mV; with Cint1's switch on the inverse
+  phases, OUT1 ran to the rail in both copies and err_mV read 0.017 mV at tt and 2.3 mV only at
+  ff_hot (int1_settle, schematic). Cause: the row compares OUT1 with its own final value, which
+  a dead integrator reaches at once. Fix: int1_settle also prints ``step_ratio``, OUT1's step
+  over VDD times its capacitor ratio, and a row of its own (int1_step, 0.9 to 1.1) holds it;
+  the design reads 0.988 / 1.007 / 0.959 at tt / ss_cold / ff_hot on the extracted qc_int1.
+- **ota1_noise stopped on the extracted qc_int1.** Cause: it named each device's spectrum, and
+  the extraction renumbers qc_int1's devices. Fix: the deck writes its noise plot and
+  ``bench/noise_parts.py`` ranks every device's total at 100 kHz, grouping devices of one size
+  under one parent (the extraction splits m = 8 into eight instances).
+- **16-cycle probes at three codes chose BASE off the best on five dies of the trim sweep.**
+  Cause: a 16-cycle conversion's residue is four times a 32-cycle one's. Fix: the probes keep
+  32 cycles and run at BASE 30 only, where one of C_lo and C_hi stays within the loop's range
+  from MIM 0.9 to 1.1; that halves step 1's cycles but one die of the sweep (MIM 0.93) then
+  takes BASE 37 where 38 leaves |x| 0.005 lower, a listed miss.
+- **Macro runs stopped with "timestep too small" on CLK edges once the strobe had moved.**
+  24-cycle conversions (tt, Cx = 2.05 pF, BASE 30, merged design) stopped 3 ns into a CLK edge
+  with a 2.5e-19 s step, naming the bias node, after 1 to 21 cycles: with the SPARSE solver at
+  XSPICE's forced trtol of 1 (three runs), at trtol 7 (four runs), with the 1 TOhm shunt at
+  either trtol (three of five runs), with chgtol 1e-15 (one of three), minbreak 1 ps or gmin
+  1e-10 (one each), and with KLU at trtol 1 (one run). reltol 3e-4 and trtol 14 stopped too;
+  reltol 1e-3 and trap integration ran on but lost the loop (wrong bits). Cause: not found; the
+  last accepted points before each stop show only CLK ramping, and any change of setting moves
+  the stop to another edge. Fix: the macro benches (convert, startup) run KLU with trtol 7,
+  which ran 24-cycle conversions at tt, ss_cold and ff_hot and the start-up bench at all three;
+  convert runs a stopped conversion once more at a 100 ns largest step, and prints the count as
+  ``reruns``.
 
 Layout
 ------
