@@ -147,17 +147,18 @@ Benches and netlists
   from MIM 0.9 to 1.1; that halves step 1's cycles but one die of the sweep (MIM 0.93) then
   takes BASE 37 where 38 leaves |x| 0.005 lower, a listed miss.
 - **Macro runs stopped with "timestep too small" on CLK edges once the strobe had moved.**
-  24-cycle conversions (tt, Cx = 2.05 pF, BASE 30, merged design) stopped 3 ns into a CLK edge
-  with a 2.5e-19 s step, naming the bias node, after 1 to 21 cycles: with the SPARSE solver at
-  XSPICE's forced trtol of 1 (three runs), at trtol 7 (four runs), with the 1 TOhm shunt at
-  either trtol (three of five runs), with chgtol 1e-15 (one of three), minbreak 1 ps or gmin
-  1e-10 (one each), and with KLU at trtol 1 (one run). reltol 3e-4 and trtol 14 stopped too;
-  reltol 1e-3 and trap integration ran on but lost the loop (wrong bits). Cause: not found; the
-  last accepted points before each stop show only CLK ramping, and any change of setting moves
-  the stop to another edge. Fix: the macro benches (convert, startup) run KLU with trtol 7,
-  which ran 24-cycle conversions at tt, ss_cold and ff_hot and the start-up bench at all three;
-  convert runs a stopped conversion once more at a 100 ns largest step, and prints the count as
-  ``reruns``.
+  24-cycle conversions (Cx = 2.05 pF, BASE 30, plain ngspice on the convert deck) stopped 3 ns
+  into a CLK edge with a 2.5e-19 s step, naming the bias node, after 1 to 21 cycles. With the
+  new clock generator, stopped runs over all that were tried: the SPARSE solver at XSPICE's
+  forced trtol of 1, two of two; at trtol 7, two of two; with the 1 TOhm shunt, one of two at
+  trtol 1 and one of one at trtol 7; chgtol 1e-15, one of four; minbreak 1 ps, gmin 1e-10 and
+  KLU at trtol 1, one of one each. On the first landing's circuit reltol 3e-4 and trtol 14
+  stopped too, and reltol 1e-3 and trap integration ran on but lost the loop (wrong bits).
+  Cause: not found; the last accepted points before a stop show only CLK ramping, and any
+  change of setting moves the stop to another edge. Fix: the macro benches (convert, startup)
+  run KLU at trtol 7, which ran the 24-cycle conversion at tt, ss_cold and ff_hot and the
+  start-up bench at all three without a stop; convert runs a stopped conversion once more at a
+  100 ns largest step and prints the count as ``reruns``.
 
 Layout
 ------
