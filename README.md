@@ -61,9 +61,10 @@ taken at the end of cycle k - 1, the first being the reset cycle's. With d = 2 b
 
 where d_0 is the reset cycle's decision.
 
-and the trim (`querycap.trim`) takes two 32-cycle probes at three BASE codes, estimates the MIM
-scale of the die, chooses the BASE code that centres 2.00 pF, then fits offset and gain from two
-96-cycle conversions of 1.90 and 2.10 pF at the tester's conditions (1.2 V, 27 C).
+The trim (`querycap.trim`) takes two 32-cycle probes of 1.90 and 2.10 pF at BASE 30, estimates
+the MIM scale of the die from the probe that stays within the loop's range, chooses the BASE code
+that centres 2.00 pF, then fits offset and gain from two 96-cycle conversions of 1.90 and 2.10 pF
+at the tester's conditions (1.2 V, 27 C).
 
 ## Results
 
