@@ -129,3 +129,87 @@ Second review
        bypassed while idle); OTA1 runs at 8 uA with a 160u/1u P input.
      - ``ota1_noise``: 15.2 / 11.9 / 17.7 nV/rtHz at tt / ss_cold / ff_hot (schematic), with
        its largest contributors printed.
+
+Review of the first landing
+---------------------------
+
+A review of the first landing read its netlists, benches and pending list, and the waveforms of
+a 24-cycle conversion at tt. Each case below comes from it or from this work on it. Figures name
+their run: CI is the clean-clone ``bash .ci/run`` given in the README's CI section, on the
+extracted qc_int1 and the other cells' schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR10
+     - The strobe rose 22 ns after p2 fell, when Cint2's switch was open and OUT2 an open-loop
+       inverter output; inputs 1 to 10 mV above REF2 were decided 0.
+     - serious
+     - The strobe follows CLK's rise while p2 is high; p2 falls on CLK delayed by three
+       long-channel stages; qc_cmp holds the bit in a latch open only while p2 and p2d are low.
+     - ``clkgen_timing``: strobe 26.1 / 26.1 / 28.3 ns ahead of p2's fall at tt / ss_cold /
+       ff_hot; ``cmp_decide`` with OTA2 holding OUT2: threshold -0.13 / -2.38 / +1.75 mV
+       (schematic, commit e9eea33); convert.
+   * - DR11
+     - OTA1 read 29.7 / 16.0 / 34.2 nV/rtHz at 100 kHz with the bias diode in the deck.
+     - serious
+     - qc_bias filters OTA1's starving gate (32 MOhm rhigh, 10 pF, bypassed while idle); OTA1
+       runs at 8 uA with a 160u/1u P input.
+     - ``ota1_noise`` at every corner, on the extracted qc_int1, with its six largest parts
+       printed (``bench/noise_parts.py``).
+   * - DR12
+     - CI took about 470 core-minutes, about four hours on a 2-core machine.
+     - serious
+     - XSPICE's trtol left at 7 with KLU; the trim probes at one code, not three; the 1 TOhm
+       shunt removed. The budget of 160 core-minutes is not reached; the README records the
+       CPU time and each bench's share.
+     - The CI run's CPU time in the README.
+   * - DR13
+     - VG dipped about 145 mV at each p2 edge; CXD's driver was slow for 7 pF.
+     - minor
+     - CXD's driver 2u P and 0.5u N. What is left comes from Cref's plate switch.
+     - ``int1_settle`` prints VG's excursion at both edges: 29.6 / 25.5 / 34.9 mV worst
+       (schematic, commit e9eea33); crossings.
+   * - DR14
+     - ota1_ac's transfer fixture rested OUT1 0.38 V off the trip at ff_hot through 1 GOhm
+       and leakage; 0.55 nA into VG costs about 1 fF of Cx at 105 C.
+     - serious
+     - A 10 GH inductor holds OUT1 at the trip in ota1_ac and int2_ac, which print the offset;
+       ``vg_leak_nA`` is printed at every corner. The leakage is the P input's gate
+       tunnelling, and rose with the wider input (0.64 nA at ff_hot, schematic).
+     - ``ota1_ac`` and ``int2_ac`` at every corner; ``tests/test_loopgain.py`` checks the
+       double injection against two-pole loops of known margin.
+   * - DR15
+     - A gate filter is noisy and slow, and the rest of OTA1's noise stayed near 23 nV.
+     - serious
+     - fp/C = 5e13 with rhigh; the filter is bypassed while busy is low; 8 uA in OTA1.
+     - ``ota1_noise``; ``startup``.
+   * - DR16
+     - A p2 fall that waits on the latch would stall the clock on a metastable decision.
+     - minor
+     - A fixed delay (three long-channel stages), sized for ss_cold.
+     - ``clkgen_timing`` and ``cmp_decide`` at every corner.
+   * - DR17
+     - A probe's residue and 1 mV of offset can take |Cx - Coff| to 130 fF.
+     - minor
+     - Budgeted at 130 fF, inside the loop's 150 fF.
+     - ``tests/test_trim.py`` over the MIM sweep.
+   * - DR18
+     - The settling row passed a dead integrator: with a switch on the wrong phase OUT1 has no
+       step, or runs to the rail, and still sits within 1 mV of its own final value.
+     - serious
+     - int1_settle prints the step against its capacitor ratio, held by its own row
+       (int1_step, 0.9 to 1.1).
+     - int1_step at every corner; the planted fault ``tests/faults/cxd_gate_on_p2d.patch``.
+   * - DR19
+     - Macro runs stopped with "timestep too small" on CLK edges after the strobe moved.
+     - serious
+     - KLU at trtol 7 in the macro benches; a stopped conversion is run once more at a 100 ns
+       largest step and counted.
+     - convert's ``reruns`` figure in CI; startup.
