@@ -47,8 +47,7 @@ cbs bs 0 200f
 cbusy busy 0 50f
 cdone done 0 50f
 
-* KLU, and XSPICE's trtol left at 7, as in the convert bench: with the SPARSE solver, or the
-* trtol of 1 that XSPICE forces, macro runs stopped on CLK edges with 'timestep too small'.
+* XSPICE's trtol left at 7 and KLU, as in the convert bench.
 .option klu xtrtol=7
 
 .save v(cxs) v(ibias) v(xq.out2) v(xq.ref2)

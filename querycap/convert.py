@@ -97,8 +97,7 @@ def deck(conversion, header_path, netlist_path, max_step_ns=MAX_STEP_NS[0]):
     lines = [
         f"querycap conversion: {c.name}, Cx = {c.cx_pf} pF, BASE = {c.base}, {c.cycles} cycles",
         f".include {header_path}",
-        "* KLU, and XSPICE's trtol left at 7: with the SPARSE solver, or with the trtol of 1 that",
-        "* XSPICE forces, conversions stopped on CLK edges with 'timestep too small' at the bias node.",
+        "* XSPICE forces trtol to 1; left at 7 it gave the same bits with half the time points.",
         ".option klu xtrtol=7",
         f".include {netlist_path}",
         f".include {STDCELLS}",
