@@ -210,6 +210,6 @@ extracted qc_int1 and the other cells' schematics.
    * - DR19
      - Macro runs stopped with "timestep too small" on CLK edges after the strobe moved.
      - serious
-     - KLU at trtol 7 in the macro benches; a stopped conversion is run once more at a 100 ns
-       largest step and counted.
+     - abstol 10 pA in the sign-off's spice options; a stopped conversion is run once more at
+       a 100 ns largest step and counted.
      - convert's ``reruns`` figure in CI; startup.

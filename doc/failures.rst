@@ -147,18 +147,19 @@ Benches and netlists
   from MIM 0.9 to 1.1; that halves step 1's cycles but one die of the sweep (MIM 0.93) then
   takes BASE 37 where 38 leaves |x| 0.005 lower, a listed miss.
 - **Macro runs stopped with "timestep too small" on CLK edges once the strobe had moved.**
-  24-cycle conversions (Cx = 2.05 pF, BASE 30, plain ngspice on the convert deck) stopped 3 ns
-  into a CLK edge with a 2.5e-19 s step, naming the bias node, after 1 to 21 cycles. With the
-  new clock generator, stopped runs over all that were tried: the SPARSE solver at XSPICE's
-  forced trtol of 1, two of two; at trtol 7, two of two; with the 1 TOhm shunt, one of two at
-  trtol 1 and one of one at trtol 7; chgtol 1e-15, one of four; minbreak 1 ps, gmin 1e-10 and
-  KLU at trtol 1, one of one each. On the first landing's circuit reltol 3e-4 and trtol 14
-  stopped too, and reltol 1e-3 and trap integration ran on but lost the loop (wrong bits).
-  Cause: not found; the last accepted points before a stop show only CLK ramping, and any
-  change of setting moves the stop to another edge. Fix: the macro benches (convert, startup)
-  run KLU at trtol 7, which ran the 24-cycle conversion at tt, ss_cold and ff_hot and the
-  start-up bench at all three without a stop; convert runs a stopped conversion once more at a
-  100 ns largest step and prints the count as ``reruns``.
+  24-cycle conversions (Cx = 2.05 pF, BASE 30, plain ngspice on the convert deck) stopped a few
+  nanoseconds into a CLK edge with a 2.5e-19 s step, mostly naming the bias node, after 1 to 21
+  cycles; with the new clock generator every setting tried stopped in some run: the SPARSE and
+  KLU solvers, trtol 1 and 7, the 1 TOhm shunt, chgtol 1e-15, minbreak 1 ps, gmin 1e-10 and
+  longer digital delays. In a first clean-clone CI run with KLU at trtol 7, three of the six
+  probes stopped (one 0.2 us into the supply ramp). reltol 3e-4 and trtol 14 stopped too on the
+  first landing's circuit, and reltol 1e-3 and trap integration ran on but lost the loop (wrong
+  bits). Cause: Newton's current test at the default abstol of 1 pA; the last accepted points
+  show only CLK ramping, and the step then fails down to the minimum. Fix: abstol 10 pA in the
+  sign-off's spice options, against a 1 uA bias; the deterministic stop at 2.503 us and the
+  three probes that stopped in CI then ran through. The macro benches keep XSPICE's trtol at 7
+  (same bits as at 1, half the time points) with KLU, and convert still runs a stopped
+  conversion once more at a 100 ns largest step and prints the count as ``reruns``.
 
 Layout
 ------
