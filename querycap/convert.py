@@ -27,7 +27,7 @@ TEST_PF = (1.92, 2.00, 2.08)
 CP1_PF = 5.0
 CP2_PF = 5.0
 RX_OHM = 10e9
-MAX_STEP_NS = (200, 100)  # the largest time step; a run stopped by "timestep too small" is rerun at the next
+MAX_STEP_NS = (200, 100, 50)  # largest time steps; a run stopped by "timestep too small" is rerun at the next
 LEN_CODE = {96: (0, 0), 256: (0, 1), 512: (1, 0), 1024: (1, 1)}
 
 
