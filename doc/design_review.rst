@@ -210,6 +210,6 @@ extracted qc_int1 and the other cells' schematics.
    * - DR19
      - Macro runs stopped with "timestep too small" on CLK edges after the strobe moved.
      - serious
-     - abstol 10 pA in the sign-off's spice options; a stopped conversion is run once more at
-       a 100 ns largest step and counted.
+     - Cause not found. abstol 10 pA; a stopped conversion is run again at 100 and then 50 ns
+       largest steps, and counted.
      - convert's ``reruns`` figure in CI; startup.

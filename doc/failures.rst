@@ -150,16 +150,17 @@ Benches and netlists
   24-cycle conversions (Cx = 2.05 pF, BASE 30, plain ngspice on the convert deck) stopped a few
   nanoseconds into a CLK edge with a 2.5e-19 s step, mostly naming the bias node, after 1 to 21
   cycles; with the new clock generator every setting tried stopped in some run: the SPARSE and
-  KLU solvers, trtol 1 and 7, the 1 TOhm shunt, chgtol 1e-15, minbreak 1 ps, gmin 1e-10 and
-  longer digital delays. In a first clean-clone CI run with KLU at trtol 7, three of the six
-  probes stopped (one 0.2 us into the supply ramp). reltol 3e-4 and trtol 14 stopped too on the
-  first landing's circuit, and reltol 1e-3 and trap integration ran on but lost the loop (wrong
-  bits). Cause: Newton's current test at the default abstol of 1 pA; the last accepted points
-  show only CLK ramping, and the step then fails down to the minimum. Fix: abstol 10 pA in the
-  sign-off's spice options, against a 1 uA bias; the deterministic stop at 2.503 us and the
-  three probes that stopped in CI then ran through. The macro benches keep XSPICE's trtol at 7
-  (same bits as at 1, half the time points) with KLU, and convert still runs a stopped
-  conversion once more at a 100 ns largest step and prints the count as ``reruns``.
+  KLU solvers, trtol 1 and 7, the 1 TOhm shunt, chgtol 1e-15, minbreak 1 ps, gmin 1e-10,
+  longer digital delays, vntol 10 uV and abstol 10 pA. Each change moved the stop to another
+  edge, and some edges (67.5 us at tt) stopped under four different settings. In a clean-clone
+  CI run with KLU at trtol 7 three of the six probes stopped, one 0.2 us into the supply ramp;
+  with abstol 10 pA added, those three probes ran through. reltol 3e-4 and trtol 14 stopped on
+  the first landing's circuit too, and reltol 1e-3 and trap integration ran on but lost the loop
+  (wrong bits). Cause: not found; the last accepted points before a stop show only CLK ramping,
+  and Newton then fails down to the smallest step. What stands: abstol 10 pA against the 1 uA
+  bias, XSPICE's trtol at 7 (same bits as at 1, half the time points) with KLU in the macro
+  benches, and convert runs a stopped conversion again at 100 and then 50 ns largest steps and
+  prints the count as ``reruns``. A stop in all three still fails the bench.
 
 Layout
 ------
