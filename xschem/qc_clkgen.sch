@@ -284,7 +284,7 @@ C {lab_pin.sym} 2120 1570 0 1 {name=l141 lab=vdd}
 C {lab_pin.sym} 2120 1630 0 1 {name=l142 lab=p1x}
 C {lab_pin.sym} 2080 1600 0 0 {name=l143 lab=g1c}
 C {lab_pin.sym} 2120 1600 0 1 {name=l144 lab=vdd}
-T {phase 2: enable waits for p1d delayed, ends on CLK delayed} -40 1870 0 0 0.4 0.4 {}
+T {phase 2: enable waits for p1d delayed} -40 1870 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=N2na l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -298,7 +298,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 320 1970 0 1 {name=l149 lab=x2}
 C {lab_pin.sym} 320 2030 0 1 {name=l150 lab=vss}
-C {lab_pin.sym} 280 2000 0 0 {name=l151 lab=ckd}
+C {lab_pin.sym} 280 2000 0 0 {name=l151 lab=cki}
 C {lab_pin.sym} 320 2000 0 1 {name=l152 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2000 0 0 {name=N2pa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -312,7 +312,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 920 1970 0 1 {name=l157 lab=n2_m}
 C {lab_pin.sym} 920 2030 0 1 {name=l158 lab=x2}
-C {lab_pin.sym} 880 2000 0 0 {name=l159 lab=ckd}
+C {lab_pin.sym} 880 2000 0 0 {name=l159 lab=cki}
 C {lab_pin.sym} 920 2000 0 1 {name=l160 lab=vdd}
 T {phase 2: drivers} -40 2270 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=A2n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -507,19 +507,33 @@ C {lab_pin.sym} 2120 3170 0 1 {name=l261 lab=vdd}
 C {lab_pin.sym} 2120 3230 0 1 {name=l262 lab=p2x}
 C {lab_pin.sym} 2080 3200 0 0 {name=l263 lab=g2c}
 C {lab_pin.sym} 2120 3200 0 1 {name=l264 lab=vdd}
-T {strobe: on CLK rise, while p2 is still high} -40 3470 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3600 0 0 {name=NSn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {strobe: clk high and p2d low for two delay stages} -40 3470 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=NSna l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 20 3570 0 1 {name=l265 lab=sx}
+C {lab_pin.sym} 20 3630 0 1 {name=l266 lab=vss}
+C {lab_pin.sym} -20 3600 0 0 {name=l267 lab=g2b}
+C {lab_pin.sym} 20 3600 0 1 {name=l268 lab=vss}
+T {taps the gap chain half way} -60 3645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3600 0 0 {name=NSnb l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 320 3570 0 1 {name=l269 lab=sx}
 C {lab_pin.sym} 320 3630 0 1 {name=l270 lab=vss}
 C {lab_pin.sym} 280 3600 0 0 {name=l271 lab=ckb}
 C {lab_pin.sym} 320 3600 0 1 {name=l272 lab=vss}
-T {strobe: three stages from ckb} 240 3645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3600 0 0 {name=NSp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3600 0 0 {name=NSpa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 920 3570 0 1 {name=l277 lab=vdd}
+C {lab_pin.sym} 620 3570 0 1 {name=l273 lab=vdd}
+C {lab_pin.sym} 620 3630 0 1 {name=l274 lab=ns_m}
+C {lab_pin.sym} 580 3600 0 0 {name=l275 lab=g2b}
+C {lab_pin.sym} 620 3600 0 1 {name=l276 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3600 0 0 {name=NSpb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 920 3570 0 1 {name=l277 lab=ns_m}
 C {lab_pin.sym} 920 3630 0 1 {name=l278 lab=sx}
 C {lab_pin.sym} 880 3600 0 0 {name=l279 lab=ckb}
 C {lab_pin.sym} 920 3600 0 1 {name=l280 lab=vdd}
@@ -552,47 +566,3 @@ C {lab_pin.sym} 2120 3570 0 1 {name=l293 lab=vdd}
 C {lab_pin.sym} 2120 3630 0 1 {name=l294 lab=strobe}
 C {lab_pin.sym} 2080 3600 0 0 {name=l295 lab=sy}
 C {lab_pin.sym} 2120 3600 0 1 {name=l296 lab=vdd}
-T {phase 2: held high for the comparator} -40 3870 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4000 0 0 {name=Kan l=7.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 20 3970 0 1 {name=l900 lab=kd1}
-C {lab_pin.sym} 20 4030 0 1 {name=l901 lab=vss}
-C {lab_pin.sym} -20 4000 0 0 {name=l902 lab=ckb}
-C {lab_pin.sym} 20 4000 0 1 {name=l903 lab=vss}
-T {long L: p2 ends 26 to 28 ns after the strobe at every corner, against a decision under 5 ns} -60 4045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 4000 0 0 {name=Kap l=3.75u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 320 3970 0 1 {name=l904 lab=vdd}
-C {lab_pin.sym} 320 4030 0 1 {name=l905 lab=kd1}
-C {lab_pin.sym} 280 4000 0 0 {name=l906 lab=ckb}
-C {lab_pin.sym} 320 4000 0 1 {name=l907 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 4000 0 0 {name=Kbn l=7.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 620 3970 0 1 {name=l908 lab=kd2}
-C {lab_pin.sym} 620 4030 0 1 {name=l909 lab=vss}
-C {lab_pin.sym} 580 4000 0 0 {name=l910 lab=kd1}
-C {lab_pin.sym} 620 4000 0 1 {name=l911 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 4000 0 0 {name=Kbp l=3.75u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 920 3970 0 1 {name=l912 lab=vdd}
-C {lab_pin.sym} 920 4030 0 1 {name=l913 lab=kd2}
-C {lab_pin.sym} 880 4000 0 0 {name=l914 lab=kd1}
-C {lab_pin.sym} 920 4000 0 1 {name=l915 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4000 0 0 {name=Kcn l=7.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1220 3970 0 1 {name=l916 lab=ckd}
-C {lab_pin.sym} 1220 4030 0 1 {name=l917 lab=vss}
-C {lab_pin.sym} 1180 4000 0 0 {name=l918 lab=kd2}
-C {lab_pin.sym} 1220 4000 0 1 {name=l919 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 4000 0 0 {name=Kcp l=3.75u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1520 3970 0 1 {name=l920 lab=vdd}
-C {lab_pin.sym} 1520 4030 0 1 {name=l921 lab=ckd}
-C {lab_pin.sym} 1480 4000 0 0 {name=l922 lab=kd2}
-C {lab_pin.sym} 1520 4000 0 1 {name=l923 lab=vdd}
