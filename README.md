@@ -45,17 +45,14 @@ no earlier than that.
 
 ## Operation
 
-Each clock cycle starts on CLK's rising edge with p1, the auto-zero phase, which follows the end of
-the last p2 and its gap, and ends with p2, the transfer phase. In p2 the element's driven plate
-rises, the selected baseline units fall and Cref's plate moves by -VDD (2 bs - 1), so Cint1 receives
-VDD (Cx - Coff - d Cref). CLK's rising edge strobes the comparator while p2 is still high, so OTA2
-holds OUT2 through Cint2 while it decides, and bs = 1 when OUT2 > REF2. p2 ends about 26 ns later,
-on CLK delayed by three long-channel stages, whether or not the latch has resolved, so a metastable
-decision cannot stall the clock. The new bit waits in an output latch that opens only once p2 and
-p2d are both low, so the reference plates and the BS pin take it from p1 on and never within the p2
-that produced it. BS changes about 30 ns after CLK's rise and holds for the rest of the cycle. A
-conversion starts with one reset cycle. The bit applied in cycle k (k = 1 to N) is the decision
-taken at the end of cycle k - 1, the first being the reset cycle's. With d = 2 bs - 1 the decoder is
+Each clock cycle starts on CLK's rising edge with p1, the auto-zero phase, and ends with p2, the
+transfer phase. In p2 the element's driven plate rises, the selected baseline units fall and Cref's
+plate moves by -VDD (2 bs - 1), so Cint1 receives VDD (Cx - Coff - d Cref). CLK's rise ends p2, and
+the comparator is strobed about 23 ns later, in the gap before p1; bs = 1 when OUT2 > REF2. The bit
+passes an output latch that is open only while p2 and p2d are both low, so the reference plates
+never take a new bit within a p2. A conversion starts with one reset cycle. The bit applied in
+cycle k (k = 1 to N) is the decision taken at the end of cycle k - 1, the first being the reset
+cycle's. With d = 2 bs - 1 the decoder is
 
     D = sum over j = 0 .. N-1 of (N - j + 1) d_j,   x = D / (N (N + 1) / 2),   Cx = offset + gain x
 
@@ -105,38 +102,6 @@ ota1_noise 15.2 / 11.9 / 17.7 nV/rtHz; ota1_gain 64.5 / 59.7 / 51.5 dB; transfer
 drift from the trim conditions of at most 0.015 mV; the leakage into VG at its trip
 (``vg_leak_nA`` in ota1_ac) 0.18 / 0.05 / 0.64 nA; startup 4.98 us at each corner. The
 convert bench was not rerun, so the function and supply-current rows above predate the change.
-
-### Clock and comparator timing
-
-These benches have no row of their own. Figures are on the schematics (`signoff sim`, commit
-e9eea33), each bench at the corner named.
-
-| Figure | Bench | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Strobe ahead of p2's fall (ns) | clkgen_timing | 26.1 | 26.1 | 28.3 |
-| Gap p2d to p1, p1d to p2 (ns) | clkgen_timing | 35.2, 35.1 | 35.7, 35.7 | 38.5, 38.4 |
-| p1, p2 width (us) | clkgen_timing | 2.437, 2.487 | 2.435, 2.486 | 2.431, 2.486 |
-| Clock generator supply current (uA) | clkgen_timing | 0.34 | 0.29 | 0.60 |
-| Comparator threshold against REF2, OTA2 holding OUT2 (mV) | cmp_decide | -0.13 | -2.38 | +1.75 |
-| Decision time at the threshold, strobe to the SR latch's inputs (ns) | cmp_decide | 0.46 | 3.58 | 0.25 |
-| p2's fall after the decision (ns) | cmp_decide | 25.7 | 22.7 | 28.1 |
-| VG excursion at the p2 and p1 plate edges, worst (mV) | int1_settle | 29.6 | 25.5 | 34.9 |
-| OUT1 above its auto-zero level while it steps down (mV) | int1_settle | 2.8 | 1.9 | 5.1 |
-| OUT1 error at the end of p2 (mV) | int1_settle | 0.26 | 0.14 | 0.56 |
-
-cmp_decide bisects the OUT1 step over ten runs, so the threshold is known to 0.06 mV. The clock
-generator's current at ff_hot is over the plan's 0.5 uA; it drew 0.57 uA there before the strobe
-moved (the same bench on the previous schematic, plain ngspice). About 0.27 uA of it charges
-the bench's 1 pF of phase loads at 1.32 V and 200 kHz; internal switching, the crowbar current of
-the slow-edged delay stages and leakage at 105 C make up the rest.
-
-A 24-cycle conversion at tt (Cx = 2.00 pF, BASE 30, schematics, built by `querycap.convert`'s
-deck and run outside CI on commit e9eea33) decoded x = -0.0067 with BS toggling
-(011001100101100110010110) and 11.1 uA from VDD. At each of its 27 strobes p2 was high and fell
-25.7 ns later, every bit had the sign of OUT2 - REF2 at its strobe (the smallest was +0.53 mV,
-decided 1), and bs moved only while p2 and p2d were low, 28.8 ns after the strobe. The worst VG
-dip at a p2 edge was 80 mV and OUT1 peaked at 0.737 V, against 152 mV and 0.894 V with the
-previous CXD driver and the same bits.
 
 ## Layout of the first integrator
 
