@@ -158,7 +158,8 @@ The tests, which `.ci/run` calls:
 The project needs `signoff`, the sign-off command installed on the machine. Only SIGNOFF PASS, its
 last line, is signed off; SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`. It also needs ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog 13,
-the IHP SG13G2 kit under `PDK_ROOT`, and Python 3 with NumPy and pytest.
+KLayout (which draws qc_int1 and, with Magic and netgen, serves the sign-off's DRC, LVS and
+extraction), the IHP SG13G2 kit under `PDK_ROOT`, and Python 3 with NumPy and pytest.
 
 ## CI
 
