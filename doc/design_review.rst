@@ -151,11 +151,13 @@ extracted qc_int1 and the other cells' schematics.
      - The strobe rose 22 ns after p2 fell, when Cint2's switch was open and OUT2 an open-loop
        inverter output; inputs 1 to 10 mV above REF2 were decided 0.
      - serious
-     - The strobe follows CLK's rise while p2 is high; p2 falls on CLK delayed by three
-       long-channel stages; qc_cmp holds the bit in a latch open only while p2 and p2d are low.
-     - ``clkgen_timing``: strobe 26.1 / 26.1 / 28.3 ns ahead of p2's fall at tt / ss_cold /
-       ff_hot; ``cmp_decide`` with OTA2 holding OUT2: threshold -0.13 / -2.38 / +1.75 mV
-       (schematic, commit e9eea33); convert.
+     - Open. A clock generator that strobed on CLK's rise while p2 was high, with p2 falling on
+       CLK delayed by three long-channel stages, placed the strobe 26.1 / 26.1 / 28.3 ns ahead of
+       p2's fall at tt / ss_cold / ff_hot (clkgen_timing, schematic, commit e9eea33), but the
+       macro's transient runs then stopped with "timestep too small" on CLK edges, and it was
+       taken back. What stays is qc_cmp's output latch, open only while p2 and p2d are low.
+     - ``clkgen_timing`` prints the strobe's lead on p2's fall (negative now); listed in the
+       pending list as strobe_timing.
    * - DR11
      - OTA1 read 29.7 / 16.0 / 34.2 nV/rtHz at 100 kHz with the bias diode in the deck.
      - serious
@@ -174,8 +176,7 @@ extracted qc_int1 and the other cells' schematics.
      - VG dipped about 145 mV at each p2 edge; CXD's driver was slow for 7 pF.
      - minor
      - CXD's driver 2u P and 0.5u N. What is left comes from Cref's plate switch.
-     - ``int1_settle`` prints VG's excursion at both edges: 29.6 / 25.5 / 34.9 mV worst
-       (schematic, commit e9eea33); crossings.
+     - ``int1_settle`` prints VG's excursion at both edges; crossings.
    * - DR14
      - ota1_ac's transfer fixture rested OUT1 0.38 V off the trip at ff_hot through 1 GOhm
        and leakage; 0.55 nA into VG costs about 1 fF of Cx at 105 C.
@@ -193,8 +194,9 @@ extracted qc_int1 and the other cells' schematics.
    * - DR16
      - A p2 fall that waits on the latch would stall the clock on a metastable decision.
      - minor
-     - A fixed delay (three long-channel stages), sized for ss_cold.
-     - ``clkgen_timing`` and ``cmp_decide`` at every corner.
+     - Does not arise while the strobe follows p2's fall; the taken-back clock generator used a
+       fixed delay of three long-channel stages.
+     - ``clkgen_timing`` at every corner.
    * - DR17
      - A probe's residue and 1 mV of offset can take |Cx - Coff| to 130 fF.
      - minor
