@@ -30,10 +30,11 @@ Circuits
 - **The comparator decided on a disturbed OUT2.** In a 24-cycle conversion at tt the strobe
   rose 22 ns after p2 fell, and inputs 1 to 10 mV above REF2 were decided 0. Cause: CLK's rise
   reached p2 through fewer gates than the strobe, so Cint2's switch was open and OUT2 was an
-  open-loop inverter output moving tens of mV. Fix: the strobe follows CLK's rise, p2 ends on
+  open-loop inverter output moving tens of mV. Tried: the strobe on CLK's rise, p2 ending on
   CLK delayed by three long-L stages (strobe 26 to 28 ns ahead of p2's fall, clkgen_timing at
-  tt, ss_cold and ff_hot), and qc_cmp holds its bit in a latch that opens only while p2 and
-  p2d are both low, so the reference plates never see a bit within the p2 that made it.
+  tt, ss_cold and ff_hot), and qc_cmp holding its bit in a latch that opens only while p2 and
+  p2d are both low. The latch stays; the clock generator was taken back (below), so the case
+  is open.
 - **VG dipped 107 mV at the p2 edge.** int1_settle at tt (new clock, schematic). Cause: CXD's
   0.5u/0.13u P and 0.3u N took tens of nanoseconds for Cx + Cp1 = 7 pF, while the baseline's
   minimum drivers switch 1.4 to 2 pF in a few. Fix: P 2u and N 0.5u, sized for 7 pF. VG now
@@ -47,7 +48,16 @@ Circuits
   threshold sat +5.5, +0.3 and +7.7 mV above REF2 at tt, ss_cold and ff_hot (cmp_decide).
   Cause: OUT2 is held through Cint2 and Cs2, about 0.4 pF at nanosecond scale, against
   REF2's 1 pF, so the same kick moved OUT2 about 5 mV and REF2 under 1 mV. Fix: dummies of
-  1u, two thirds of M1, which leave -0.3, -2.4 and +1.7 mV.
+  1u, two thirds of M1, which leave -0.3, -2.4 and +1.7 mV. With the strobe back after p2's
+  fall, cmp_decide strobes the comparator from its own source again, with OUT2 from a resistor,
+  and no longer gives this threshold.
+- **With the strobe on CLK's rise, the macro's runs stopped on CLK edges.** 24-cycle
+  conversions stopped with "timestep too small" a few nanoseconds into a CLK edge under every
+  simulator setting tried (see the entry on those stops). Cause: tied to that clock generator,
+  not found further: with the first landing's qc_clkgen and every other cell as now, five
+  24-cycle runs at the failing settings (SPARSE, trtol 1, abstol 1 pA) went through, while the
+  same deck with the new clock generator and the first landing's qc_exc stopped at 67.5 us.
+  Fix: qc_clkgen is the first landing's again; the strobe follows p2's fall by about 23 ns.
 - **OTA1 read 29.7 / 16.0 / 34.2 nV/rtHz at 100 kHz (tt / ss_cold / ff_hot) with its bias
   diode in the deck.** Cause: at 100 kHz the 4 pF rail capacitor does not ground the N input's
   source, so the diode's noise on nb, mirrored into the starving source, and the starving source's
@@ -126,9 +136,10 @@ Benches and netlists
   dozens of cycles. Fix: ten bisection runs of 6.5 us each, at the default chgtol; each run
   reads bs 0.4 us after its decision, about 100 s a corner.
 - **The start-up run stopped 67.5 us in.** ngspice reported "timestep too small" on a clock
-  edge, naming the bias node, after the strobe moved onto CLK's rise (tt, schematic). Cause: the
-  same drifting PULSE breakpoints as in the convert bench. Fix: the start-up bench lists every
-  clock edge in a PWL source; it then settled in 4.98 us at tt.
+  edge, naming the bias node, after the strobe moved onto CLK's rise (tt, schematic). Taken then
+  for the drifting PULSE breakpoints of the convert bench, so the start-up bench lists every
+  clock edge in a PWL source; the later stops on listed edges show that the strobe's clock
+  generator was the cause (below).
 
 - **The settling row passed with no step at all.** With the AZ switch's PMOS on p1 in place of
   p1b, OUT1 stepped 0.0008 mV and err_mV read 0.0001 mV; with Cint1's switch on the inverse
