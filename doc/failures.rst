@@ -54,9 +54,10 @@ Circuits
 - **With the strobe on CLK's rise, the macro's runs stopped on CLK edges.** 24-cycle
   conversions stopped with "timestep too small" a few nanoseconds into a CLK edge under every
   simulator setting tried (see the entry on those stops). Cause: tied to that clock generator,
-  not found further: with the first landing's qc_clkgen and every other cell as now, five
-  24-cycle runs at the failing settings (SPARSE, trtol 1, abstol 1 pA) went through, while the
-  same deck with the new clock generator and the first landing's qc_exc stopped at 67.5 us.
+  not found further. At the failing settings (SPARSE, trtol 1, abstol 1 pA), with the first
+  landing's qc_clkgen and every other cell as now, three 24-cycle runs (1.92, 2.05, 2.08 pF)
+  went through, and two more with the first landing's comparator and excitation too; with the
+  new clock generator and the first landing's qc_exc, two of three stopped (67.5, 112.5 us).
   Fix: qc_clkgen is the first landing's again; the strobe follows p2's fall by about 23 ns.
 - **OTA1 read 29.7 / 16.0 / 34.2 nV/rtHz at 100 kHz (tt / ss_cold / ff_hot) with its bias
   diode in the deck.** Cause: at 100 kHz the 4 pF rail capacitor does not ground the N input's
