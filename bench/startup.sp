@@ -47,9 +47,6 @@ cbs bs 0 200f
 cbusy busy 0 50f
 cdone done 0 50f
 
-* XSPICE's trtol left at 7 and KLU, as in the convert bench.
-.option klu xtrtol=7
-
 .save v(cxs) v(ibias) v(xq.out2) v(xq.ref2)
 .tran 20n 110.2u 0 200n
 

@@ -97,8 +97,6 @@ def deck(conversion, header_path, netlist_path, max_step_ns=MAX_STEP_NS[0]):
     lines = [
         f"querycap conversion: {c.name}, Cx = {c.cx_pf} pF, BASE = {c.base}, {c.cycles} cycles",
         f".include {header_path}",
-        "* XSPICE forces trtol to 1; left at 7 it gave the same bits with half the time points.",
-        ".option klu xtrtol=7",
         f".include {netlist_path}",
         f".include {STDCELLS}",
         f".include {ROOT / 'spice/qc_logic.spice'}",
