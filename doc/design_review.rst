@@ -168,9 +168,10 @@ extracted qc_int1 and the other cells' schematics.
    * - DR12
      - CI took about 470 core-minutes, about four hours on a 2-core machine.
      - serious
-     - XSPICE's trtol left at 7 with KLU; the trim probes at one code, not three; the 1 TOhm
-       shunt removed. The budget of 160 core-minutes is not reached; the README records the
-       CPU time and each bench's share.
+     - The trim probes at one code, not three; the 1 TOhm shunt removed. XSPICE's trtol left at
+       7 halved the time points but stopped conversions at the comparator's strobe, so it was
+       taken back. The budget of 160 core-minutes is not reached; the README records the CPU
+       time and each bench's share.
      - The CI run's CPU time in the README.
    * - DR13
      - VG dipped about 145 mV at each p2 edge; CXD's driver was slow for 7 pF.
@@ -210,8 +211,9 @@ extracted qc_int1 and the other cells' schematics.
        (int1_step, 0.9 to 1.1).
      - int1_step at every corner; the planted fault ``tests/faults/cxd_gate_on_p2d.patch``.
    * - DR19
-     - Macro runs stopped with "timestep too small" on CLK edges after the strobe moved.
+     - Macro runs stopped with "timestep too small" at the comparator's strobe, in most runs
+       with the strobe on CLK's rise and now and then with it after p2's fall.
      - serious
-     - Cause not found. abstol 10 pA; a stopped conversion is run again at 100 and then 50 ns
-       largest steps, and counted.
+     - Cause not found. The strobe after p2's fall and the first landing's simulator settings;
+       a stopped conversion is run again at 100 and then 50 ns largest steps, and counted.
      - convert's ``reruns`` figure in CI; startup.

@@ -158,21 +158,23 @@ Benches and netlists
   32 cycles and run at BASE 30 only, where one of C_lo and C_hi stays within the loop's range
   from MIM 0.9 to 1.1; that halves step 1's cycles but one die of the sweep (MIM 0.93) then
   takes BASE 37 where 38 leaves |x| 0.005 lower, a listed miss.
-- **Macro runs stopped with "timestep too small" on CLK edges once the strobe had moved.**
-  24-cycle conversions (Cx = 2.05 pF, BASE 30, plain ngspice on the convert deck) stopped a few
-  nanoseconds into a CLK edge with a 2.5e-19 s step, mostly naming the bias node, after 1 to 21
-  cycles; with the new clock generator every setting tried stopped in some run: the SPARSE and
+- **Macro runs stopped with "timestep too small" at the comparator's strobe.** 24-cycle
+  conversions (Cx = 2.05 pF, BASE 30, plain ngspice on the convert deck) stopped at a CLK edge
+  with a 2.5e-19 s step, mostly naming the bias node, after 1 to 21 cycles. With the clock
+  generator that strobed on CLK's rise every setting tried stopped in some run: the SPARSE and
   KLU solvers, trtol 1 and 7, the 1 TOhm shunt, chgtol 1e-15, minbreak 1 ps, gmin 1e-10,
-  longer digital delays, vntol 10 uV and abstol 10 pA. Each change moved the stop to another
-  edge, and some edges (67.5 us at tt) stopped under four different settings. In a clean-clone
-  CI run with KLU at trtol 7 three of the six probes stopped, one 0.2 us into the supply ramp;
-  with abstol 10 pA added, those three probes ran through. reltol 3e-4 and trtol 14 stopped on
-  the first landing's circuit too, and reltol 1e-3 and trap integration ran on but lost the loop
-  (wrong bits). Cause: not found; the last accepted points before a stop show only CLK ramping,
-  and Newton then fails down to the smallest step. What stands: abstol 10 pA against the 1 uA
-  bias, XSPICE's trtol at 7 (same bits as at 1, half the time points) with KLU in the macro
-  benches, and convert runs a stopped conversion again at 100 and then 50 ns largest steps and
-  prints the count as ``reruns``. A stop in all three still fails the bench.
+  longer digital delays, vntol 10 uV and abstol 10 pA; each change moved the stop to another
+  edge. With the first landing's clock generator back, the SPARSE solver at XSPICE's trtol of 1
+  ran five of five such runs through, and KLU at trtol 7 with abstol 10 pA four of four, but in
+  a clean-clone CI run at those last settings one probe at tt stopped twice, 52.5 and 97.5 us
+  in, 26 ns after CLK's rise, where the strobe now fires. On the first landing's circuit
+  reltol 3e-4 and trtol 14 stopped too, and reltol 1e-3 and trap integration ran on but lost the
+  loop (wrong bits). Cause: not found beyond its place, the comparator's strobe; the last
+  accepted points before a stop show only CLK ramping. What stands: the first landing's
+  settings (SPARSE, reltol 1e-4, gear, XSPICE's trtol of 1), without the 1 TOhm shunt, and
+  convert runs a stopped conversion again at 100 and then 50 ns largest steps and prints the
+  count as ``reruns``. A stop in all three still fails the bench. XSPICE's trtol at 7 would
+  have halved the time points (same bits in a 24-cycle run on the first landing's circuit).
 
 Layout
 ------
