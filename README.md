@@ -8,9 +8,10 @@ cascoded, current-starved, class-AB inverter OTA whose auto-zeroed virtual groun
 offset and flicker noise. A production trim at the tester chooses the baseline code of the die and
 writes its offset and gain.
 
-The whole modulator converts at typical as transistors (schematics with estimated wire loads), with
-the sequencer's RTL running inside ngspice. The first integrator is drawn, and every bench simulates
-its extraction. The model, the decoder RTL and its flow follow.
+The whole modulator converts at all three corners as transistors, with the sequencer's RTL running
+inside ngspice. The first integrator is drawn and passes DRC and LVS, and every bench simulates its
+extraction; the other cells are schematics with estimated wire loads. The model, the decoder RTL
+and its flow follow.
 
 ## Block diagram
 
@@ -34,7 +35,7 @@ its extraction. The model, the decoder RTL and its flow follow.
 | qc_int1 | OTA1, AZ, Cint1 and its switch, reset, Cref | `xschem/qc_int1.sch`, drawn by `layout/qc_int1.py` |
 | qc_int2 | OTA2, AZ, Cs2, Cint2, Cref2, REF2 replica | `xschem/qc_int2.sch` |
 | qc_cmp | StrongARM, SR latch, output latch open while p2 and p2d are low | `xschem/qc_cmp.sch` |
-| qc_clkgen | non-overlapping phases; the strobe on CLK's rise, before p2 falls | `xschem/qc_clkgen.sch` |
+| qc_clkgen | non-overlapping phases and the strobe, about 23 ns after p2 falls | `xschem/qc_clkgen.sch` |
 | querycap | the macro, leaves joined, estimated wire loads | `spice/querycap.spice` |
 | qc_logic | sequencer RTL in d_cosim, kit output buffers | `rtl/qc_ctrl.sv`, `spice/qc_logic.spice` |
 
