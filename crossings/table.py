@@ -25,19 +25,21 @@ def figures(log):
     return found
 
 
-def bench_table(folder, bench):
-    """Figure by corner; a corner with several samples gives the least and greatest."""
+def bench_table(folder, bench, missing):
+    """Figure by corner; a corner with several samples gives the least and greatest.
+
+    A corner whose run is missing or printed no figure is added to `missing` and shown as such.
+    """
     by_corner = {}
     for corner in CORNERS:
-        logs = sorted((folder / bench).glob(f"{corner}*/**/run.log")) + sorted((folder / bench).glob(f"{corner}*/run.log"))
-        if not logs:
-            raise SystemExit(f"crossings: no run of {bench} at {corner} under {folder}")
+        logs = [log for name in ("run.log", "post.log")
+                for log in sorted((folder / bench).glob(f"{corner}*/**/{name}")) + sorted((folder / bench).glob(f"{corner}*/{name}"))]
         values = {}
         for log in dict.fromkeys(logs):
             for name, value in figures(log).items():
                 values.setdefault(name, []).append(value)
         if not values:
-            raise SystemExit(f"crossings: {bench} at {corner} printed no figure")
+            missing.append(f"{bench} at {corner}")
         by_corner[corner] = values
     names = sorted({name for values in by_corner.values() for name in values})
     rows = []
@@ -45,7 +47,9 @@ def bench_table(folder, bench):
         cells = []
         for corner in CORNERS:
             values = by_corner[corner].get(name)
-            if not values:
+            if not by_corner[corner]:
+                cells.append("not run")
+            elif not values:
                 cells.append("")
             elif len(values) == 1:
                 cells.append(f"{values[0]:.4g}")
@@ -69,8 +73,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     spec = args.folder / "spec"
     verdicts = spec / "table.md"
-    if not verdicts.is_file():
-        print(f"crossings: {verdicts} is missing", file=sys.stderr)
+    if not spec.is_dir():
+        print(f"crossings: {spec} is missing", file=sys.stderr)
         return 1
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
@@ -100,17 +104,25 @@ def main(argv=None):
         "Rows of the specification",
         "-------------------------",
         "",
-        "The sign-off's own table of the run (worst over the five crossings):",
-        "",
-        "::",
-        "",
     ]
-    lines += ["    " + line for line in verdicts.read_text().splitlines()]
+    if verdicts.is_file():
+        lines += ["The sign-off's own table of the run (worst over the five crossings):", "", "::", ""]
+        lines += ["    " + line for line in verdicts.read_text().splitlines()]
+    else:
+        lines += ["The run was stopped before the sign-off wrote its table of rows; the figures below are",
+                  "each bench's own, from the runs that had finished."]
+    missing = []
+    tables = []
     for bench in BENCHES:
-        lines += ["", bench, "-" * len(bench), "", rst_table(["figure", *CORNERS], bench_table(spec, bench))]
+        rows = bench_table(spec, bench, missing)
+        tables += ["", bench, "-" * len(bench), ""]
+        tables.append(rst_table(["figure", *CORNERS], rows) if rows else "Not run at any crossing.")
+    if missing:
+        lines += ["", "Not run or no figure: " + ", ".join(missing) + "."]
+    lines += tables
     args.output.write_text("\n".join(lines) + "\n")
-    print(f"crossings: wrote {args.output}")
-    return 0
+    print(f"crossings: wrote {args.output}" + (f"; {len(missing)} runs missing" if missing else ""))
+    return 1 if missing or not verdicts.is_file() else 0
 
 
 if __name__ == "__main__":
