@@ -66,43 +66,43 @@ at the tester's conditions (1.2 V, 27 C).
 
 ## Results
 
-Figures from the CI run of 2026-12-20 (`bash .ci/run` on a clean clone of commit 0e7a295, whose
-`signoff run signoff/querycap.toml` ended SIGNOFF OPEN), on the schematics with estimated wire loads.
-Rows marked pending stand in `signoff/pending` with their reason. Rows that the specification
-judges on the extracted first integrator stand on its schematic until it is drawn.
+Figures from the clean-clone CI run of 2026-12-21 (`bash .ci/run` with an empty HOME, commit
+e212e98). That run had not finished its convert bench when this was written, so the function and
+supply rows below still come from the previous landing's CI run (commit 0e7a295, before the noise
+fix, the layout and the comparator's output latch), and are marked so. The rows that the
+specification judges extracted stand on the extraction of the drawn qc_int1, with every other cell
+a schematic with estimated wire loads. Rows marked pending stand in `signoff/pending` with their
+reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Whole modulator at typical, worst of 1.92, 2.00, 2.08 pF after the die's trim (function_typical) | <= 4 fF | 0.086 | | | schematic | met |
-| The same at every corner (function_corners) | <= 4 fF | 0.086 | 0.54 | 0.78 | schematic | met |
-| Supply current over the 2.00 pF conversion (supply_current) | <= 40 uA | 11.1 | 8.3 | 12.7 | schematic | met at tt |
-| OTA1 lowest DC gain over OUT1 +-0.2 V (ota1_gain) | >= 42 dB | 60.0 | 59.8 | 49.3 | schematic | met, not yet extracted |
-| The same, stretch (ota1_gain_stretch) | >= 50 dB | 60.0 | 59.8 | 49.3 | schematic | missed at ff_hot |
-| OTA1 input noise at 100 kHz, bias included (ota1_noise) | <= 20 nV/rtHz | 29.7 | 16.0 | 34.2 | schematic | pending |
-| OUT1 error at the end of p2 after a full-scale step, Cp2 = 5 pF (int1_settling) | <= 1 mV | 0.25 | 0.15 | 0.55 | schematic | met, not yet extracted |
-| Residual offset after auto-zero, worst of 20 seeds (int1_offset) | within +-1 mV | 0.029 | -0.0094 | 0.154 | schematic | met, not yet extracted |
-| Offset drift from the tester's conditions, worst of 20 seeds (printed beside it) | plan: 0.1 mV | 0 | 0.0028 | -0.016 | schematic | within the plan |
-| OTA1 loop margin in transfer, Cp2 0 and 5 pF (ota1_stability_transfer) | >= 60 deg | 101.9 | 95.5 | 101.0 | schematic | met, not yet extracted |
-| OTA1 loop margin in auto-zero (ota1_stability_autozero) | >= 60 deg | 102.5 | 95.6 | 101.9 | schematic | met, not yet extracted |
+| Whole modulator at typical, worst of 1.92, 2.00, 2.08 pF after the die's trim (function_typical) | <= 4 fF | 0.086 | | | schematic, previous landing | met there; not yet rerun |
+| The same at every corner (function_corners) | <= 4 fF | 0.086 | 0.54 | 0.78 | schematic, previous landing | met there; not yet rerun |
+| Supply current over the 2.00 pF conversion (supply_current) | <= 40 uA | 11.1 | | | schematic, previous landing | met there; not yet rerun |
+| OTA1 lowest DC gain over OUT1 +-0.2 V (ota1_gain) | >= 42 dB | 64.3 | 59.7 | 51.6 | extracted | met |
+| The same, stretch (ota1_gain_stretch) | >= 50 dB | 64.3 | 59.7 | 51.6 | extracted | met |
+| OTA1 input noise at 100 kHz, bias and its filter included (ota1_noise) | <= 20 nV/rtHz | 15.2 | 11.9 | 17.7 | extracted | met |
+| OUT1 error at the end of p2 after a full-scale step, Cp2 = 5 pF (int1_settling) | <= 1 mV | 0.30 | 0.16 | 0.65 | extracted | met |
+| The full-scale step against its capacitor ratio (int1_step, the project's own row) | 0.9 to 1.1 | 0.983 | 1.002 | 0.957 | extracted | met |
+| Residual offset after auto-zero, 20 seeds (int1_offset) | within +-1 mV | 0.100 to 0.109 | 0.052 to 0.058 | 0.210 to 0.256 | extracted | met |
+| Offset drift from the tester's conditions, same 20 seeds (printed beside it) | plan: 0.1 mV | 0 | -0.009 to -0.007 | -0.006 to 0.006 | extracted | within the plan |
+| OTA1 loop margin in transfer, Cp2 0 and 5 pF (ota1_stability_transfer) | >= 60 deg | 98.0 | 91.8 | 98.1 | extracted | met |
+| OTA1 loop margin in auto-zero (ota1_stability_autozero) | >= 60 deg | 99.0 | 92.6 | 98.9 | extracted | met |
 | OTA2 loop margin, worst phase (ota2_stability) | >= 60 deg | 91.9 | 93.2 | 91.6 | schematic | met |
-| Start-up after a 10 us supply ramp (startup) | <= 50 us | 4.98 | 4.98 | 4.98 | schematic | met |
+| Start-up after a 10 us supply ramp (startup) | <= 50 us | 4.98 | 4.98 | 4.98 | schematic, qc_int1 extracted | met |
 | Sequencer testbench failures, reset unknowns (logic_bench, logic_reset) | 0, 0 | 0, 0 | | | RTL | met |
+| OTA1 DC gain on qc_int1 alone (signoff/qc_int1.toml) | >= 42 dB | 64.7 | 59.3 | 52.2 | extracted | met (SIGNOFF PASS) |
 | Resolution over 1024 cycles (resolution), model against transistors (model_agreement) | 20 aF, 1 fF | | | | model | pending: no model yet |
 | Decoder flow slack and violations (flow_slack, flow_violations) | >= 0 ns, 0 | | | | flow | pending: no decoder RTL yet |
 
-The trim chose BASE 30 at tt (MIM scale 1.001 from the probes), 21 at ss_cold (1.099) and 41 at
-ff_hot (0.904). The start-up figure is the first sample after the ramp, so it says only that every
-level had settled within one clock cycle. The AZ switch measures 28.3 kOhm at ss_cold; the plan
-now takes OTA1's margins and settling as its budget, not a resistance.
-
-Since that run, OTA1's starving gate is filtered in qc_bias and OTA1 runs at 8 uA with a 160u/1u
-P input. Single-bench runs (`signoff sim`, schematics, 2026-12-21) read, at tt / ss_cold / ff_hot:
-ota1_noise 15.2 / 11.9 / 17.7 nV/rtHz; ota1_gain 64.5 / 59.7 / 51.5 dB; transfer margin 99.0 /
-92.3 / 98.9 degrees and auto-zero margin 99.2 / 92.7 / 99.1 degrees; int1_settling 0.37 / 0.17 /
-0.92 mV; int1_offset over 20 seeds 0.055 to 0.070 / 0.0006 to 0.0079 / 0.235 to 0.285 mV, with a
-drift from the trim conditions of at most 0.015 mV; the leakage into VG at its trip
-(``vg_leak_nA`` in ota1_ac) 0.18 / 0.05 / 0.64 nA; startup 4.98 us at each corner. The
-convert bench was not rerun, so the function and supply-current rows above predate the change.
+The leakage into VG with VG at its trip (``vg_leak_nA`` in ota1_ac) reads 0.14 / 0.04 / 0.49 nA,
+mostly the P input's gate tunnelling; the AZ switch measures 28.7 kOhm over trip +-0.2 V at
+ss_cold (1.5 kOhm at tt), with both margins above 91 degrees there. The noise bench ranks its
+contributors: at tt the P input gives 12.6 nV/rtHz, the eight starving-source units 7.6, the
+triode P device 2.0 and the gate filter's resistor 2.0 (the same CI run). The start-up figure is the first sample after the ramp, so it says only that every level
+had settled within one clock cycle. The comparator is strobed about 23 ns after p2 falls
+(clkgen_timing at tt, strobe_lead_ns = -22.5), so it still decides with OUT2 open-loop; that case
+stays in `signoff/pending` (strobe_timing).
 
 ## Layout of the first integrator
 
@@ -116,28 +116,24 @@ one Metal2 track a net in the channels between them.
 
 `signoff/qc_int1.toml` signs the layout off on its own: DRC, LVS, the extraction (capacitance only)
 and one row on qc_int1 alone, OTA1's DC gain over OUT1 +-0.2 V of its auto-zero level
-(`bench/int1_gain.sp`, with a diode for each bias line). The macro's configuration simulates
-qc_int1's extraction in every bench. A planted fault (`tests/faults/cref_unit_off_plate.patch`)
-leaves one Cref unit off its plate and must fail LVS.
+(`bench/int1_gain.sp`, with a diode for each bias line). In the CI run above it ended SIGNOFF PASS:
+zero DRC errors, an LVS match, a cell of 155.6 x 291.4 um (45,332 um2) and 921 fF of extracted
+wiring (`qc_int1.wiring_fF`). The macro's configuration simulates qc_int1's extraction in every
+bench, convert included.
 
-| Figure (extracted; `signoff run signoff/qc_int1.toml` on commit 3547121, 2026-12-21) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Cell size | 144.6 x 211.4 um (30,570 um2) | | |
-| DRC errors, LVS | 0, match | | |
-| Wiring capacitance (qc_int1.wiring_fF) | 772 fF | | |
-| OTA1 DC gain, qc_int1 alone (int1_gain) | 59.3 dB | 59.2 dB | 49.4 dB |
+Two planted faults come with this work. `tests/faults/cref_unit_off_plate.patch` leaves one Cref
+unit off its plate in the layout script and must fail LVS. `tests/faults/cxd_gate_on_p2d.patch`
+labels the gate of the element's plate driver PMOS p2d in place of p2db, so the plate floats in
+p2, and must fail the full-scale step row (int1_step) at every corner.
 
-The macro's first-integrator benches simulate qc_int1's extraction, with the other leaf cells as
-schematics (`signoff sim signoff/querycap.toml BENCH --corner C` on commit 3547121's layout):
+## Crossings
 
-| Row (bench) | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| OTA1 lowest DC gain over OUT1 +-0.2 V (ota1_ac) | >= 42 dB | 60.0 | 59.8 | 49.3 |
-| OTA1 loop margin in transfer, auto-zero (ota1_ac) | >= 60 deg | 101.7, 102.5 | 95.6, 95.7 | 101.7, 102.0 |
-| OTA1 input noise at 100 kHz (ota1_noise) | <= 20 nV/rtHz | 29.7 | 16.0 | 34.2 |
-| OUT1 error at the end of p2 after a full-scale step (int1_settle) | <= 1 mV | 0.22 | 0.14 | 0.42 |
-
-The noise row is still pending (see `signoff/pending`); the layout leaves it where the schematic had it.
+`make crossings` runs each block's shortest bench once at the five crossings of the
+specification's ranges (`crossings/querycap.toml`: ss and ff at 105 C and 1.08 V, ff at -40 C and
+1.32 V, ss with the passives at bcs, ff with them at wcs) and writes `doc/crossings.rst`. The run
+recorded there did not finish every bench; the list of what ran stands at its top. At ss, 1.08 V
+and 105 C OTA1's lowest gain over OUT1 +-0.2 V is 37.1 dB, below the 42 dB row; that case is
+listed in `signoff/pending`.
 
 ## Commands
 
