@@ -219,8 +219,7 @@ extracted qc_int1 and the other cells' schematics.
      - convert's ``reruns`` figure in CI; startup.
    * - DR20
      - At the crossing of ss, 1.08 V and 105 C OTA1's lowest gain over OUT1 +-0.2 V is 37.1 dB,
-       with a 0.76 V output span (extracted, crossing run of doc/crossings.rst).
+       with a 0.76 V output span (extracted, the crossing run tabled in Crossings).
      - serious
-     - Open: the virtual rails leave too little headroom there for the cascodes over the whole
-       +-0.2 V; not mended yet.
+     - Open; its cause is not analysed yet.
      - ``ota1_ac`` through ``make crossings``; listed in the pending list.
