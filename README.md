@@ -147,8 +147,9 @@ The tests, which `.ci/run` calls:
 
     make test
 
-`.ci/run` builds the netlists and the sequencer's cosimulation model, runs the tests, then
-`signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+`.ci/run` builds the netlists, the layout of qc_int1 and the sequencer's cosimulation model, runs
+the tests, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+`make layout` draws qc_int1 alone, and `make crossings` runs the crossings outside CI.
 
 ## Tools
 
@@ -160,7 +161,23 @@ extraction), the IHP SG13G2 kit under `PDK_ROOT`, and Python 3 with NumPy and py
 
 ## CI
 
-`.ci/run` took 62 minutes on the 8-core machine in the run above, and 66 minutes on a clean clone of
-6685c19 (same figures), against an aim of 30. The convert
-bench takes most of it: 17 conversions a corner (six 32-cycle probes, then five 96-cycle
-conversions side by side) at about 13 s of one core per clock cycle, with all three corners at once.
+Where the time goes, measured with ngspice's `rusage all` on a 24-cycle conversion at tt (first
+landing's circuit, 2026-12-21): 13.2 s of one core a clock cycle, with 1,183 accepted and 416
+rejected time points a cycle at 3.3 Newton iterations each; loading the devices took 90 % of the
+time, factoring and solving 5 %. The points crowd into the clock edges, 80 to 150 of them within
+10 ns of each edge. The cosimulation's own cost is the trtol of 1 that any XSPICE device forces:
+left at 7 (`xtrtol`), the same conversion needed 616 accepted time points a cycle, with the same
+bits, but on the present circuit conversions then stopped at the comparator's strobe, so the
+macro benches keep trtol 1 (see Design failures).
+
+The budget of 160 core-minutes for the whole sign-off run is not met. The clean-clone CI run on
+commit e212e98 (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`, 8 cores, started 04:21 on
+2026-12-21) had not finished when this was written: by 05:01 its tests, `signoff run
+signoff/qc_int1.toml` (SIGNOFF PASS) and every bench but convert had run, and convert was 55 % into
+its five 96-cycle conversions at tt and ff_hot and 30 % at ss_cold. Sampled from the processes'
+own CPU counters, convert's ngspice runs had used 243 core-minutes by then (the two probes a corner
+took about 8 core-minutes each, one of them twice after a stop); at the same rate the bench will
+take about 435 core-minutes and the whole run about 470, which is what the first landing cost. Of
+the rest, `signoff run signoff/qc_int1.toml` takes about 1 core-minute (50 s user and 4 s system,
+measured alone) and the block benches a few tens. The convert bench is 93 % of CI: 558 clock cycles
+a corner at about 14 s of one core each. On a 2-core machine this CI would take about four hours.
