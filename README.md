@@ -179,5 +179,5 @@ own CPU counters, convert's ngspice runs had used 243 core-minutes by then (the 
 took about 8 core-minutes each, one of them twice after a stop); at the same rate the bench will
 take about 435 core-minutes and the whole run about 470, which is what the first landing cost. Of
 the rest, `signoff run signoff/qc_int1.toml` takes about 1 core-minute (50 s user and 4 s system,
-measured alone) and the block benches a few tens. The convert bench is 93 % of CI: 558 clock cycles
-a corner at about 14 s of one core each. On a 2-core machine this CI would take about four hours.
+measured alone); the block benches were not measured separately. The convert bench is most of CI:
+558 clock cycles a corner at about 14 s of one core each. On a 2-core machine this CI would take about four hours.
