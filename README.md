@@ -101,7 +101,7 @@ ss_cold (1.5 kOhm at tt), with both margins above 91 degrees there. The noise be
 contributors: at tt the P input gives 12.6 nV/rtHz, the eight starving-source units 7.6, the
 triode P device 2.0 and the gate filter's resistor 2.0 (the same CI run). The start-up figure is the first sample after the ramp, so it says only that every level
 had settled within one clock cycle. The comparator is strobed about 23 ns after p2 falls
-(clkgen_timing at tt, strobe_lead_ns = -22.5), so it still decides with OUT2 open-loop; that case
+(clkgen_timing at tt, `signoff sim` on the schematic of this clock generator, strobe_lead_ns = -22.5), so it still decides with OUT2 open-loop; that case
 stays in `signoff/pending` (strobe_timing).
 
 ## Layout of the first integrator
