@@ -8,10 +8,11 @@ cascoded, current-starved, class-AB inverter OTA whose auto-zeroed virtual groun
 offset and flicker noise. A production trim at the tester chooses the baseline code of the die and
 writes its offset and gain.
 
-The whole modulator converts at all three corners as transistors, with the sequencer's RTL running
-inside ngspice. The first integrator is drawn and passes DRC and LVS, and every bench simulates its
-extraction; the other cells are schematics with estimated wire loads. The model, the decoder RTL
-and its flow follow.
+The whole modulator converts as transistors, with the sequencer's RTL running inside ngspice; the
+previous landing's design converted within the function rows at all three corners, and the present
+one's corner conversions had not finished in CI when this was written. The first integrator is
+drawn and passes DRC and LVS, and every bench simulates its extraction; the other cells are
+schematics with estimated wire loads. The model, the decoder RTL and its flow follow.
 
 ## Block diagram
 
