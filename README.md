@@ -68,18 +68,18 @@ at the tester's conditions (1.2 V, 27 C).
 ## Results
 
 Figures from the clean-clone CI run of 2026-12-21 (`bash .ci/run` with an empty HOME, commit
-e212e98). That run had not finished its convert bench when this was written, so the function and
-supply rows below still come from the previous landing's CI run (commit 0e7a295, before the noise
-fix, the layout and the comparator's output latch), and are marked so. The rows that the
+e212e98). Its convert bench had finished at tt and ff_hot but not at ss_cold when this was written;
+the ss_cold figure of the function row still comes from the previous landing's CI run (commit
+0e7a295, before the noise fix, the layout and the comparator's output latch), and is marked so. The rows that the
 specification judges extracted stand on the extraction of the drawn qc_int1, with every other cell
 a schematic with estimated wire loads. Rows marked pending stand in `signoff/pending` with their
 reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Whole modulator at typical, worst of 1.92, 2.00, 2.08 pF after the die's trim (function_typical) | <= 4 fF | 0.086 | | | schematic, previous landing | met there; not yet rerun |
-| The same at every corner (function_corners) | <= 4 fF | 0.086 | 0.54 | 0.78 | schematic, previous landing | met there; not yet rerun |
-| Supply current over the 2.00 pF conversion (supply_current) | <= 40 uA | 11.1 | | | schematic, previous landing | met there; not yet rerun |
+| Whole modulator at typical, worst of 1.92, 2.00, 2.08 pF after the die's trim (function_typical) | <= 4 fF | 0.14 | | | qc_int1 extracted, rest schematic | met |
+| The same at every corner (function_corners) | <= 4 fF | 0.14 | 0.54 (previous landing) | 0.72 | qc_int1 extracted, rest schematic | met at tt and ff_hot; ss_cold not finished |
+| Supply current over the 2.00 pF conversion (supply_current) | <= 40 uA | 12.9 | | 14.7 | qc_int1 extracted, rest schematic | met |
 | OTA1 lowest DC gain over OUT1 +-0.2 V (ota1_gain) | >= 42 dB | 64.3 | 59.7 | 51.6 | extracted | met |
 | The same, stretch (ota1_gain_stretch) | >= 50 dB | 64.3 | 59.7 | 51.6 | extracted | met |
 | OTA1 input noise at 100 kHz, bias and its filter included (ota1_noise) | <= 20 nV/rtHz | 15.2 | 11.9 | 17.7 | extracted | met |
@@ -96,7 +96,8 @@ reason.
 | Resolution over 1024 cycles (resolution), model against transistors (model_agreement) | 20 aF, 1 fF | | | | model | pending: no model yet |
 | Decoder flow slack and violations (flow_slack, flow_violations) | >= 0 ns, 0 | | | | flow | pending: no decoder RTL yet |
 
-The leakage into VG with VG at its trip (``vg_leak_nA`` in ota1_ac) reads 0.14 / 0.04 / 0.49 nA,
+The trim chose BASE 30 at tt (MIM scale 1.001 from the probes) and 40 at ff_hot (0.908), and no
+conversion at tt or ff_hot needed a rerun (`reruns` = 0). The leakage into VG with VG at its trip (``vg_leak_nA`` in ota1_ac) reads 0.14 / 0.04 / 0.49 nA,
 mostly the P input's gate tunnelling; the AZ switch measures 28.7 kOhm over trip +-0.2 V at
 ss_cold (1.5 kOhm at tt), with both margins above 91 degrees there. The noise bench ranks its
 contributors: at tt the P input gives 12.6 nV/rtHz, the eight starving-source units 7.6, the
