@@ -8,9 +8,9 @@ cascoded, current-starved, class-AB inverter OTA whose auto-zeroed virtual groun
 offset and flicker noise. A production trim at the tester chooses the baseline code of the die and
 writes its offset and gain.
 
-The whole modulator converts as transistors, with the sequencer's RTL running inside ngspice; the
-previous landing's design converted within the function rows at all three corners, and the present
-one's corner conversions had not finished in CI when this was written. The first integrator is
+The whole modulator converts as transistors, with the sequencer's RTL running inside ngspice: in
+the clean-clone CI run below it decoded within 0.14 fF at tt and 0.72 fF at ff_hot after the die's
+trim, and its ss_cold conversions had not finished when this was written. The first integrator is
 drawn and passes DRC and LVS, and every bench simulates its extraction; the other cells are
 schematics with estimated wire loads. The model, the decoder RTL and its flow follow.
 
@@ -176,7 +176,8 @@ The budget of 160 core-minutes for the whole sign-off run is not met. The clean-
 commit e212e98 (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`, 8 cores, started 04:21 on
 2026-12-21) had not finished when this was written: by 05:01 its tests, `signoff run
 signoff/qc_int1.toml` (SIGNOFF PASS) and every bench but convert had run, and convert was 55 % into
-its five 96-cycle conversions at tt and ff_hot and 30 % at ss_cold. Sampled from the processes'
+its five 96-cycle conversions at tt and ff_hot and 30 % at ss_cold; by 05:26 tt and ff_hot had
+finished, each with no rerun. Sampled from the processes'
 own CPU counters, convert's ngspice runs had used 243 core-minutes by then (the two probes a corner
 took about 8 core-minutes each, one of them twice after a stop); at the same rate the bench will
 take about 435 core-minutes and the whole run about 470, which is what the first landing cost. Of
