@@ -84,6 +84,25 @@ Circuits
 - **A 2u AZ PMOS cut the leakage to 0.58 nA but moved the offset drift to -0.11 mV** from the
   trim conditions to ff_hot (20 seeds; -0.015 mV with 6u). Cause: its injection no longer
   balances the 3u NMOS's. Fix: the AZ PMOS stays 6u.
+- **OTA1's gain over OUT1 +-0.2 V read 37.1 dB at ss, 1.08 V, 105 C** (``ota1_ac`` at
+  ss_hot_low through crossings/querycap.toml, extracted; 45.7 at ff_hot_low; runs of
+  2026-12-21). Cause: at the range's low end (OUT1 = trip - 0.2 V = 0.30 V) the three N devices
+  share 0.30 V. MNCAS has
+  38 mV of Vds against a Vdsat of 154 mV, MNIN 153 against 211 and MNS 111 against 183 (PSP's
+  vdss, schematic operating point). The gain there is 37.0 dB, against 63.9 at the high end,
+  where the P side still has 0.18 V against 0.15. The room below the range is Vgs(MNIN) - 0.2 V
+  above vn, and MNS sits at vn = VDD - Vsg(MPIN) - Vgs(MNIN) = 0.115 V. MNCD, a strong-inversion
+  diode, holds vcasn - vn at 0.47 to 0.48 V from -40 to 105 C while MNCAS's own Vgs falls by
+  0.09 V, so at 105 C MNIN gets the 0.19 V and MNCAS is left with nothing at the low end. Tried,
+  ``ota1_ac`` at ss_hot_low with the schematic: MNCD 0.4u/4u, which tracks MNCAS in
+  temperature, 39.4 dB; MNCAS 80u/1u with MNCD 3u/4u, 42.3; MNCAS 160u/1u with MNCD 5u/4u,
+  42.9. Each takes gain from the trip point (t_lf_xfer_dB 42.8 falls to 28.6, 31.4 and 32.4).
+  Plain-ngspice DC sweeps of the same open-loop fixture (schematic) give the rest: those three
+  read 48.8, 55.8 and 57.1 dB at ss_cold against 59.5; an ideal vcasn gives at most 39.6 dB
+  with the 10u/0.5u cascode; a wider MNS (8 times) reads 38.9 dB and a 16u/2u MNIN 40.6 with
+  an ideal vcasn, the shortage moving to the other devices. Open: the N side needs more room
+  below the range, that is a higher trip point at ss_hot_low, which only a lower Vsg(MPIN)
+  gives (640u/1u: 42.1 dB with the present cascode bias).
 
 Benches and netlists
 --------------------
