@@ -151,13 +151,15 @@ extracted qc_int1 and the other cells' schematics.
      - The strobe rose 22 ns after p2 fell, when Cint2's switch was open and OUT2 an open-loop
        inverter output; inputs 1 to 10 mV above REF2 were decided 0.
      - serious
-     - Open. A clock generator that strobed on CLK's rise while p2 was high, with p2 falling on
-       CLK delayed by three long-channel stages, placed the strobe 26.1 / 26.1 / 28.3 ns ahead of
-       p2's fall at tt / ss_cold / ff_hot (clkgen_timing, schematic, commit e9eea33), but the
-       macro's transient runs then stopped with "timestep too small" on CLK edges, and it was
-       taken back. What stays is qc_cmp's output latch, open only while p2 and p2d are low.
-     - ``clkgen_timing`` prints the strobe's lead on p2's fall (negative now); listed in the
-       pending list as strobe_timing.
+     - Mended. qc_clkgen strobes on CLK delayed by one long-channel stage, while p2 is still
+       high, and p2 falls on CLK delayed by three: the strobe leads p2's fall by 15.7 / 15.6 ns
+       at tt / ss_cold (``clkgen_timing``, ``signoff sim`` on the schematic), against the
+       comparator's 0.8 / 1.7 ns for 2 mV (``cmp_decide``). qc_cmp's output latch, open only
+       while p2 and p2d are low, keeps the new bit off Cref's and Cref2's plates until p2d has
+       fallen. A first version, which strobed on CLK's rise itself, made the macro's runs stop
+       with "timestep too small" and was taken back (see Design failures, Benches and netlists).
+     - Row ``strobe_lead`` (at least 5 ns, ``clkgen_timing`` at every corner); the convert
+       bench.
    * - DR11
      - OTA1 read 29.7 / 16.0 / 34.2 nV/rtHz at 100 kHz with the bias diode in the deck.
      - serious

@@ -194,6 +194,32 @@ Benches and netlists
   convert runs a stopped conversion again at 100 and then 50 ns largest steps and prints the
   count as ``reruns``. A stop in all three still fails the bench. XSPICE's trtol at 7 would
   have halved the time points (same bits in a 24-cycle run on the first landing's circuit).
+- **At trtol 7 the first landing's clock generator stopped the macro without any XSPICE
+  part.** With the sequencer's three outputs fed as listed PWL edges into the kit buffers, so
+  that ngspice keeps its trtol of 7 (24-cycle runs, tt, extracted qc_int1, BASE 30), two of four
+  conversions stopped with "timestep too small" ("ibias"), at 37.53 and 117.53 us, both 26.5 ns
+  after CLK's rise; the two at trtol 1 ran through, with the same bits as the XSPICE run at
+  2.05 pF. The stop is the same on a rerun, and 100 iterations a point (itl4) leave it where it
+  is. Without the kickback devices XMK1 and XMK2 the run stopped on a CLK fall instead. The last
+  accepted points before the 37.53 us stop show the clock generator's strobe path moving: g2b
+  falling through mid-supply, g2c pulled to -0.14 V through the long devices' gate capacitance,
+  and the NOR output sx just rising; "ibias" is the first node of the deck not held by a source,
+  so it names no cause. The clock generator alone ran 200 cycles at trtol 7, and with the
+  comparator 172 cycles, without a stop. Cause: not found beyond the strobe's place.
+- **The clock generator sets about half of the macro's time points.** Alone, with its loads,
+  it needs 520 accepted and 196 rejected time points a cycle at 5.4 Newton iterations each
+  (2.1 s of one core a cycle at tt, trtol 7), in bursts of about 70 points wherever a group of
+  its sharp inverters switches; the macro needs about 1,170 and 420. Not mended: the edges are
+  the circuit's own.
+- **The strobe after p2's fall (DR10), mended.** The strobe now comes from CLK through one
+  long-channel stage and p2 falls on CLK delayed by three (``clkgen_timing``: strobe 12.1 /
+  13.7 ns after CLK's rise and 15.7 / 15.6 ns ahead of p2's fall at tt / ss_cold, schematic),
+  while the comparator decides in 0.8 / 1.7 ns for 2 mV (``cmp_decide``). Unlike the version
+  taken back before, which strobed on CLK's rise itself, six 24-cycle macro runs with it went
+  through (five at the sign-off's settings, at tt, ss_cold and ff_hot, and one at trtol 7), and
+  three 96-cycle runs at tt at those settings were past 107 us without a stop when they were
+  ended. At XSPICE's trtol of 7 two 96-cycle runs were past 167 us when ended, but a third
+  stopped 14.8 ns after a CLK rise, just after the strobe, so the sign-off keeps trtol 1.
 
 Layout
 ------

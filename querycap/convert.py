@@ -5,6 +5,7 @@ import concurrent.futures
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -57,6 +58,7 @@ class Result:
     x: float
     idd_ua: float
     reruns: int = 0
+    strobe_mv: tuple = ()  # OUT2 - REF2 at the strobe that made each bit
 
 
 def corner_header(text, conditions):
@@ -134,12 +136,12 @@ def deck(conversion, header_path, netlist_path, max_step_ns=MAX_STEP_NS[0]):
         "cbusy busy 0 50f",
         "cdone done 0 50f",
         "",
-        ".save v(bs) v(busy) i(vdd)",
+        ".save v(bs) v(busy) i(vdd) v(xq.out2) v(xq.ref2) v(xq.strobe)",
         f".tran 20n {stop_us:g}u 0 {max_step_ns}n uic",
         ".control",
         f"shell ln -sf {ROOT / 'build/cosim/qc_ctrl.vvp'} qc_ctrl.vvp",
         "run",
-        "wrdata bits.txt v(bs) v(busy) i(vdd)",
+        "wrdata bits.txt v(bs) v(busy) i(vdd) v(xq.out2) v(xq.ref2) v(xq.strobe)",
         ".endc",
         ".end",
     ]
@@ -147,14 +149,16 @@ def deck(conversion, header_path, netlist_path, max_step_ns=MAX_STEP_NS[0]):
 
 
 def read_bits(path, conversion):
-    """Comparator bits of the conversion's busy cycles, and the average VDD current over them."""
+    """Comparator bits of the conversion's busy cycles, OUT2 - REF2 at the strobe behind each,
+    and the average VDD current over the cycles."""
     try:
         table = np.loadtxt(path)
     except (OSError, ValueError) as error:
         raise SimulationError(f"{path}: no waveform ({error})") from None
-    if table.ndim != 2 or table.shape[1] < 6:
-        raise SimulationError(f"{path}: expected time and three values, got shape {table.shape}")
+    if table.ndim != 2 or table.shape[1] < 12:
+        raise SimulationError(f"{path}: expected time and six values, got shape {table.shape}")
     time, bs, busy, idd = table[:, 0], table[:, 1], table[:, 3], -table[:, 5]
+    out2, ref2, strobe = table[:, 7], table[:, 9], table[:, 11]
     half = conversion.conditions.vdd / 2
 
     rising = np.flatnonzero((busy[:-1] < half) & (busy[1:] >= half))
@@ -171,10 +175,19 @@ def read_bits(path, conversion):
         raise SimulationError(f"{path}: bs is not at a logic level in every sampled cycle")
     bits = "".join("1" if level > half else "0" for level in levels)
 
+    # The bit read in a cycle is the decision of the last strobe rise before its sample.
+    crossing = np.flatnonzero((strobe[:-1] < half) & (strobe[1:] >= half))
+    rises = time[crossing] + (half - strobe[crossing]) * (time[crossing + 1] - time[crossing]) / (
+        strobe[crossing + 1] - strobe[crossing])
+    behind = np.searchsorted(rises, samples) - 1
+    if np.any(behind < 0) or np.any(samples - rises[np.maximum(behind, 0)] > PERIOD_US * 1e-6):
+        raise SimulationError(f"{path}: a sampled cycle has no strobe of its own")
+    strobe_mv = tuple((np.interp(rises[behind], time, out2) - np.interp(rises[behind], time, ref2)) * 1e3)
+
     window = (time >= busy_start) & (time <= busy_start + conversion.cycles * PERIOD_US * 1e-6)
     t, i = time[window], idd[window]
     idd_ua = np.sum(np.diff(t) * (i[1:] + i[:-1]) / 2) / (t[-1] - t[0]) * 1e6
-    return bits, idd_ua
+    return bits, idd_ua, strobe_mv
 
 
 def run(conversion, folder, header_text, netlist_path):
@@ -197,8 +210,8 @@ def run(conversion, folder, header_text, netlist_path):
             raise SimulationError(f"{folder}: ngspice exited with {status.returncode}; see {log_path.name}")
         print(f"{conversion.name}: stopped with 'timestep too small' at a {max_step_ns} ns largest step; run again",
               file=sys.stderr)
-    bits, idd_ua = read_bits(folder / "bits.txt", conversion)
-    return Result(conversion, bits, decoder.decode(bits, conversion.cycles), idd_ua, reruns)
+    bits, idd_ua, strobe_mv = read_bits(folder / "bits.txt", conversion)
+    return Result(conversion, bits, decoder.decode(bits, conversion.cycles), idd_ua, reruns, strobe_mv)
 
 
 def run_all(conversions, folder, header_text, netlist_path):
@@ -246,7 +259,17 @@ def convert_bench(folder, header_text, netlist_path, tester, corner):
             if math.isclose(result.conversion.cx_pf, 2.00):
                 figures["idd_uA"] = result.idd_ua
     figures["err_fF"] = max(errors)
+    # The comparator's threshold as the test points' decisions show it: the highest OUT2 - REF2
+    # at a strobe that gave 0 and the lowest that gave 1 (bs = 1 when OUT2 > REF2).
+    decided = [(mv, bit) for result in results if result.conversion in tests
+               for mv, bit in zip(result.strobe_mv, result.bits)]
+    figures["cmp_high0_mV"] = max(mv for mv, bit in decided if bit == "0")
+    figures["cmp_low1_mV"] = min(mv for mv, bit in decided if bit == "1")
     figures["reruns"] = sum(result.reruns for result in probe_results + results)
+    # CPU time of this bench's ngspice runs (user plus system of the finished children),
+    # for the README's record of CI's cost; it gates nothing.
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_core_min"] = (children.ru_utime + children.ru_stime) / 60
     return figures, results
 
 

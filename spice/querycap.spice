@@ -25,8 +25,9 @@ xcmp out2 ref2 strobe p2 p2d bsi bsbi vdd vss qc_cmp
 xbs bs bsi vdd vss sg13g2_buf_1
 
 * ESTIMATED WIRE LOADS
-* Estimates for the floorplan of the leaf cells side by side, about 0.2 fF/um of minimum
-* metal; they stand until the macro is drawn and extracted.
+* The wires between the leaf cells, for the floorplan of the cells side by side, about
+* 0.2 fF/um of minimum metal. qc_int1's own wiring, up to its ports, comes from its
+* extraction; these stand for the top level, which is not drawn yet.
 cw_cxs cxs vss 40f
 cw_out1 out1 vss 20f
 cw_out2 out2 vss 10f

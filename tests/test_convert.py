@@ -6,8 +6,10 @@ from querycap import convert
 TT = convert.Conditions(1.2, 27.0)
 
 
-def waveform(path, bits, busy_start_us=12.5, cycles_after=1, idd_ua=10.0, vdd=1.2):
-    """A wrdata-style file: bs changes 20 ns into each cycle, BUSY high for len(bits) cycles."""
+def waveform(path, bits, busy_start_us=12.5, cycles_after=1, idd_ua=10.0, vdd=1.2, out2_mv=None,
+             strobe=True):
+    """A wrdata-style file: BUSY high for len(bits) cycles, the strobe high from 5 ns into each
+    cycle for half a period, bs changing 20 ns in, and OUT2 - REF2 stepping 1 us in."""
     period = convert.PERIOD_US * 1e-6
     start = busy_start_us * 1e-6
     time = np.arange(0.0, start + (len(bits) + cycles_after) * period, 10e-9)
@@ -15,7 +17,15 @@ def waveform(path, bits, busy_start_us=12.5, cycles_after=1, idd_ua=10.0, vdd=1.
     cycle = np.floor((time - start - 20e-9) / period).astype(int)
     level = np.array([int(bits[k]) if 0 <= k < len(bits) else 0 for k in cycle]) * vdd
     current = np.full_like(time, -idd_ua * 1e-6)
-    table = np.column_stack([time, level, time, busy, time, current])
+    phase = np.mod(time - start, period)
+    strobe_level = np.where((phase >= 5e-9) & (phase < period / 2), vdd, 0.0) if strobe else 0.0 * time
+    if out2_mv is None:
+        out2_mv = [(1.0 if b == "1" else -1.0) for b in bits]
+    held = np.floor((time - start - 1e-6) / period).astype(int) + 1
+    diff = np.array([out2_mv[k] if 0 <= k < len(bits) else 0.0 for k in held]) * 1e-3
+    ref2 = np.full_like(time, 0.6)
+    table = np.column_stack([time, level, time, busy, time, current, time, ref2 + diff, time, ref2,
+                             time, strobe_level])
     np.savetxt(path, table)
     return path
 
@@ -24,7 +34,7 @@ def test_bits_and_current_read_back(tmp_path):
     bits = "0110100111010010" * 2
     path = waveform(tmp_path / "bits.txt", bits, idd_ua=12.5)
     conversion = convert.Conversion("probe", 2.0, 30, 32, TT)
-    read, idd = convert.read_bits(path, conversion)
+    read, idd, _ = convert.read_bits(path, conversion)
     assert read == bits
     assert idd == pytest.approx(12.5, rel=1e-6)
 
@@ -33,8 +43,23 @@ def test_first_cycle_is_the_one_after_busy_rises(tmp_path):
     # a stream shifted by one cycle must not read back as the original
     bits = "1" + "0" * 31
     path = waveform(tmp_path / "bits.txt", bits)
-    read, _ = convert.read_bits(path, convert.Conversion("probe", 2.0, 30, 32, TT))
+    read, _, _ = convert.read_bits(path, convert.Conversion("probe", 2.0, 30, 32, TT))
     assert read[0] == "1" and read[1:] == "0" * 31
+
+
+def test_out2_at_each_bits_own_strobe(tmp_path):
+    # OUT2 - REF2 is taken at the strobe that starts each cycle, not at the next cycle's
+    bits = "0110100111010010" * 2
+    levels = [float(k) - 16.0 for k in range(32)]
+    path = waveform(tmp_path / "bits.txt", bits, out2_mv=levels)
+    _, _, strobe_mv = convert.read_bits(path, convert.Conversion("probe", 2.0, 30, 32, TT))
+    assert np.allclose(strobe_mv, levels, atol=1e-6)
+
+
+def test_cycles_without_a_strobe_are_refused(tmp_path):
+    path = waveform(tmp_path / "bits.txt", "01" * 16, strobe=False)
+    with pytest.raises(convert.SimulationError):
+        convert.read_bits(path, convert.Conversion("probe", 2.0, 30, 32, TT))
 
 
 def test_busy_too_short_is_refused(tmp_path):

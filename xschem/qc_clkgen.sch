@@ -298,7 +298,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 320 1970 0 1 {name=l149 lab=x2}
 C {lab_pin.sym} 320 2030 0 1 {name=l150 lab=vss}
-C {lab_pin.sym} 280 2000 0 0 {name=l151 lab=cki}
+C {lab_pin.sym} 280 2000 0 0 {name=l151 lab=ckd}
 C {lab_pin.sym} 320 2000 0 1 {name=l152 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2000 0 0 {name=N2pa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -312,7 +312,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 920 1970 0 1 {name=l157 lab=n2_m}
 C {lab_pin.sym} 920 2030 0 1 {name=l158 lab=x2}
-C {lab_pin.sym} 880 2000 0 0 {name=l159 lab=cki}
+C {lab_pin.sym} 880 2000 0 0 {name=l159 lab=ckd}
 C {lab_pin.sym} 920 2000 0 1 {name=l160 lab=vdd}
 T {phase 2: drivers} -40 2270 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=A2n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -507,49 +507,20 @@ C {lab_pin.sym} 2120 3170 0 1 {name=l261 lab=vdd}
 C {lab_pin.sym} 2120 3230 0 1 {name=l262 lab=p2x}
 C {lab_pin.sym} 2080 3200 0 0 {name=l263 lab=g2c}
 C {lab_pin.sym} 2120 3200 0 1 {name=l264 lab=vdd}
-T {strobe: clk high and p2d low for two delay stages} -40 3470 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=NSna l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 20 3570 0 1 {name=l265 lab=sx}
-C {lab_pin.sym} 20 3630 0 1 {name=l266 lab=vss}
-C {lab_pin.sym} -20 3600 0 0 {name=l267 lab=g2b}
-C {lab_pin.sym} 20 3600 0 1 {name=l268 lab=vss}
-T {taps the gap chain half way} -60 3645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3600 0 0 {name=NSnb l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 320 3570 0 1 {name=l269 lab=sx}
-C {lab_pin.sym} 320 3630 0 1 {name=l270 lab=vss}
-C {lab_pin.sym} 280 3600 0 0 {name=l271 lab=ckb}
-C {lab_pin.sym} 320 3600 0 1 {name=l272 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 3600 0 0 {name=NSpa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 620 3570 0 1 {name=l273 lab=vdd}
-C {lab_pin.sym} 620 3630 0 1 {name=l274 lab=ns_m}
-C {lab_pin.sym} 580 3600 0 0 {name=l275 lab=g2b}
-C {lab_pin.sym} 620 3600 0 1 {name=l276 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3600 0 0 {name=NSpb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 920 3570 0 1 {name=l277 lab=ns_m}
-C {lab_pin.sym} 920 3630 0 1 {name=l278 lab=sx}
-C {lab_pin.sym} 880 3600 0 0 {name=l279 lab=ckb}
-C {lab_pin.sym} 920 3600 0 1 {name=l280 lab=vdd}
+T {strobe: CLK's rise through one delay stage; p2 falls two stages later} -40 3470 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3600 0 0 {name=SAn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 1220 3570 0 1 {name=l281 lab=sy}
 C {lab_pin.sym} 1220 3630 0 1 {name=l282 lab=vss}
-C {lab_pin.sym} 1180 3600 0 0 {name=l283 lab=sx}
+C {lab_pin.sym} 1180 3600 0 0 {name=l283 lab=kd1}
 C {lab_pin.sym} 1220 3600 0 1 {name=l284 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3600 0 0 {name=SAp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 1520 3570 0 1 {name=l285 lab=vdd}
 C {lab_pin.sym} 1520 3630 0 1 {name=l286 lab=sy}
-C {lab_pin.sym} 1480 3600 0 0 {name=l287 lab=sx}
+C {lab_pin.sym} 1480 3600 0 0 {name=l287 lab=kd1}
 C {lab_pin.sym} 1520 3600 0 1 {name=l288 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3600 0 0 {name=SBn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -566,3 +537,47 @@ C {lab_pin.sym} 2120 3570 0 1 {name=l293 lab=vdd}
 C {lab_pin.sym} 2120 3630 0 1 {name=l294 lab=strobe}
 C {lab_pin.sym} 2080 3600 0 0 {name=l295 lab=sy}
 C {lab_pin.sym} 2120 3600 0 1 {name=l296 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=Kan l=7.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 20 3570 0 1 {name=l300 lab=kd1}
+C {lab_pin.sym} 20 3630 0 1 {name=l301 lab=vss}
+C {lab_pin.sym} -20 3600 0 0 {name=l302 lab=ckb}
+C {lab_pin.sym} 20 3600 0 1 {name=l303 lab=vss}
+T {long L: about 10 ns a stage, the comparator's window} -60 3645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3600 0 0 {name=Kap l=3.75u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 320 3570 0 1 {name=l304 lab=vdd}
+C {lab_pin.sym} 320 3630 0 1 {name=l305 lab=kd1}
+C {lab_pin.sym} 280 3600 0 0 {name=l306 lab=ckb}
+C {lab_pin.sym} 320 3600 0 1 {name=l307 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3600 0 0 {name=Kbn l=7.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 620 3570 0 1 {name=l308 lab=kd2}
+C {lab_pin.sym} 620 3630 0 1 {name=l309 lab=vss}
+C {lab_pin.sym} 580 3600 0 0 {name=l310 lab=kd1}
+C {lab_pin.sym} 620 3600 0 1 {name=l311 lab=vss}
+T {two more stages: p2 falls after the decision} 540 3645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3600 0 0 {name=Kbp l=3.75u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 920 3570 0 1 {name=l312 lab=vdd}
+C {lab_pin.sym} 920 3630 0 1 {name=l313 lab=kd2}
+C {lab_pin.sym} 880 3600 0 0 {name=l314 lab=kd1}
+C {lab_pin.sym} 920 3600 0 1 {name=l315 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3800 0 0 {name=Kcn l=7.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 20 3770 0 1 {name=l316 lab=ckd}
+C {lab_pin.sym} 20 3830 0 1 {name=l317 lab=vss}
+C {lab_pin.sym} -20 3800 0 0 {name=l318 lab=kd2}
+C {lab_pin.sym} 20 3800 0 1 {name=l319 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3800 0 0 {name=Kcp l=3.75u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 320 3770 0 1 {name=l320 lab=vdd}
+C {lab_pin.sym} 320 3830 0 1 {name=l321 lab=ckd}
+C {lab_pin.sym} 280 3800 0 0 {name=l322 lab=kd2}
+C {lab_pin.sym} 320 3800 0 1 {name=l323 lab=vdd}
