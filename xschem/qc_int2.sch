@@ -192,3 +192,8 @@ C {sg13g2_pr/cap_cmim.sym} 0 40 0 0 {name=CR2 model=cap_cmim w=25.77e-6 l=25.77e
 C {lab_pin.sym} 0 10 0 1 {name=l79 lab=ref2}
 C {lab_pin.sym} 0 70 0 1 {name=l80 lab=vss}
 T {1 pF: holds ref2 against comparator kickback} -60 85 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 40 0 0 {name=CO2 model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 10 0 1 {name=l81 lab=oa2}
+C {lab_pin.sym} 300 70 0 1 {name=l82 lab=vss}
+T {1 pF, as on ref2: the comparator's kickback moves oa2 and ref2 alike} 240 85 0 0 0.2 0.2 {}
+T {(threshold -4.3..+0.2 mV against +11..+15 mV without it, 24-cycle macro run, tt)} 240 105 0 0 0.2 0.2 {}
