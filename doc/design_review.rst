@@ -223,5 +223,18 @@ extracted qc_int1 and the other cells' schematics.
      - At the crossing of ss, 1.08 V and 105 C OTA1's lowest gain over OUT1 +-0.2 V is 37.1 dB,
        with a 0.76 V output span (extracted, the crossing run tabled in Crossings).
      - serious
-     - Open; its cause is not analysed yet.
+     - Open. At OUT1 = trip - 0.2 V the N cascode, input and starving devices share 0.30 V; the
+       cascode's replica bias holds vcasn - vn fixed while the cascode's own Vgs falls with
+       temperature. Three sizings were tried (best 42.9 dB with a 160u/1u cascode), each taking
+       10 dB or more of loop gain at the trip point, so none was taken (Design failures,
+       Circuits). A higher trip point there needs a lower Vsg of the P input.
      - ``ota1_ac`` through ``make crossings``; listed in the pending list.
+   * - DR21
+     - With the strobe ahead of p2's fall, decisions in a 24-cycle conversion at tt still placed
+       the threshold between +11.1 and +15.1 mV above REF2: the comparator's kickback moved
+       OUT2 by +8.9 and -11.7 mV while it decided, and REF2, on 1 pF, by 0.2 mV.
+     - serious
+     - OTA2's output carries the same 1 pF MIM as REF2: the same conversion gives -4.3 and
+       +0.2 mV. OTA2's unity-gain frequency falls to 0.53 MHz at tt, margins above 90 degrees.
+     - The convert bench prints ``cmp_high0_mV`` and ``cmp_low1_mV`` (the highest OUT2 - REF2
+       decided 0 and the lowest decided 1 over the test points) at every corner; ``int2_ac``.

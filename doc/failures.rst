@@ -103,6 +103,16 @@ Circuits
   an ideal vcasn, the shortage moving to the other devices. Open: the N side needs more room
   below the range, that is a higher trip point at ss_hot_low, which only a lower Vsg(MPIN)
   gives (640u/1u: 42.1 dB with the present cascode bias).
+- **With OTA2 holding OUT2 the comparator still decided +11.1 mV as 0.** In a 24-cycle
+  conversion at tt (2.05 pF, BASE 30, extracted qc_int1, the clock generator that strobes
+  before p2 falls), OUT2 - REF2 at each strobe against its bit placed the threshold between
+  +11.1 mV (highest decided 0) and +15.1 mV (lowest decided 1). Cause: the comparator's
+  kickback. As the strobe rises, OUT2 moves +8.9 mV and then -11.7 mV within 0.3 ns, while
+  the decision is made, and recovers in 1 ns; REF2, on its 1 pF MIM, moves 0.2 mV. Fix: OTA2's
+  output carries the same 1 pF MIM as REF2; the same conversion then gives -4.3 mV (highest decided
+  0) and +0.2 mV (lowest decided 1). OTA2's unity-gain frequency falls from 1.67 to 0.53 MHz at
+  tt in the transfer phase (``int2_ac``), a time constant of 0.3 us against p2's 2.45 us, and
+  its margins stay above 90 degrees (90.3 to 90.8 at tt, ss_cold and ff_hot).
 
 Benches and netlists
 --------------------

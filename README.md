@@ -132,10 +132,17 @@ p2, and must fail the full-scale step row (int1_step) at every corner.
 
 `make crossings` runs each block's shortest bench once at the five crossings of the
 specification's ranges (`crossings/querycap.toml`: ss and ff at 105 C and 1.08 V, ff at -40 C and
-1.32 V, ss with the passives at bcs, ff with them at wcs) and writes `doc/crossings.rst`. The run
-recorded there did not finish every bench; the list of what ran stands at its top. At ss, 1.08 V
-and 105 C OTA1's lowest gain over OUT1 +-0.2 V is 37.1 dB, below the 42 dB row; that case is
-listed in `signoff/pending`.
+1.32 V, ss with the passives at bcs, ff with them at wcs) and writes `doc/crossings.rst`, which
+names the commit that each bench ran on. Every bench has run there. At ss, 1.08 V and 105 C
+OTA1's lowest gain over OUT1 +-0.2 V is 37.1 dB, below the 42 dB row (three sizings tried, see
+Design failures); that case is listed in `signoff/pending`. Everything else holds its row at the
+crossings: OTA1's margins at least 91.4 degrees, its noise at most 18.1 nV/rtHz, settling at
+most 0.64 mV, offset within 0.24 mV over four mismatch samples, OTA2's margins at least 90.3
+degrees, the strobe 10.3 to 25.8 ns ahead of p2's fall, start-up 4.98 us. In some of the
+mismatch samples `cmp_decide` decides its +-2 mV inputs one way (`cmp_ok` 0): the comparator's
+offset there exceeds the bench's 2 mV, which the loop tolerates as an offset at its quantizer.
+`exc_drive` prints a net charge (`cnet_fF`) of -194 fF at the wcs cap corner and +195 fF at bcs;
+that sign change was not examined.
 
 ## Commands
 
