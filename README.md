@@ -136,7 +136,7 @@ specification's ranges (`crossings/querycap.toml`: ss and ff at 105 C and 1.08 V
 names the commit that each bench ran on. Every bench has run there. At ss, 1.08 V and 105 C
 OTA1's lowest gain over OUT1 +-0.2 V is 37.1 dB, below the 42 dB row (three sizings tried, see
 Design failures); that case is listed in `signoff/pending`. Everything else holds its row at the
-crossings: OTA1's margins at least 91.4 degrees, its noise at most 18.1 nV/rtHz, settling at
+crossings: OTA1's margins at least 91.3 degrees, its noise at most 18.1 nV/rtHz, settling at
 most 0.64 mV, offset within 0.24 mV over four mismatch samples, OTA2's margins at least 90.3
 degrees, the strobe 10.3 to 25.8 ns ahead of p2's fall, start-up 4.98 us. In some of the
 mismatch samples `cmp_decide` decides its +-2 mV inputs one way (`cmp_ok` 0): the comparator's
