@@ -152,9 +152,10 @@ extracted qc_int1 and the other cells' schematics.
        inverter output; inputs 1 to 10 mV above REF2 were decided 0.
      - serious
      - Mended. qc_clkgen strobes on CLK delayed by one long-channel stage, while p2 is still
-       high, and p2 falls on CLK delayed by three: the strobe leads p2's fall by 15.7 / 15.6 ns
-       at tt / ss_cold (``clkgen_timing``, ``signoff sim`` on the schematic), against the
-       comparator's 0.8 / 1.7 ns for 2 mV (``cmp_decide``). qc_cmp's output latch, open only
+       high, and p2 falls on CLK delayed by three: the strobe leads p2's fall by 15.7 / 15.6 /
+       17.3 ns at tt / ss_cold / ff_hot (``clkgen_timing``, CI run on 6fa2c3e, schematic) and by
+       10.3 to 25.8 ns at the crossings, against the comparator's 0.8 / 1.7 ns for 2 mV at tt /
+       ss_cold (``cmp_decide``). qc_cmp's output latch, open only
        while p2 and p2d are low, keeps the new bit off Cref's and Cref2's plates until p2d has
        fallen. A first version, which strobed on CLK's rise itself, made the macro's runs stop
        with "timestep too small" and was taken back (see Design failures, Benches and netlists).

@@ -263,6 +263,8 @@ def convert_bench(folder, header_text, netlist_path, tester, corner):
     # at a strobe that gave 0 and the lowest that gave 1 (bs = 1 when OUT2 > REF2).
     decided = [(mv, bit) for result in results if result.conversion in tests
                for mv, bit in zip(result.strobe_mv, result.bits)]
+    if {bit for _, bit in decided} != {"0", "1"}:
+        raise SimulationError("the test points decided only one way, so no threshold can be read")
     figures["cmp_high0_mV"] = max(mv for mv, bit in decided if bit == "0")
     figures["cmp_low1_mV"] = min(mv for mv, bit in decided if bit == "1")
     figures["reruns"] = sum(result.reruns for result in probe_results + results)
