@@ -238,4 +238,6 @@ extracted qc_int1 and the other cells' schematics.
      - OTA2's output carries the same 1 pF MIM as REF2: the same conversion gives -4.3 and
        +0.2 mV. OTA2's unity-gain frequency falls to 0.53 MHz at tt, margins above 90 degrees.
      - The convert bench prints ``cmp_high0_mV`` and ``cmp_low1_mV`` (the highest OUT2 - REF2
-       decided 0 and the lowest decided 1 over the test points) at every corner; ``int2_ac``.
+       decided 0 and the lowest decided 1 over the test points) at every corner: -0.69 / +0.17,
+       -0.16 / +0.33 and -0.04 / +0.15 mV at tt / ss_cold / ff_hot (``signoff sim`` of convert
+       on cabb252 and 6fa2c3e, schematic with qc_int1 extracted); ``int2_ac``.

@@ -67,44 +67,55 @@ at the tester's conditions (1.2 V, 27 C).
 
 ## Results
 
-Figures from the clean-clone CI run of 2026-12-21 (`bash .ci/run` with an empty HOME, commit
-e212e98). Its convert bench had finished at tt and ff_hot but not at ss_cold when this was written;
-the ss_cold figure of the function row still comes from the previous landing's CI run (commit
-0e7a295, before the noise fix, the layout and the comparator's output latch), and is marked so. The rows that the
+Figures of the present design (commit cabb252 and later, whose circuits are the same), from two
+kinds of run on 2026-12-21. The block benches and `signoff/qc_int1.toml` come from the clean-clone
+CI run on commit 6fa2c3e (`bash .ci/run` with an empty HOME); that run ended SIGNOFF FAIL because
+its convert bench passed its 90-minute time-out, while a `signoff sim` of convert at tt that was
+started beside it held five of the eight cores for 33 minutes (see CI below). The convert figures
+therefore come from `signoff sim signoff/querycap.toml convert` on the same circuits: at tt on
+cabb252 (beside that CI run), at ss_cold and ff_hot on 6fa2c3e, alone. The rows that the
 specification judges extracted stand on the extraction of the drawn qc_int1, with every other cell
-a schematic with estimated wire loads. Rows marked pending stand in `signoff/pending` with their
-reason.
+a schematic with estimated wire loads for the top level. Rows marked pending stand in
+`signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Whole modulator at typical, worst of 1.92, 2.00, 2.08 pF after the die's trim (function_typical) | <= 4 fF | 0.14 | | | qc_int1 extracted, rest schematic | met |
-| The same at every corner (function_corners) | <= 4 fF | 0.14 | 0.54 (previous landing) | 0.72 | qc_int1 extracted, rest schematic | met at tt and ff_hot; ss_cold not finished |
-| Supply current over the 2.00 pF conversion (supply_current) | <= 40 uA | 12.9 | | 14.7 | qc_int1 extracted, rest schematic | met |
+| Whole modulator at typical, worst of 1.92, 2.00, 2.08 pF after the die's trim (function_typical) | <= 4 fF | 0.047 | | | qc_int1 extracted, rest schematic | met |
+| The same at every corner (function_corners) | <= 4 fF | 0.047 | 0.56 | 0.55 | qc_int1 extracted, rest schematic | met |
+| Supply current over the 2.00 pF conversion (supply_current) | <= 40 uA | 13.0 | 8.4 | 14.8 | qc_int1 extracted, rest schematic | met |
 | OTA1 lowest DC gain over OUT1 +-0.2 V (ota1_gain) | >= 42 dB | 64.3 | 59.7 | 51.6 | extracted | met |
 | The same, stretch (ota1_gain_stretch) | >= 50 dB | 64.3 | 59.7 | 51.6 | extracted | met |
 | OTA1 input noise at 100 kHz, bias and its filter included (ota1_noise) | <= 20 nV/rtHz | 15.2 | 11.9 | 17.7 | extracted | met |
-| OUT1 error at the end of p2 after a full-scale step, Cp2 = 5 pF (int1_settling) | <= 1 mV | 0.30 | 0.16 | 0.65 | extracted | met |
-| The full-scale step against its capacitor ratio (int1_step, the project's own row) | 0.9 to 1.1 | 0.983 | 1.002 | 0.957 | extracted | met |
+| OUT1 error at the end of p2 after a full-scale step, Cp2 = 5 pF (int1_settling) | <= 1 mV | 0.30 | 0.16 | 0.66 | extracted | met |
+| The full-scale step against its capacitor ratio (int1_step, the project's own row) | 0.9 to 1.1 | 0.995 | 1.012 | 0.968 | extracted | met |
 | Residual offset after auto-zero, 20 seeds (int1_offset) | within +-1 mV | 0.100 to 0.109 | 0.052 to 0.058 | 0.210 to 0.256 | extracted | met |
 | Offset drift from the tester's conditions, same 20 seeds (printed beside it) | plan: 0.1 mV | 0 | -0.009 to -0.007 | -0.006 to 0.006 | extracted | within the plan |
 | OTA1 loop margin in transfer, Cp2 0 and 5 pF (ota1_stability_transfer) | >= 60 deg | 98.0 | 91.8 | 98.1 | extracted | met |
 | OTA1 loop margin in auto-zero (ota1_stability_autozero) | >= 60 deg | 99.0 | 92.6 | 98.9 | extracted | met |
-| OTA2 loop margin, worst phase (ota2_stability) | >= 60 deg | 91.9 | 93.2 | 91.6 | schematic | met |
+| OTA2 loop margin, worst phase (ota2_stability) | >= 60 deg | 90.3 | 90.6 | 90.3 | schematic | met |
+| Comparator strobe ahead of p2's fall (strobe_lead, the project's own row) | >= 5 ns | 15.7 | 15.6 | 17.3 | schematic | met |
 | Start-up after a 10 us supply ramp (startup) | <= 50 us | 4.98 | 4.98 | 4.98 | schematic, qc_int1 extracted | met |
 | Sequencer testbench failures, reset unknowns (logic_bench, logic_reset) | 0, 0 | 0, 0 | | | RTL | met |
 | OTA1 DC gain on qc_int1 alone (signoff/qc_int1.toml) | >= 42 dB | 64.7 | 59.3 | 52.2 | extracted | met (SIGNOFF PASS) |
 | Resolution over 1024 cycles (resolution), model against transistors (model_agreement) | 20 aF, 1 fF | | | | model | pending: no model yet |
 | Decoder flow slack and violations (flow_slack, flow_violations) | >= 0 ns, 0 | | | | flow | pending: no decoder RTL yet |
 
-The trim chose BASE 30 at tt (MIM scale 1.001 from the probes) and 40 at ff_hot (0.908), and no
-conversion at tt or ff_hot needed a rerun (`reruns` = 0). The leakage into VG with VG at its trip (``vg_leak_nA`` in ota1_ac) reads 0.14 / 0.04 / 0.49 nA,
-mostly the P input's gate tunnelling; the AZ switch measures 28.7 kOhm over trip +-0.2 V at
-ss_cold (1.5 kOhm at tt), with both margins above 91 degrees there. The noise bench ranks its
-contributors: at tt the P input gives 12.6 nV/rtHz, the eight starving-source units 7.6, the
-triode P device 2.0 and the gate filter's resistor 2.0 (the same CI run). The start-up figure is the first sample after the ramp, so it says only that every level
-had settled within one clock cycle. The comparator is strobed about 23 ns after p2 falls
-(clkgen_timing at tt, `signoff sim` on the schematic of this clock generator, strobe_lead_ns = -22.5), so it still decides with OUT2 open-loop; that case
-stays in `signoff/pending` (strobe_timing).
+The trim chose BASE 30 at tt (MIM scale 1.001 from the probes), 21 (MIM scale 1.094) at ss_cold and
+40 (0.908) at ff_hot; no conversion at any corner needed a rerun (`reruns` = 0). The comparator now decides on CLK's rise, while p2 is still
+high and OTA2 holds OUT2, and p2 falls 15.6 to 17.3 ns later at the three corners (10.3 to
+25.8 ns at the crossings). The convert bench brackets its threshold by the test points'
+decisions: the highest OUT2 - REF2 at a strobe that gave 0 and the lowest that gave 1 are
+-0.69 and +0.17 mV at tt, -0.16 and +0.33 mV at ss_cold and -0.04 and +0.15 mV at ff_hot
+(schematic, qc_int1 extracted), so every decision of the test points agrees with the sign of
+OUT2 - REF2 at its strobe. Before OTA2's
+output carried the same 1 pF MIM as REF2, the comparator's kickback placed that threshold
+between +11.1 and +15.1 mV (a 24-cycle conversion at tt; see Design failures). The leakage
+into VG with VG at its trip (`vg_leak_nA` in ota1_ac) reads 0.14 / 0.04 / 0.49 nA, mostly the P
+input's gate tunnelling; the AZ switch measures 28.7 kOhm over trip +-0.2 V at ss_cold (1.5 kOhm
+at tt), with both margins above 91 degrees there. The noise bench ranks its contributors: at tt
+the P input gives 12.6 nV/rtHz, the eight starving-source units 7.6, the triode P device 2.0 and
+the gate filter's resistor 2.0 (the CI run on 6fa2c3e). The start-up figure is the first sample
+after the ramp, so it says only that every level had settled within one clock cycle.
 
 ## Layout of the first integrator
 
@@ -148,7 +159,9 @@ that sign change was not examined.
 
 One conversion at typical on the default element (Cx = 1.92, 2.00 and 2.08 pF, Rx = 10 GOhm,
 Cp1 = Cp2 = 5 pF), after the die's trim; it prints each decoded Cx (`cx_192_pF` and so on), the
-errors, the chosen BASE and the supply current:
+errors, the chosen BASE, the supply current, the comparator's threshold as the test points'
+decisions bracket it (`cmp_high0_mV`, the highest OUT2 - REF2 at a strobe that gave 0, and
+`cmp_low1_mV`, the lowest that gave 1) and the CPU time of its ngspice runs (`cpu_core_min`):
 
     make convert
 
@@ -174,20 +187,25 @@ Where the time goes, measured with ngspice's `rusage all` on a 24-cycle conversi
 landing's circuit, 2026-12-21): 13.2 s of one core a clock cycle, with 1,183 accepted and 416
 rejected time points a cycle at 3.3 Newton iterations each; loading the devices took 90 % of the
 time, factoring and solving 5 %. The points crowd into the clock edges, 80 to 150 of them within
-10 ns of each edge. The cosimulation's own cost is the trtol of 1 that any XSPICE device forces:
-left at 7 (`xtrtol`), the same conversion needed 616 accepted time points a cycle, with the same
-bits, but on the present circuit conversions then stopped at the comparator's strobe, so the
-macro benches keep trtol 1 (see Design failures).
+10 ns of each edge; the clock generator alone, with its loads, needs 520 accepted and 196
+rejected points a cycle (2.1 s of one core a cycle), so its edges set about half of the macro's
+steps. The cosimulation's own cost is the trtol of 1 that any XSPICE device forces: at 7 (with
+the sequencer's outputs fed as PWL edges, or XSPICE's `xtrtol`) a conversion needs about half
+the time points, but runs at 7 stopped with "timestep too small" at the comparator's strobe,
+with this clock generator in one of four runs, so the macro benches keep trtol 1 (see Design
+failures).
 
 The budget of 160 core-minutes for the whole sign-off run is not met. The clean-clone CI run on
-commit e212e98 (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`, 8 cores, started 04:21 on
-2026-12-21) had not finished when this was written: by 05:01 its tests, `signoff run
-signoff/qc_int1.toml` (SIGNOFF PASS) and every bench but convert had run, and convert was 55 % into
-its five 96-cycle conversions at tt and ff_hot and 30 % at ss_cold; by 05:26 tt and ff_hot had
-finished, each with no rerun. Sampled from the processes'
-own CPU counters, convert's ngspice runs had used 243 core-minutes by then (the two probes a corner
-took about 8 core-minutes each, one of them twice after a stop); at the same rate the bench will
-take about 435 core-minutes and the whole run about 470, which is what the first landing cost. Of
-the rest, `signoff run signoff/qc_int1.toml` takes about 1 core-minute (50 s user and 4 s system,
-measured alone); the block benches were not measured separately. The convert bench is most of CI:
-558 clock cycles a corner at about 14 s of one core each. On a 2-core machine this CI would take about four hours.
+commit 6fa2c3e (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`, 8 cores, 2026-12-21 08:30 to
+10:13) took 102 minutes and ended SIGNOFF FAIL: the convert bench passed its time-out of 90
+minutes with its fifteen 96-cycle conversions at 85 to 95 %, because a `signoff sim` of convert
+at tt ran beside it for its first 33 minutes on five of the eight cores. `/usr/bin/time` counted
+8,994 s user and 64 s system, 151 core-minutes: the tests, `signoff run signoff/qc_int1.toml`,
+every block bench, the fault and convert's six probes, but not the fifteen conversions, which the
+time-out killed before they were reaped. Convert's own count of its ngspice runs
+(`cpu_core_min`) read 191.8 core-minutes at tt (beside that CI run) and 157.3 and
+147.1 at ss_cold and ff_hot (`signoff sim` of both corners alone on 8 cores), so the whole
+sign-off run costs about 600 (convert's three counts, 496, and about 100 for the rest: the CI run's 151 less about 50 for the six probes that it counted) core-minutes: the convert bench is most of it, 558 clock cycles a
+corner. The post-stop CI run of the previous landing (a7288c2, whose convert ran alone) took 77
+minutes in all; convert's time-out is now 110 minutes, so that a loaded machine is not read as a
+failed bench. On a 2-core machine this CI would take five hours or more.
