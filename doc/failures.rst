@@ -58,7 +58,8 @@ Circuits
   landing's qc_clkgen and every other cell as now, three 24-cycle runs (1.92, 2.05, 2.08 pF)
   went through, and two more with the first landing's comparator and excitation too; with the
   new clock generator and the first landing's qc_exc, two of three stopped (67.5, 112.5 us).
-  Fix: qc_clkgen is the first landing's again; the strobe follows p2's fall by about 23 ns.
+  Fix then: qc_clkgen was the first landing's again, the strobe about 23 ns after p2's fall
+  (since mended otherwise; see the entry on DR10 below).
 - **OTA1 read 29.7 / 16.0 / 34.2 nV/rtHz at 100 kHz (tt / ss_cold / ff_hot) with its bias
   diode in the deck.** Cause: at 100 kHz the 4 pF rail capacitor does not ground the N input's
   source, so the diode's noise on nb, mirrored into the starving source, and the starving source's
@@ -218,7 +219,7 @@ Benches and netlists
   comparator 172 cycles, without a stop. Cause: not found beyond the strobe's place.
 - **The clock generator sets about half of the macro's time points.** Alone, with its loads,
   it needs 520 accepted and 196 rejected time points a cycle at 5.4 Newton iterations each
-  (2.1 s of one core a cycle at tt, trtol 7), in bursts of about 70 points wherever a group of
+  (2.1 s of one core a cycle at tt, trtol 7, schematic), in bursts of about 70 points wherever a group of
   its sharp inverters switches; the macro needs about 1,170 and 420. Not mended: the edges are
   the circuit's own.
 - **The strobe after p2's fall (DR10), mended.** The strobe now comes from CLK through one
