@@ -8,10 +8,10 @@ module qc_ctrl (
   input  logic [1:0] len,
   output logic       int_rst,
   output logic       busy,
-  output logic       done
+  output logic       done,
+  output logic [9:0] remaining   // busy cycles left after the current one
 );
 
-  logic [9:0] remaining;   // busy cycles left after the current one
   logic [9:0] last_cycle;  // N - 1 for the requested length
 
   // LENGTH DECODE

@@ -20,7 +20,8 @@ module qc_ctrl_cosim (
     .len     (pins_in[1:0]),
     .int_rst (int_rst),
     .busy    (busy),
-    .done    (done)
+    .done    (done),
+    .remaining ()
   );
 
   assign pins_out = {int_rst, busy, done};

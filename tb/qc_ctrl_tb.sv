@@ -25,7 +25,8 @@ module qc_ctrl_tb;
     .len     (len),
     .int_rst (int_rst),
     .busy    (busy),
-    .done    (done)
+    .done    (done),
+    .remaining ()
   );
 
   always #(PERIOD / 2.0) clk = ~clk;
