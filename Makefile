@@ -34,12 +34,12 @@ build/gds/qc_int1.gds: layout/qc_int1.py build/xschem/qc_int1.spice
 layout-png: build/gds/qc_int1.gds
 	klayout -zz -rd gds=$< -rd png=doc/qc_int1_layout.png -r layout/render.py
 
-# SEQUENCER FOR THE WHOLE-MACRO BENCHES
-cosim: build/cosim/qc_ctrl.vvp
+# LOGIC FOR THE WHOLE-MACRO BENCHES
+cosim: build/cosim/qc_logic.vvp
 
-build/cosim/qc_ctrl.vvp: rtl/qc_ctrl.sv rtl/qc_ctrl_cosim.sv
+build/cosim/qc_logic.vvp: rtl/qc_ctrl.sv rtl/qc_dec.sv rtl/qc_logic.sv rtl/qc_logic_cosim.sv
 	@mkdir -p build/cosim
-	iverilog -g2012 -s qc_ctrl_cosim -o $@ $^
+	iverilog -g2012 -s qc_logic_cosim -o $@ $^
 
 # SEQUENCER TESTBENCH (the sign-off's logic bench)
 logic-bench:

@@ -42,7 +42,8 @@ cp2 cxs 0 5p
 * MACRO
 .include $ROOT/spice/qc_logic.spice
 .include $ROOT/spice/querycap.spice
-xq vdd 0 ibias clk rstn start len1 len0 base5 base4 base3 base2 base1 base0 cxd cxs bs busy done querycap
+xq vdd 0 ibias clk rstn start len1 len0 base5 base4 base3 base2 base1 base0 cxd cxs bs busy done
++ dvalid dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 querycap
 cbs bs 0 200f
 cbusy busy 0 50f
 cdone done 0 50f
@@ -51,7 +52,7 @@ cdone done 0 50f
 .tran 20n 110.2u 0 200n
 
 .control
-shell ln -sf $ROOT/build/cosim/qc_ctrl.vvp qc_ctrl.vvp
+shell ln -sf $ROOT/build/cosim/qc_logic.vvp qc_logic.vvp
 run
 * sample each level at the end of p1, from the first cycle after the ramp
 meas tran vg_end find v(cxs) at=109.98u

@@ -30,6 +30,8 @@ CP2_PF = 5.0
 RX_OHM = 10e9
 MAX_STEP_NS = (200, 100, 50)  # largest time steps; a run stopped by "timestep too small" is rerun at the next
 LEN_CODE = {96: (0, 0), 256: (0, 1), 512: (1, 0), 1024: (1, 1)}
+WORD_BITS = 21           # DOUT[20:0], two's complement
+WORD_US = 0.1            # DOUT and DVALID are read this long before the run ends
 
 
 class SimulationError(RuntimeError):
@@ -59,6 +61,7 @@ class Result:
     idd_ua: float
     reruns: int = 0
     strobe_mv: tuple = ()  # OUT2 - REF2 at the strobe that made each bit
+    dout: int = None       # the RTL decoder's word, for a conversion of the sequencer's whole length
 
 
 def corner_header(text, conditions):
@@ -86,13 +89,44 @@ def clock_pwl(stop_us):
     return "vclk clk_s 0 pwl(" + " ".join(points) + ")"
 
 
+WORD_NODES = ("dvalid",) + tuple(f"dout{bit}" for bit in range(WORD_BITS - 1, -1, -1))
+
+
+def run_us(conversion):
+    """Length of a conversion's run: the sequencer's DONE and the decoder's word come
+    2.5 + (2 + N) periods in, N the sequencer's length, and the run ends half a microsecond later."""
+    return CLOCK_DELAY_US + (2 + max(96, conversion.cycles)) * PERIOD_US + 0.5
+
+
+def read_word(path, conversion):
+    """The RTL decoder's DOUT from the levels of DVALID and DOUT[20:0] at the end of the run."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SimulationError(f"{path}: no decoder word ({error})") from None
+    levels = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*w_(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            levels[match.group(1)] = float(match.group(2))
+    if set(levels) != set(WORD_NODES):
+        raise SimulationError(f"{path}: expected the levels of {len(WORD_NODES)} pins, got {sorted(levels)}")
+    vdd = conversion.conditions.vdd
+    if any(abs(level - vdd / 2) < 0.25 * vdd for level in levels.values()):
+        raise SimulationError(f"{path}: DVALID or DOUT is not at a logic level at the end of the run")
+    if levels["dvalid"] < vdd / 2:
+        raise SimulationError(f"{path}: DVALID is low at the end of a whole conversion")
+    word = sum(1 << bit for bit in range(WORD_BITS) if levels[f"dout{bit}"] > vdd / 2)
+    return word - (1 << WORD_BITS) if word >> (WORD_BITS - 1) else word
+
+
 def deck(conversion, header_path, netlist_path, max_step_ns=MAX_STEP_NS[0]):
     c = conversion
     length = max(96, c.cycles)
     if length not in LEN_CODE:
         raise ValueError(f"no LEN code runs {c.cycles} cycles")
     len1, len0 = LEN_CODE[length]
-    stop_us = CLOCK_DELAY_US + (2 + c.cycles) * PERIOD_US + 0.5
+    stop_us = run_us(c)
     base_bits = [(c.base >> bit) & 1 for bit in range(5, -1, -1)]
     level = lambda bit: "vdd_bench" if bit else "0"
 
@@ -131,17 +165,25 @@ def deck(conversion, header_path, netlist_path, max_step_ns=MAX_STEP_NS[0]):
         f"cp2 cxs 0 {CP2_PF}p",
         "",
         "* MACRO, BS LOADED BY A PAD",
-        "xq vdd 0 ibias clk rstn start len1 len0 base5 base4 base3 base2 base1 base0 cxd cxs bs busy done querycap",
+        "xq vdd 0 ibias clk rstn start len1 len0 base5 base4 base3 base2 base1 base0 cxd cxs bs busy done",
+        f"+ {' '.join(WORD_NODES)} querycap",
         "cbs bs 0 200f",
         "cbusy busy 0 50f",
         "cdone done 0 50f",
+    ]
+    lines += [f"c{node} {node} 0 50f" for node in WORD_NODES]
+    lines += [
         "",
-        ".save v(bs) v(busy) i(vdd) v(xq.out2) v(xq.ref2) v(xq.strobe)",
+        ".save v(bs) v(busy) i(vdd) v(xq.out2) v(xq.ref2) v(xq.strobe) " + " ".join(f"v({node})" for node in WORD_NODES),
         f".tran 20n {stop_us:g}u 0 {max_step_ns}n uic",
         ".control",
-        f"shell ln -sf {ROOT / 'build/cosim/qc_ctrl.vvp'} qc_ctrl.vvp",
+        f"shell ln -sf {ROOT / 'build/cosim/qc_logic.vvp'} qc_logic.vvp",
         "run",
         "wrdata bits.txt v(bs) v(busy) i(vdd) v(xq.out2) v(xq.ref2) v(xq.strobe)",
+    ]
+    lines += [f"meas tran w_{node} find v({node}) at={stop_us - WORD_US:g}u" for node in WORD_NODES]
+    lines += [
+        "print " + " ".join(f"w_{node}" for node in WORD_NODES) + " > word.txt",
         ".endc",
         ".end",
     ]
@@ -211,7 +253,9 @@ def run(conversion, folder, header_text, netlist_path):
         print(f"{conversion.name}: stopped with 'timestep too small' at a {max_step_ns} ns largest step; run again",
               file=sys.stderr)
     bits, idd_ua, strobe_mv = read_bits(folder / "bits.txt", conversion)
-    return Result(conversion, bits, decoder.decode(bits, conversion.cycles), idd_ua, reruns, strobe_mv)
+    # A probe shorter than the sequencer's 96 cycles ends before the decoder's word.
+    dout = read_word(folder / "word.txt", conversion) if conversion.cycles in LEN_CODE else None
+    return Result(conversion, bits, decoder.decode(bits, conversion.cycles), idd_ua, reruns, strobe_mv, dout)
 
 
 def run_all(conversions, folder, header_text, netlist_path):
@@ -267,6 +311,9 @@ def convert_bench(folder, header_text, netlist_path, tester, corner):
         raise SimulationError("the test points decided only one way, so no threshold can be read")
     figures["cmp_high0_mV"] = max(mv for mv, bit in decided if bit == "0")
     figures["cmp_low1_mV"] = min(mv for mv, bit in decided if bit == "1")
+    # The RTL decoder on the live BS stream against the Python decoder on the bits read from BS.
+    figures["dout_diff"] = max(abs(result.dout - round(decoder.accumulate(result.bits, result.conversion.cycles)))
+                               for result in results)
     figures["reruns"] = sum(result.reruns for result in probe_results + results)
     # CPU time of this bench's ngspice runs (user plus system of the finished children),
     # for the README's record of CI's cost; it gates nothing.
@@ -287,8 +334,8 @@ def main(argv=None):
     except (KeyError, OSError, ValueError) as error:
         print(f"convert: the sign-off environment is incomplete: {error!r}", file=sys.stderr)
         return 2
-    if not (ROOT / "build/cosim/qc_ctrl.vvp").is_file():
-        print("convert: build/cosim/qc_ctrl.vvp is missing; run make first", file=sys.stderr)
+    if not (ROOT / "build/cosim/qc_logic.vvp").is_file():
+        print("convert: build/cosim/qc_logic.vvp is missing; run make first", file=sys.stderr)
         return 2
     try:
         figures, results = convert_bench(folder, header, netlist, tester, corner)

@@ -1,10 +1,12 @@
 * querycap: capacitance-to-digital macro, the leaf cells joined
 
 .subckt querycap vdd vss ibias clk rstn start len1 len0 base5 base4 base3 base2 base1 base0
-+ cxd cxs bs busy done
++ cxd cxs bs busy done dvalid
++ dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 
-* SEQUENCER
-xlogic clk rstn start len1 len0 int_rst busy done vdd vss qc_logic
+* SEQUENCER AND DECODER
+xlogic clk rstn start len1 len0 bsi int_rst busy done dvalid
++ dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vdd vss qc_logic
 
 * CLOCK PHASES AND BIAS
 xclk clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd vss qc_clkgen

@@ -114,3 +114,45 @@ def test_clock_edges_listed_at_the_period():
     assert times[:8] == [2.5, 2.51, 4.99, 5.0, 7.5, 7.51, 9.99, 10.0]
     assert times == sorted(times)
     assert len(times) == 4 * 4
+
+
+def word_file(path, word, dvalid=1.2, vdd=1.2, drop=None, level=None):
+    """print's output of the end-of-run measures: DVALID, then DOUT from bit 20 down."""
+    lines = [f"w_dvalid = {dvalid:e}"]
+    for bit in range(convert.WORD_BITS - 1, -1, -1):
+        if bit == drop:
+            continue
+        value = level if bit == 0 and level is not None else vdd * ((word >> bit) & 1)
+        lines.append(f"w_dout{bit} = {value:e}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_word_read_back_in_twos_complement(tmp_path):
+    conversion = convert.Conversion("test_200", 2.0, 30, 96, TT)
+    mask = (1 << convert.WORD_BITS) - 1
+    assert convert.read_word(word_file(tmp_path / "a.txt", 4657), conversion) == 4657
+    assert convert.read_word(word_file(tmp_path / "b.txt", -4657 & mask), conversion) == -4657
+    assert convert.read_word(word_file(tmp_path / "c.txt", 1), conversion) == 1
+    assert convert.read_word(word_file(tmp_path / "d.txt", 1 << 20), conversion) == -(1 << 20)
+
+
+def test_word_refused_without_dvalid_or_a_pin(tmp_path):
+    conversion = convert.Conversion("test_200", 2.0, 30, 96, TT)
+    with pytest.raises(convert.SimulationError, match="DVALID is low"):
+        convert.read_word(word_file(tmp_path / "a.txt", 5, dvalid=0.0), conversion)
+    with pytest.raises(convert.SimulationError, match="expected the levels"):
+        convert.read_word(word_file(tmp_path / "b.txt", 5, drop=3), conversion)
+    with pytest.raises(convert.SimulationError, match="not at a logic level"):
+        convert.read_word(word_file(tmp_path / "c.txt", 5, level=0.6), conversion)
+    with pytest.raises(convert.SimulationError, match="no decoder word"):
+        convert.read_word(tmp_path / "missing.txt", conversion)
+
+
+def test_deck_reads_the_word_before_the_run_ends():
+    conversion = convert.Conversion("test_200", 2.0, 30, 96, TT)
+    text = convert.deck(conversion, "header.spice", "cells.spice")
+    stop = convert.run_us(conversion)
+    assert stop == pytest.approx(2.5 + 98 * 5.0 + 0.5)
+    assert f"meas tran w_dout0 find v(dout0) at={stop - 0.1:g}u" in text
+    assert f"meas tran w_dvalid find v(dvalid) at={stop - 0.1:g}u" in text
