@@ -41,11 +41,31 @@ build/cosim/qc_ctrl.vvp: rtl/qc_ctrl.sv rtl/qc_ctrl_cosim.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -s qc_ctrl_cosim -o $@ $^
 
-# SEQUENCER TESTBENCH (the sign-off's logic bench)
+# LOGIC TESTBENCHES (the sign-off's logic bench)
+# Each bench prints its own counts and finishes; the sums are printed once. A bench that
+# doesn't compile, stops early or prints no single count of each makes the target fail,
+# while failed checks only raise the counts.
+LOGIC_RTL     := rtl/qc_ctrl.sv rtl/qc_dec.sv rtl/qc_logic.sv
+LOGIC_BENCHES := qc_ctrl_tb qc_logic_tb
+
 logic-bench:
 	@mkdir -p build/tb
+	@rm -f $(LOGIC_BENCHES:%=build/tb/%.vvp) $(LOGIC_BENCHES:%=build/tb/%.log)
 	@iverilog -g2012 -o build/tb/qc_ctrl_tb.vvp rtl/qc_ctrl.sv tb/qc_ctrl_tb.sv
-	@vvp -n build/tb/qc_ctrl_tb.vvp
+	@iverilog -g2012 -o build/tb/qc_logic_tb.vvp $(LOGIC_RTL) tb/qc_logic_tb.sv
+	@for bench in $(LOGIC_BENCHES); do \
+	  vvp -n build/tb/$$bench.vvp > build/tb/$$bench.log 2>&1 \
+	    || { cat build/tb/$$bench.log; echo "$$bench stopped before its end"; exit 1; }; \
+	done
+	@awk '/^failures = [0-9]+$$/ { failures += $$3; count[FILENAME, "failures"]++; next } \
+	  /^reset_unknown = [0-9]+$$/ { unknown += $$3; count[FILENAME, "reset_unknown"]++; next } \
+	  { print } \
+	  END { \
+	    for (i = 1; i < ARGC; i++) \
+	      if (count[ARGV[i], "failures"] != 1 || count[ARGV[i], "reset_unknown"] != 1) { \
+	        print ARGV[i] " holds no single count of failures and of reset_unknown"; exit 1 } \
+	    print "failures = " failures; print "reset_unknown = " unknown }' \
+	  $(LOGIC_BENCHES:%=build/tb/%.log)
 
 # PYTHON TESTS
 test:

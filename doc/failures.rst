@@ -232,6 +232,19 @@ Benches and netlists
   ended. At XSPICE's trtol of 7 two 96-cycle runs were past 167 us when ended, but a third
   stopped 14.8 ns after a CLK rise, just after the strobe, so the sign-off keeps trtol 1.
 
+Logic
+-----
+
+- **A failed check voided the logic bench instead of failing its row.** With the decoder's
+  weight one short (the planted logic fault) in a copy, ``signoff sim signoff/querycap.toml logic
+  --corner tt`` gave logic_bench no value (RTL in Icarus, 2026-12-21). Cause: Icarus prints
+  ``$error`` as a line that starts with ERROR, which the sign-off takes for a bench that could
+  not run, and a run that gives no value catches no fault. The sequencer bench also ended in
+  ``$fatal`` on any failure, an exit code that voids the run the same way. Fix: both benches
+  print a failed check as ``check failed:`` and always finish, so the counts carry the verdict,
+  and ``make logic-bench`` exits non-zero only when a bench does not compile, stops early or
+  prints no single count. The same copy then read 76 failures against logic_bench.
+
 Layout
 ------
 
