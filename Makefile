@@ -5,7 +5,7 @@ CELLS    := qc_bias qc_exc qc_int1 qc_int2 qc_cmp qc_clkgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists layout layout-png cosim logic-bench test signoff convert crossings clean
+.PHONY: all netlists layout layout-png cosim logic-bench flow test signoff convert crossings clean
 
 all: netlists layout cosim
 
@@ -46,6 +46,10 @@ logic-bench:
 	@mkdir -p build/tb
 	@iverilog -g2012 -o build/tb/qc_ctrl_tb.vvp rtl/qc_ctrl.sv tb/qc_ctrl_tb.sv
 	@vvp -n build/tb/qc_ctrl_tb.vvp
+
+# LOGIC THROUGH THE STOCK OPENROAD FLOW (the sign-off's flow bench)
+flow:
+	$(PYTHON) flow/run.py
 
 # PYTHON TESTS
 test:

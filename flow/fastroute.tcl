@@ -1,0 +1,4 @@
+# GLOBAL ROUTING
+# 0.3 of each layer's capacity held back, against the platform's 0.05.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
