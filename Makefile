@@ -5,7 +5,7 @@ CELLS    := qc_bias qc_exc qc_int1 qc_int2 qc_cmp qc_clkgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists layout layout-png cosim logic-bench test signoff convert crossings clean
+.PHONY: all netlists layout layout-png cosim logic-bench flow test signoff convert crossings clean
 
 all: netlists layout cosim
 
@@ -66,6 +66,10 @@ logic-bench:
 	        print ARGV[i] " holds no single count of failures and of reset_unknown"; exit 1 } \
 	    print "failures = " failures; print "reset_unknown = " unknown }' \
 	  $(LOGIC_BENCHES:%=build/tb/%.log)
+
+# LOGIC THROUGH THE STOCK OPENROAD FLOW (the sign-off's flow bench)
+flow:
+	$(PYTHON) flow/run.py
 
 # PYTHON TESTS
 test:
