@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from querycap import decoder, trim
+from querycap import decoder, model, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -28,6 +28,8 @@ TEST_PF = (1.92, 2.00, 2.08)
 CP1_PF = 5.0
 CP2_PF = 5.0
 RX_OHM = 10e9
+MODEL_CORNER = "tt"       # the corner where the model's decoded Cx is compared with the transistors'
+MODEL_SEED = 7
 MAX_STEP_NS = (200, 100, 50)  # largest time steps; a run stopped by "timestep too small" is rerun at the next
 LEN_CODE = {96: (0, 0), 256: (0, 1), 512: (1, 0), 1024: (1, 1)}
 WORD_BITS = 21           # DOUT[20:0], two's complement
@@ -264,7 +266,25 @@ def run_all(conversions, folder, header_text, netlist_path):
         return [future.result() for future in futures]
 
 
-def convert_bench(folder, header_text, netlist_path, tester, corner):
+def model_test_points(folder, header_text, netlist_path, tester, corner):
+    """Decoded Cx of the test points on the model, its die trimmed by the same procedure.
+
+    The model's parameters come from block simulations of the nominal die (no mismatch), as
+    the transistor conversions simulate it, at the tester's and the corner's conditions.
+    """
+    tester_params = model.block_parameters(Path(folder) / "model", header_text, netlist_path,
+                                           model.Conditions(tester.vdd, tester.temp))
+    corner_params = tester_params if corner == tester else model.block_parameters(
+        Path(folder) / "model", header_text, netlist_path, model.Conditions(corner.vdd, corner.temp))
+    coefficients = model.trim_die(tester_params, MODEL_SEED)
+    decoded = {}
+    for index, cx in enumerate(TEST_PF):
+        bits = model.convert(cx, coefficients.base, trim.TRIM_CYCLES, corner_params, MODEL_SEED * 10 + index)
+        decoded[cx] = coefficients.capacitance(decoder.decode(bits, trim.TRIM_CYCLES))
+    return coefficients, decoded
+
+
+def convert_bench(folder, header_text, netlist_path, tester, corner, compare_model=False):
     """Trim the die at the tester's conditions, then convert the test points at the corner's own."""
     # STEP 1: 32-cycle probes of C_lo and C_hi at the nominal die's code
     probes = [
@@ -314,6 +334,13 @@ def convert_bench(folder, header_text, netlist_path, tester, corner):
     # The RTL decoder on the live BS stream against the Python decoder on the bits read from BS.
     figures["dout_diff"] = max(abs(result.dout - round(decoder.accumulate(result.bits, result.conversion.cycles)))
                                for result in results)
+    if compare_model:
+        model_trim, model_decoded = model_test_points(folder, header_text, netlist_path, tester, corner)
+        figures["model_base"] = model_trim.base
+        for cx, decoded in model_decoded.items():
+            figures[f"model_cx_{int(round(cx * 100))}_pF"] = decoded
+        figures["model_diff_fF"] = max(abs(model_decoded[result.conversion.cx_pf] - coefficients.capacitance(result.x))
+                                       for result in results if result.conversion in tests) * 1e3
     figures["reruns"] = sum(result.reruns for result in probe_results + results)
     # CPU time of this bench's ngspice runs (user plus system of the finished children),
     # for the README's record of CI's cost; it gates nothing.
@@ -331,6 +358,7 @@ def main(argv=None):
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         corner = Conditions(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
         tester = Conditions(float(os.environ["SIGNOFF_VTRIM"]), float(os.environ["SIGNOFF_TTRIM"]))
+        corner_name = os.environ["SIGNOFF_CORNER"]
     except (KeyError, OSError, ValueError) as error:
         print(f"convert: the sign-off environment is incomplete: {error!r}", file=sys.stderr)
         return 2
@@ -338,8 +366,9 @@ def main(argv=None):
         print("convert: build/cosim/qc_logic.vvp is missing; run make first", file=sys.stderr)
         return 2
     try:
-        figures, results = convert_bench(folder, header, netlist, tester, corner)
-    except (SimulationError, trim.TrimError, ValueError) as error:
+        figures, results = convert_bench(folder, header, netlist, tester, corner,
+                                         compare_model=corner_name == MODEL_CORNER)
+    except (SimulationError, model.SimulationError, trim.TrimError, ValueError) as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1
     for result in results:
