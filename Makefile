@@ -98,5 +98,11 @@ crossings: all
 	cat build/crossings.log
 	$(PYTHON) crossings/table.py build/crossings
 
+# DATASHEET TABLES AND PLOTS FROM A SIGN-OFF RUN (outside CI; the plots need matplotlib)
+# make datasheet RUN=build/signoff/querycap RUN_NAME="the clean-clone CI run on ..."
+datasheet:
+	$(PYTHON) -m querycap.datasheet $(RUN) --name "$(RUN_NAME)"
+	$(PYTHON) -m querycap.plots $(RUN)
+
 clean:
 	rm -rf build

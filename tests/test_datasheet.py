@@ -36,3 +36,39 @@ def test_garbled_figures_are_refused(bad):
         datasheet.energy_nj(bad, 1.2, 96)
     with pytest.raises(ValueError):
         datasheet.step_energy_pj(bad, 12.0)
+
+
+def test_values_grouped_by_row_and_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "int1_offset,tt sample 1,0.10,mV,schematic\n"
+                    "int1_offset,tt sample 2,0.12,mV,schematic\n"
+                    "ota1_gain,ff_hot,51.5,dB,schematic\n")
+    values = datasheet.read_values(path)
+    assert values["int1_offset"]["tt"] == [0.10, 0.12]
+    assert values["ota1_gain"] == {"ff_hot": [51.5]}
+    path.write_text("row,where,value,unit,netlist\nota1_gain,tt,n/a,dB,schematic\n")
+    with pytest.raises(ValueError, match="no number"):
+        datasheet.read_values(path)
+    path.write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(ValueError, match="no figures"):
+        datasheet.read_values(path)
+
+
+def test_figures_read_from_a_bench_log(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("The noise is an estimate.\nresolution_aF = 12.5\nenob = 13.97\nbits: 0101\n")
+    assert datasheet.read_figures(path) == {"resolution_aF": 12.5, "enob": 13.97}
+    path.write_text("model: ngspice exited with 1\n")
+    with pytest.raises(ValueError, match="no figures"):
+        datasheet.read_figures(path)
+
+
+def test_energy_table_at_each_length():
+    model = {corner: {f"resolution_{n}_aF": 10.0 for n in datasheet.LENGTHS} for corner in datasheet.CORNERS}
+    convert = {corner: {"idd_uA": 13.0} for corner in datasheet.CORNERS}
+    vdd = {corner: 1.2 for corner in datasheet.CORNERS}
+    table = datasheet.energy_table(model, convert, vdd)
+    # 1024 cycles at 13 uA and 1.2 V: 79.95 nJ, ENOB 14.29, 4.00 pJ a step
+    line = next(line for line in table.splitlines() if line.startswith("tt") and " 1024 " in line)
+    assert line.split()[2:] == ["80", "10", "14.29", "4"]
