@@ -232,6 +232,27 @@ Benches and netlists
   ended. At XSPICE's trtol of 7 two 96-cycle runs were past 167 us when ended, but a third
   stopped 14.8 ns after a CLK rise, just after the strobe, so the sign-off keeps trtol 1.
 
+- **The model bench cost 19 core-minutes at tt.** ``signoff sim ... model --corner tt`` on the
+  first draft of ``querycap/model.py`` (2026-12-21, extracted qc_int1). Cause: each comparator
+  threshold was read from 120 strobes in 0.5 mV steps, 4.5 core-minutes a seed at four seeds.
+  Fix: 20 strobes in 4 mV steps at 2 MHz and three seeds, 40 s a seed; a threshold read to 2 mV
+  moves the loop's decision level by 0.08 of VDD Cref2. The bench then counted 3.0 core-minutes
+  at tt.
+- **The model's comparator deck stopped at ff_hot.** With qc_int2 holding OUT2 in its transfer
+  phase, every seed stopped with "timestep too small" at a strobe edge, on the held phase gates
+  (1 kOhm, then with 20 fF, then tied to the rails) and then on OTA2's bias node, even with
+  2 pF on it (model bench, ff_hot, 2026-12-21). Cause not found. Fix: the threshold is read
+  with OUT2 and REF2 driven through 100 kOhm, as in ``cmp_decide``, so it holds the comparator's
+  own offset and not REF2's offset from OTA2's trip point.
+- **OTA1's starving source at one eighth of its current did not move the model's resolution.**
+  With MNS at m=1 in place of m=8 the model bench (tt, extracted qc_int1) read 13.7 aF against
+  12.5 aF, with the gain at 54 dB, tau at 570 ns and the white input noise at 33 nV/rtHz. Cause:
+  the sampled noise of the OTA is set by kT over its load, as its density rises with 1/gm while
+  its bandwidth falls with gm; settling scales input and reference charge alike. A gate filter
+  bypassed while converting (13.2 aF) or a filter capacitor at 0.1 pF (13.0 aF) fell to the
+  auto-zero's CDS. Fix: the planted circuit fault for the model is a gate label that takes
+  OTA1's gain itself (MPT's gate on vp), which the leak term carries into the resolution.
+
 Layout
 ------
 

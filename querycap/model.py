@@ -36,6 +36,7 @@ CMP_SPAN_MV = 40.0        # OUT2 - REF2 swept from +span to -span
 # A threshold read to 2 mV moves U2's threshold by 0.08 of VDD Cref2, far inside the loop's own
 # swing of U2, so coarse steps keep the comparator runs short.
 CMP_STEP_MV = 4.0
+MAX_STEP_NS = (50, 20, 10)  # a comparator run stopped by "timestep too small" is rerun at the next
 STROBE_US = 0.5
 
 # CAPACITOR GROUPS: (cell, the two plates) of the kit's cap_cmim instances
@@ -319,20 +320,29 @@ def nominal_capacitors(capacitors):
 
 # BLOCK SIMULATIONS
 
-def spice_run(folder, name, text, header_text):
-    """Run one deck on one thread in its own folder and return its log."""
+def spice_run(folder, name, texts, header_text):
+    """Run a deck on one thread in its own folder and return its log.
+
+    `texts` is one deck, or a list of decks tried in turn while a run stops with
+    "timestep too small".
+    """
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     osdi = KIT / "libs.tech/ngspice/osdi"
     init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / item}" for item in OSDI]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     (folder / "header.spice").write_text(header_text)
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    output = (folder / "run.log").read_text(errors="replace")
-    if status.returncode != 0:
-        raise SimulationError(f"{folder}: ngspice exited with {status.returncode}")
+    texts = [texts] if isinstance(texts, str) else list(texts)
+    for attempt, text in enumerate(texts):
+        (folder / "run.sp").write_text(text)
+        with open(folder / "run.log", "w") as log:
+            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        output = (folder / "run.log").read_text(errors="replace")
+        if status.returncode == 0:
+            break
+        if "timestep too small" not in output.lower() or attempt == len(texts) - 1:
+            raise SimulationError(f"{folder}: ngspice exited with {status.returncode}")
+        print(f"{folder.name}: stopped with 'timestep too small'; run again with a smaller step", file=sys.stderr)
     if re.search(r"(?im)^\s*error", output):
         raise SimulationError(f"{folder}: ngspice reported an error")
     return folder, output
@@ -424,40 +434,32 @@ def capacitor_deck(netlist_text):
     return "\n".join(lines) + "\n"
 
 
-CMP_DECK = """model_cmp: comparator threshold against REF2, OTA2 holding OUT2 in the transfer phase
+CMP_DECK = """model_cmp: comparator threshold, OUT2 swept through REF2 in steps between strobes
 .include header.spice
 .include {netlist}
 .include {stdcells}
 
-* SUPPLY
+* SUPPLIES: the comparator alone on vdd, the strobe driver on vddl
 vdd vdd 0 {{vdd}}
+vddl vddl 0 {{vdd}}
 
-* SECOND INTEGRATOR IN TRANSFER: p2 and p2d high, bs held at 0
-r1 p1 0 1k
-r2 p1b vdd 1k
-r3 p2 vdd 1k
-r4 p2b 0 1k
-r5 p1d 0 1k
-r6 p1db vdd 1k
-r7 p2d vdd 1k
-r8 p2db 0 1k
-r9 bs 0 1k
-r10 bsb vdd 1k
-r11 rst 0 1k
-ib vdd nb 1u
-xd nb nb 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* OUT1 steps down, then ramps up: OUT2 moves by Cs2/Cint2 of it the other way.
-vo1 o1s 0 pwl(0 0.6 1u 0.6 2u {low} 2.5u {low} {ramp_end}u {high})
-ro1 o1s out1 10k
-xint2 out1 out2 out2 ref2 p1 p1b p2 p2b p1d p1db p2d p2db bs bsb rst nb vdd 0 qc_int2
-* vg2 floats in p2; 10 GH holds OUT2 at the trip point at DC alone.
-ldc xint2.vg2 out2 10g
-
-* COMPARATOR, ITS OUTPUT LATCH HELD OPEN
+* STROBE: 10 ns edges through 1 kOhm and two kit inverters
 vst sts 0 pulse(0 {{vdd}} 3u 10n 10n {high_time}u {period}u)
 rst sts st0 1k
-xst1 st1 st0 vdd 0 sg13g2_inv_1
-xst2 strobe st1 vdd 0 sg13g2_inv_1
+cst0 st0 0 20f
+xst1 st1 st0 vddl 0 sg13g2_inv_1
+xst2 strobe st1 vddl 0 sg13g2_inv_1
+
+* INPUTS: OUT2 - REF2 from +span down in steps while the strobe is low, around 0.55 V,
+* through 100 kOhm into OUT2's node and the replica's decoupling
+vo2 o2s 0 pwl({steps})
+vr2 r2s 0 0.55
+ro2 o2s out2 100k
+rr2 r2s ref2 100k
+co2 out2 0 300f
+cr2 ref2 0 1p
+
+* OUTPUT LATCH HELD OPEN
 rq2 q2 0 1k
 rq2d q2d 0 1k
 xcmp out2 ref2 strobe q2 q2d bsc bsbc vdd 0 qc_cmp
@@ -465,8 +467,9 @@ cbs bsc 0 40f
 cbsb bsbc 0 40f
 
 .save v(out2) v(ref2) v(bsc) v(strobe)
+* the default chgtol (10 fC) lets a latch node of a few fF jump to its other state in one step
 .option chgtol=1e-16
-.tran 10n {stop}u 0 50n
+.tran 10n {stop}u 0 {max_step}n
 .control
 run
 wrdata cmp.txt v(out2) v(ref2) v(bsc) v(strobe)
@@ -475,13 +478,20 @@ wrdata cmp.txt v(out2) v(ref2) v(bsc) v(strobe)
 """
 
 
-def cmp_deck(netlist_path, cs2_over_cint2=1.0 / 3.0):
-    swing = CMP_SPAN_MV * 1e-3 / cs2_over_cint2
+def cmp_deck(netlist_path, max_step_ns=MAX_STEP_NS[0]):
     strobes = round(2 * CMP_SPAN_MV / CMP_STEP_MV)
-    ramp_end = 3.0 + strobes * STROBE_US
-    return CMP_DECK.format(netlist=netlist_path, stdcells=STDCELLS, low=f"{0.6 - swing:.4f}",
-                           high=f"{0.6 + swing:.4f}", ramp_end=f"{ramp_end:g}", stop=f"{ramp_end + STROBE_US:g}",
-                           high_time=STROBE_US / 2 - 0.02, period=STROBE_US)
+    points = []
+    for step in range(strobes + 1):
+        level = 0.55 + (CMP_SPAN_MV - step * CMP_STEP_MV) * 1e-3
+        # each level is set in the middle of the low half before strobe `step`
+        start = 3.0 + (step - 0.5) * STROBE_US + 0.05 if step else 0.0
+        points.append(f"{start:.3f}u {level:.4f}" if step == 0 else
+                      f"{start:.3f}u {previous:.4f} {start + 0.01:.3f}u {level:.4f}")
+        previous = level
+    stop = 3.0 + (strobes + 0.5) * STROBE_US
+    return CMP_DECK.format(netlist=netlist_path, stdcells=STDCELLS, steps=" ".join(points),
+                           stop=f"{stop:g}", high_time=STROBE_US / 2 - 0.02, period=STROBE_US,
+                           max_step=max_step_ns)
 
 
 def read_threshold(path, vdd):
@@ -518,7 +528,8 @@ def measure_dies(folder, header_text, netlist_path, conditions, seeds):
             header = corner_header(header_text, conditions, seed)
             tag = "nominal" if seed is None else f"seed{seed}"
             jobs[seed] = (pool.submit(spice_run, folder, f"caps_{tag}", capacitor_deck(netlist_text), header),
-                          pool.submit(spice_run, folder, f"cmp_{tag}", cmp_deck(netlist_path), header))
+                          pool.submit(spice_run, folder, f"cmp_{tag}",
+                                      [cmp_deck(netlist_path, step) for step in MAX_STEP_NS], header))
         dies = {}
         for seed, (caps_job, cmp_job) in jobs.items():
             _, output = caps_job.result()
