@@ -24,6 +24,8 @@ def resolution_plot(run, out):
                     label=corner)
     axes.axhline(20, color="k", linestyle="--", linewidth=0.8, label="limit at 1024 cycles")
     axes.set_xticks(datasheet.LENGTHS, [str(n) for n in datasheet.LENGTHS])
+    axes.set_yticks([10, 20, 40, 80], ["10", "20", "40", "80"])
+    axes.minorticks_off()
     axes.set_xlabel("conversion length (cycles)")
     axes.set_ylabel("resolution (aF rms)")
     axes.set_title("Resolution, Cp1 = Cp2 = 5 pF (model)", fontsize=10)
