@@ -60,4 +60,44 @@ rise in variance when it alone is switched on, over the ideal loop's.
 Results
 -------
 
-RESULTS_TABLE
+Figures from the model bench at commit a1b5cdf (``signoff sim signoff/querycap.toml model``,
+2026-12-21, qc_int1 extracted, the other cells schematic): tt and ss_cold in one run, ff_hot in
+another. Every figure is the model's, with its parameters from those block simulations.
+
+========================= ======= ======= =======
+figure                    tt      ss_cold ff_hot
+========================= ======= ======= =======
+resolution, 96 cycles     59.9 aF 64.7 aF 58.8 aF
+resolution, 256 cycles    25.0 aF 22.4 aF 25.2 aF
+resolution, 512 cycles    17.2 aF 15.6 aF 17.8 aF
+resolution, 1024 cycles   12.5 aF 11.2 aF 13.2 aF
+ENOB (200 fF range)       13.97   14.12   13.88
+OTA1 noise share          62.9 %  55.2 %  60.6 %
+AZ sampling share         25.5 %  30.6 %  23.9 %
+driven plates share       11.2 %  13.1 %  10.3 %
+finite gain share         0.3 %   0.8 %   5.1 %
+OTA1 gain                 64.3 dB 59.7 dB 51.6 dB
+lambda                    0.20 %  0.30 %  0.95 %
+tau                       72 ns   94 ns   78 ns
+OTA1 white input noise    10.8 nV 10.2 nV 12.7 nV
+OTA1 noise after CDS      32.3 uV 24.5 uV 37.1 uV
+leakage into VG           0.14 nA 0.04 nA 0.49 nA
+largest comparator offset 11.7 mV 12.0 mV 8.0 mV
+g, three seeds            1.006 to 1.012 1.007 to 1.014 1.004 to 1.010
+CPU                       2.1     4.2     2.3 core-minutes
+========================= ======= ======= =======
+
+The 1024-cycle figure meets the specification's 20 aF at every corner and misses the 10 aF
+stretch row. The variance is the OTA's and the switches' sampled noise. The comparator's
+offset, the mismatch, Rx and the leakage into VG each take a share below 0.1 %, since the trim
+or the second-order loop removes what they do. ss_cold costs more, because OTA1 is simulated
+there and again at the tester's conditions.
+
+Planted fault
+-------------
+
+``tests/faults/ota1_triode_gate_on_vp.patch`` ties the gate of OTA1's P-side triode device to
+its drain. The model bench on a patched copy read 99.2 aF at tt (gain 19.8 dB, lambda 33 %, on
+commit c9a7b7a), and 98.3 aF at ss_cold (9.1 dB) and 89.7 aF at ff_hot (21.1 dB) on commit
+a1b5cdf, so the resolution row fails at every corner. Slips that only raise the OTA's noise
+density do not move the figure (Design failures, Benches and netlists).
