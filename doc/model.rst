@@ -83,8 +83,8 @@ OTA1 white input noise    10.8 nV 10.2 nV 12.7 nV
 OTA1 noise after CDS      32.3 uV 24.5 uV 37.1 uV
 leakage into VG           0.14 nA 0.04 nA 0.49 nA
 largest comparator offset 11.7 mV 12.0 mV 8.0 mV
-g, three seeds            1.006 to 1.012 1.007 to 1.014 1.004 to 1.010
-CPU                       2.1     4.2     2.3 core-minutes
+g, highest of three seeds 1.012   1.014   1.010
+CPU, core-minutes         2.1     4.2     2.3
 ========================= ======= ======= =======
 
 The 1024-cycle figure meets the specification's 20 aF at every corner and misses the 10 aF
