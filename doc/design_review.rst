@@ -241,3 +241,62 @@ extracted qc_int1 and the other cells' schematics.
        decided 0 and the lowest decided 1 over the test points) at every corner: -0.69 / +0.17,
        -0.16 / +0.33 and -0.04 / +0.15 mV at tt / ss_cold / ff_hot (``signoff sim`` of convert
        on cabb252 and 6fa2c3e, schematic with qc_int1 extracted); ``int2_ac``.
+
+Model, decoder and flow
+-----------------------
+
+Cases that came up while the model, the decoder RTL and the logic's flow were built, each worked
+through on the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR22
+     - The decoder takes decision j on the rising edge that ends busy cycle j, the same edge
+       that strobes the next decision. If BS changed with that edge, the word would take some
+       decisions one cycle late.
+     - serious
+     - BS changes only after p2d falls, tens of ns after the edge (the output latch of qc_cmp),
+       and the flow's constraints give BS a 20 ns minimum input delay, so hold is timed.
+     - Row ``decoder_live`` (convert, every corner: the RTL's DOUT on the live BS stream against
+       the Python decoder); ``flow_slack`` (hold at the fast corner, 0.125 ns on 8fda1b9).
+   * - DR23
+     - The comparator's offset over three mismatch seeds reaches 8 to 12 mV (model bench,
+       a1b5cdf), far above the 2 mV inputs of ``cmp_decide``.
+     - minor
+     - None needed: the offset is a threshold of about Vos Cint2 / (VDD Cref2), 0.45 of a U2
+       step at 12 mV, inside the loop's own swing, and the model gives it under 0.1 % of the
+       variance at every corner.
+     - The model's ``cmp_offset`` term at three seeds a corner; ``resolution``.
+   * - DR24
+     - The model's comparator deck with qc_int2 holding OUT2 stopped with "timestep too small"
+       at ff_hot on every seed, so that deck drives OUT2 and REF2 through 100 kOhm and leaves out
+       REF2's own offset from OTA2's trip point.
+     - minor
+     - Open as a model gap. In the macro, the threshold against REF2 is bracketed by the test
+       points' decisions within -0.69 to +0.33 mV on the nominal die.
+     - convert's ``cmp_high0_mV`` and ``cmp_low1_mV`` at every corner.
+   * - DR25
+     - A slip that only raises OTA1's noise density (its starving source at one eighth of its
+       current) moved the resolution from 12.5 to 13.7 aF at tt (model): the sampled noise stays
+       near kT over OTA1's load, since its bandwidth falls as its density rises. A planted
+       fault of that kind would not fail the resolution row.
+     - minor
+     - The model's planted fault is a slip that takes OTA1's gain (the triode device's gate on
+       its drain), which the leak term carries into the resolution (89.7 to 99.2 aF).
+     - The fault ``tests/faults/ota1_triode_gate_on_vp.patch`` against ``resolution`` at every
+       corner.
+   * - DR26
+     - The stretch row of 10 aF is missed at every corner (12.5 / 11.2 / 13.2 aF at tt /
+       ss_cold / ff_hot, model): OTA1's sampled noise is 55 to 63 % of the variance and the
+       auto-zero's kT/C on VG 24 to 31 %.
+     - minor
+     - Open. Both fall with more capacitance on OTA1's output or less on VG (the baseline
+       array and Cp2 set most of C_VG); listed in the pending list.
+     - ``resolution_stretch`` (printed, gating nothing).

@@ -3,7 +3,6 @@
 import argparse
 import concurrent.futures
 import math
-import os
 import re
 import resource
 import subprocess
@@ -14,11 +13,9 @@ from pathlib import Path
 import numpy as np
 
 from querycap import decoder, model, trim
+from querycap.ngspice import STDCELLS, Conditions, SimulationError, corner_header, signoff_bench, write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 PERIOD_US = 5.0
 CLOCK_DELAY_US = 2.5      # first rising edge of CLK
@@ -34,16 +31,6 @@ MAX_STEP_NS = (200, 100, 50)  # largest time steps; a run stopped by "timestep t
 LEN_CODE = {96: (0, 0), 256: (0, 1), 512: (1, 0), 1024: (1, 1)}
 WORD_BITS = 21           # DOUT[20:0], two's complement
 WORD_US = 0.1            # DOUT and DVALID are read this long before the run ends
-
-
-class SimulationError(RuntimeError):
-    """An ngspice run failed or gave no usable bitstream."""
-
-
-@dataclass(frozen=True)
-class Conditions:
-    vdd: float
-    temp: float
 
 
 @dataclass(frozen=True)
@@ -64,15 +51,6 @@ class Result:
     reruns: int = 0
     strobe_mv: tuple = ()  # OUT2 - REF2 at the strobe that made each bit
     dout: int = None       # the RTL decoder's word, for a conversion of the sequencer's whole length
-
-
-def corner_header(text, conditions):
-    """The corner's header with its supply and temperature set to `conditions` (same die, same models)."""
-    text, temps = re.subn(r"(?im)^\.temp\s+\S+", f".temp {conditions.temp:g}", text)
-    text, vdds = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+", f".param vdd={conditions.vdd:g}", text)
-    if temps != 1 or vdds != 1:
-        raise SimulationError("the corner header must set .temp and .param vdd exactly once")
-    return text
 
 
 def clock_pwl(stop_us):
@@ -238,9 +216,7 @@ def run(conversion, folder, header_text, netlist_path):
     """Simulate one conversion in its own folder on one thread and decode it."""
     folder = Path(folder) / conversion.name
     folder.mkdir(parents=True, exist_ok=True)
-    osdi = KIT / "libs.tech/ngspice/osdi"
-    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / name}" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    write_spiceinit(folder)
     (folder / "header.spice").write_text(corner_header(header_text, conversion.conditions))
     for reruns, max_step_ns in enumerate(MAX_STEP_NS):
         (folder / "run.sp").write_text(deck(conversion, folder / "header.spice", netlist_path, max_step_ns))
@@ -353,22 +329,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        corner = Conditions(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-        tester = Conditions(float(os.environ["SIGNOFF_VTRIM"]), float(os.environ["SIGNOFF_TTRIM"]))
-        corner_name = os.environ["SIGNOFF_CORNER"]
-    except (KeyError, OSError, ValueError) as error:
-        print(f"convert: the sign-off environment is incomplete: {error!r}", file=sys.stderr)
+        bench = signoff_bench()
+    except ValueError as error:
+        print(f"convert: {error}", file=sys.stderr)
         return 2
     if not (ROOT / "build/cosim/qc_logic.vvp").is_file():
         print("convert: build/cosim/qc_logic.vvp is missing; run make first", file=sys.stderr)
         return 2
     try:
-        figures, results = convert_bench(folder, header, netlist, tester, corner,
-                                         compare_model=corner_name == MODEL_CORNER)
-    except (SimulationError, model.SimulationError, trim.TrimError, ValueError) as error:
+        figures, results = convert_bench(bench.folder, bench.header, bench.netlist, bench.tester, bench.corner,
+                                         compare_model=bench.corner_name == MODEL_CORNER)
+    except (SimulationError, trim.TrimError, ValueError) as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1
     for result in results:

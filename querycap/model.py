@@ -3,7 +3,6 @@
 import argparse
 import concurrent.futures
 import math
-import os
 import re
 import resource
 import subprocess
@@ -14,11 +13,9 @@ from pathlib import Path
 import numpy as np
 
 from querycap import decoder, trim
+from querycap.ngspice import STDCELLS, Conditions, SimulationError, corner_header, signoff_bench, write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 BOLTZMANN = 1.380649e-23
 PHASE_S = 2.4e-6          # p1 and p2
@@ -53,16 +50,6 @@ CAPACITORS = {
 # ERROR SOURCES, each of which can be switched off alone
 SOURCES = ("az_ktc", "plate_ktc", "ota1_noise", "int2_ktc", "ota2_noise", "gain_leak", "settling",
            "cmp_offset", "mismatch", "rx_leak", "vg_leakage")
-
-
-class SimulationError(RuntimeError):
-    """A block simulation failed or printed no usable result."""
-
-
-@dataclass(frozen=True)
-class Conditions:
-    vdd: float
-    temp: float
 
 
 @dataclass(frozen=True)
@@ -328,9 +315,7 @@ def spice_run(folder, name, texts, header_text):
     """
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
-    osdi = KIT / "libs.tech/ngspice/osdi"
-    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / item}" for item in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    write_spiceinit(folder)
     (folder / "header.spice").write_text(header_text)
     texts = [texts] if isinstance(texts, str) else list(texts)
     for attempt, text in enumerate(texts):
@@ -370,21 +355,6 @@ def figures(output, names):
             raise SimulationError(f"{name} = {value} is not finite")
         found[name] = value
     return found
-
-
-def corner_header(text, conditions, seed=None):
-    """The corner's header at `conditions`; with a seed, the kit's mismatch models of MOS and MIM and that seed."""
-    text, temps = re.subn(r"(?im)^\.temp\s+\S+", f".temp {conditions.temp:g}", text)
-    text, vdds = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+", f".param vdd={conditions.vdd:g}", text)
-    if temps != 1 or vdds != 1:
-        raise SimulationError("the corner header must set .temp and .param vdd exactly once")
-    if seed is not None:
-        text, libs = re.subn(r"(?im)^(\.lib\s+\S+corner(?:MOSlv|CAP)\.lib\s+)(mos_\w\w|cap_\w+?)\s*$",
-                             r"\1\2_mismatch", text)
-        text, seeds = re.subn(r"(?im)^(\.option.*\bseed\s*=\s*)\d+", rf"\g<1>{seed}", text)
-        if libs != 2 or seeds != 1:
-            raise SimulationError("the corner header must load the MOS and MIM corners and set a seed once")
-    return text
 
 
 def read_noise(path):
@@ -655,16 +625,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        corner = Conditions(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-        tester = Conditions(float(os.environ["SIGNOFF_VTRIM"]), float(os.environ["SIGNOFF_TTRIM"]))
-    except (KeyError, OSError, ValueError) as error:
-        print(f"model: the sign-off environment is incomplete: {error!r}", file=sys.stderr)
+        bench = signoff_bench()
+    except ValueError as error:
+        print(f"model: {error}", file=sys.stderr)
         return 2
     try:
-        result = model_bench(folder, header, netlist, corner, tester)
+        result = model_bench(bench.folder, bench.header, bench.netlist, bench.corner, bench.tester)
     except (SimulationError, trim.TrimError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -156,3 +156,34 @@ def test_deck_reads_the_word_before_the_run_ends():
     assert stop == pytest.approx(2.5 + 98 * 5.0 + 0.5)
     assert f"meas tran w_dout0 find v(dout0) at={stop - 0.1:g}u" in text
     assert f"meas tran w_dvalid find v(dvalid) at={stop - 0.1:g}u" in text
+
+
+def test_bench_figures_with_the_model_and_the_live_word(tmp_path, monkeypatch):
+    """convert_bench on stand-in conversions: known x for each, the RTL word of each, and a
+    model whose test points sit 0.3 fF above the transistors'."""
+    bits = "01" * 48
+
+    def fake_run_all(conversions, folder, header_text, netlist_path):
+        results = []
+        for c in conversions:
+            x = (c.cx_pf - 2.0) / 0.2
+            dout = int(convert.decoder.accumulate(bits, c.cycles)) if c.cycles == 96 else None
+            if c.name == "test_208":
+                dout += 1
+            results.append(convert.Result(c, bits[:c.cycles], x, 12.0, 0, tuple(
+                (0.5 if b == "1" else -0.5) for b in bits[:c.cycles]), dout))
+        return results
+
+    def fake_model(folder, header_text, netlist_path, tester, corner):
+        return convert.trim.Coefficients(30, 0.2, 2.0), {cx: cx + 0.0003 for cx in convert.TEST_PF}
+
+    monkeypatch.setattr(convert, "run_all", fake_run_all)
+    monkeypatch.setattr(convert, "model_test_points", fake_model)
+    monkeypatch.setattr(convert.trim, "estimate_mim", lambda points: 1.0)
+    monkeypatch.setattr(convert.trim, "choose_base", lambda points: 30)
+    figures, _ = convert.convert_bench(tmp_path, "", "", TT, TT, compare_model=True)
+    assert figures["err_fF"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["model_diff_fF"] == pytest.approx(0.3)
+    assert figures["dout_diff"] == 1
+    figures, _ = convert.convert_bench(tmp_path, "", "", TT, TT, compare_model=False)
+    assert "model_diff_fF" not in figures

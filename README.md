@@ -8,11 +8,12 @@ cascoded, current-starved, class-AB inverter OTA whose auto-zeroed virtual groun
 offset and flicker noise. A production trim at the tester chooses the baseline code of the die and
 writes its offset and gain.
 
-The whole modulator converts as transistors, with the sequencer's RTL running inside ngspice: in
-the clean-clone CI run below it decoded within 0.14 fF at tt and 0.72 fF at ff_hot after the die's
-trim, and its ss_cold conversions had not finished when this was written. The first integrator is
-drawn and passes DRC and LVS, and every bench simulates its extraction; the other cells are
-schematics with estimated wire loads. The model, the decoder RTL and its flow follow.
+The whole modulator converts as transistors, with the logic's RTL (sequencer and decoder)
+running inside ngspice. The first integrator is drawn and passes DRC and LVS, and every bench
+simulates its extraction; the other cells are schematics with estimated wire loads. A Python
+model of errors and noise, with its parameters from block simulations at each corner, predicts
+the resolution against conversion length, and the logic goes through OpenROAD's stock flow. The
+datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -26,7 +27,8 @@ schematics with estimated wire loads. The model, the decoder RTL and its flow fo
                   qc_int2: Cs2 0.5 pF from OUT1, Cref2 33 fF (plate from bsb),
                            OTA2 with AZ, Cint2 1.5 pF, REF2 replica ----------------> OUT2, REF2
                   qc_cmp:  StrongARM on OUT2 against REF2, SR and output latches -----> bs --> BS
- START, LEN, RSTN --> qc_logic: sequencer RTL (int_rst, BUSY, DONE) through kit buffers
+ START, LEN, RSTN, bs --> qc_logic: sequencer (int_rst, BUSY, DONE through kit buffers) and
+                          decoder (DOUT[20:0], DVALID)
 ```
 
 | Cell | Content | Source |
@@ -38,10 +40,10 @@ schematics with estimated wire loads. The model, the decoder RTL and its flow fo
 | qc_cmp | StrongARM, SR latch, output latch open while p2 and p2d are low | `xschem/qc_cmp.sch` |
 | qc_clkgen | non-overlapping phases and the strobe, about 16 ns before p2 falls | `xschem/qc_clkgen.sch` |
 | querycap | the macro, leaves joined, estimated wire loads | `spice/querycap.spice` |
-| qc_logic | sequencer RTL in d_cosim, kit output buffers | `rtl/qc_ctrl.sv`, `spice/qc_logic.spice` |
+| qc_logic | sequencer and decoder RTL in d_cosim, kit buffers on the outputs into the analog | `rtl/qc_ctrl.sv`, `rtl/qc_dec.sv`, `rtl/qc_logic.sv`, `spice/qc_logic.spice` |
 
 Macro pins: VDD, VSS, IBIAS, CLK, RSTN, START, LEN1, LEN0, BASE5 to BASE0, CXD, CXS, BS, BUSY,
-DONE. LEN selects 96, 256, 512 or 1024 cycles (0 to 3). OTA1's gate filter is bypassed while the
+DONE, DVALID, DOUT20 to DOUT0. LEN selects 96, 256, 512 or 1024 cycles (0 to 3). OTA1's gate filter is bypassed while the
 macro is idle, so the bias settles about 10 us after VDD and IBIAS come up; START should follow
 no earlier than that.
 
@@ -59,7 +61,9 @@ cycle's. With d = 2 bs - 1 the decoder is
 
     D = sum over j = 0 .. N-1 of (N - j + 1) d_j,   x = D / (N (N + 1) / 2),   Cx = offset + gain x
 
-where d_0 is the reset cycle's decision.
+where d_0 is the reset cycle's decision. `rtl/qc_dec.sv` takes decision j on the rising edge
+that ends busy cycle j (BS changes only after p2d falls, tens of ns after that edge), and DOUT and
+DVALID rise with DONE.
 
 The trim (`querycap.trim`) takes two 32-cycle probes of 1.90 and 2.10 pF at BASE 30, estimates
 the MIM scale of the die from the probe that stays within the loop's range, chooses the BASE code
@@ -77,7 +81,12 @@ therefore come from `signoff sim signoff/querycap.toml convert` on the same circ
 cabb252 (beside that CI run), at ss_cold and ff_hot on 6fa2c3e, alone. The rows that the
 specification judges extracted stand on the extraction of the drawn qc_int1, with every other cell
 a schematic with estimated wire loads for the top level. Rows marked pending stand in
-`signoff/pending` with their reason.
+`signoff/pending` with their reason. The model's figures come from `signoff sim
+signoff/querycap.toml model` on commit a1b5cdf (tt and ss_cold in one run, ff_hot in another;
+`doc/model.rst` has its terms, parameters and shares), the flow's from `signoff sim` of `flow`
+on 8fda1b9, whose logic RTL is the same as today's, and the live decoder check from one 96-cycle
+conversion at tt (Cx = 2.00 pF, BASE 30) on 2b17518 with the decoder in the cosimulation: DOUT
+read -38, as the Python decoder did on the bits read from BS, with 12.95 uA of supply current.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -96,10 +105,14 @@ a schematic with estimated wire loads for the top level. Rows marked pending sta
 | OTA2 loop margin, worst phase (ota2_stability) | >= 60 deg | 90.3 | 90.6 | 90.3 | schematic | met |
 | Comparator strobe ahead of p2's fall (strobe_lead, the project's own row) | >= 5 ns | 15.7 | 15.6 | 17.3 | schematic | met |
 | Start-up after a 10 us supply ramp (startup) | <= 50 us | 4.98 | 4.98 | 4.98 | schematic, qc_int1 extracted | met |
-| Sequencer testbench failures, reset unknowns (logic_bench, logic_reset) | 0, 0 | 0, 0 | | | RTL | met |
+| Logic testbench failures, reset unknowns, sequencer and decoder (logic_bench, logic_reset) | 0, 0 | 0, 0 | | | RTL (Icarus) | met |
+| RTL decoder's word on the live BS stream against the Python decoder (decoder_live, the project's own row) | 0 | 0 | | | transistors and RTL | met in one 96-cycle conversion at tt; convert judges it at every corner |
 | OTA1 DC gain on qc_int1 alone (signoff/qc_int1.toml) | >= 42 dB | 64.7 | 59.3 | 52.2 | extracted | met (SIGNOFF PASS) |
-| Resolution over 1024 cycles (resolution), model against transistors (model_agreement) | 20 aF, 1 fF | | | | model | pending: no model yet |
-| Decoder flow slack and violations (flow_slack, flow_violations) | >= 0 ns, 0 | | | | flow | pending: no decoder RTL yet |
+| Resolution over 1024 cycles, Cp1 = Cp2 = 5 pF, worst of three mismatch seeds (resolution) | <= 20 aF | 12.5 | 11.2 | 13.2 | model | met |
+| The same, stretch (resolution_stretch) | <= 10 aF | 12.5 | 11.2 | 13.2 | model | missed (listed) |
+| Model against transistors, decoded Cx at the three test points (model_agreement) | <= 1 fF | see CI | | | model and transistors | judged in CI |
+| Logic flow: worst setup or hold slack at slow and fast, 5% derate (flow_slack) | >= 0 ns | 0.125 | | | OpenROAD, routed | met |
+| Logic flow: routing DRC, antenna, slew, capacitance and fanout violations (flow_violations) | 0 | 0 | | | OpenROAD, routed | met |
 
 The trim chose BASE 30 at tt (MIM scale 1.001 from the probes), 21 (MIM scale 1.094) at ss_cold and
 40 (0.908) at ff_hot; no conversion at any corner needed a rerun (`reruns` = 0). The comparator now decides on CLK's rise, while p2 is still
@@ -135,10 +148,15 @@ zero DRC errors, an LVS match, a cell of 155.6 x 291.4 um (45,332 um2) and 921 f
 wiring (`qc_int1.wiring_fF`). The macro's configuration simulates qc_int1's extraction in every
 bench, convert included.
 
-Two planted faults come with this work. `tests/faults/cref_unit_off_plate.patch` leaves one Cref
+Four planted faults stand in the macro's configuration. `tests/faults/cref_unit_off_plate.patch` leaves one Cref
 unit off its plate in the layout script and must fail LVS. `tests/faults/cxd_gate_on_p2d.patch`
 labels the gate of the element's plate driver PMOS p2d in place of p2db, so the plate floats in
 p2, and must fail the full-scale step row (int1_step) at every corner.
+`tests/faults/ota1_triode_gate_on_vp.patch` ties the gate of OTA1's P-side triode device to its
+drain, which takes OTA1's gain down to 9 to 21 dB; the model's leak term carries it into the
+resolution, which must fail at every corner (99.2 / 98.3 / 89.7 aF at tt / ss_cold / ff_hot on a
+patched copy, model). `tests/faults/dec_weight_one_short.patch` gives the decoder's weights one
+too little, so the logic bench must count failures (76 on a patched copy).
 
 ## Crossings
 
@@ -162,15 +180,30 @@ One conversion at typical on the default element (Cx = 1.92, 2.00 and 2.08 pF, R
 Cp1 = Cp2 = 5 pF), after the die's trim; it prints each decoded Cx (`cx_192_pF` and so on), the
 errors, the chosen BASE, the supply current, the comparator's threshold as the test points'
 decisions bracket it (`cmp_high0_mV`, the highest OUT2 - REF2 at a strobe that gave 0, and
-`cmp_low1_mV`, the lowest that gave 1) and the CPU time of its ngspice runs (`cpu_core_min`):
+`cmp_low1_mV`, the lowest that gave 1) and the CPU time of its ngspice runs (`cpu_core_min`).
+It also prints `dout_diff`, the largest difference between the RTL decoder's DOUT and the Python
+decoder on the same bits over the trim and test conversions, and at tt `model_diff_fF`, the
+largest difference between the model's decoded test points and the transistors', the model's
+die trimmed by the same procedure with its parameters from block simulations that convert runs:
 
     make convert
+
+The model at one corner, and the logic through OpenROAD's stock flow (`flow/run.py`, work in
+`build/flow`):
+
+    signoff sim signoff/querycap.toml model --corner tt
+    make flow
+
+The datasheet's tables and plots from the folder of a sign-off run (the plots need matplotlib,
+and the error plot runs the model's block simulations at tt):
+
+    make datasheet RUN=build/signoff/querycap RUN_NAME="the run's name"
 
 The tests, which `.ci/run` calls:
 
     make test
 
-`.ci/run` builds the netlists, the layout of qc_int1 and the sequencer's cosimulation model, runs
+`.ci/run` builds the netlists, the layout of qc_int1 and the logic's cosimulation model, runs
 the tests, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
 `make layout` draws qc_int1 alone, and `make crossings` runs the crossings outside CI.
 
@@ -180,7 +213,9 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 last line, is signed off; SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`. It also needs ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog 13,
 KLayout (which draws qc_int1 and, with Magic and netgen, serves the sign-off's DRC, LVS and
-extraction), the IHP SG13G2 kit under `PDK_ROOT`, and Python 3 with NumPy and pytest.
+extraction), the IHP SG13G2 kit under `PDK_ROOT`, Yosys and OpenROAD with the OpenROAD flow
+scripts under `FLOW_HOME` (the flow's own `make lvs` fails as installed, so the flow bench leaves
+it out), and Python 3 with NumPy and pytest; the datasheet's plots also need matplotlib.
 
 ## CI
 
@@ -209,4 +244,7 @@ time-out killed before they were reaped. Convert's own count of its ngspice runs
 sign-off run costs about 600 (convert's three counts, 496, and about 100 for the rest: the CI run's 151 less about 50 for the six probes that it counted) core-minutes: the convert bench is most of it, 558 clock cycles a
 corner. The post-stop CI run of the previous landing (a7288c2, whose convert ran alone) took 77
 minutes in all; convert's time-out is now 110 minutes, so that a loaded machine is not read as a
-failed bench. On a 2-core machine this CI would take five hours or more.
+failed bench. The post-stop CI run of 5334224 passed in 4,096 s (68 minutes), which counts no
+CPU time. This landing adds the model bench (2.1 / 4.2 / 2.3 core-minutes at tt / ss_cold /
+ff_hot, `cpu_core_min`), its planted fault (the same again, with qc_int1's layout redrawn), the
+flow (6.7 core-minutes) and the model's block simulations inside convert at tt (about 1.5). On a 2-core machine this CI would take five hours or more.
