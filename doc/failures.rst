@@ -253,6 +253,12 @@ Benches and netlists
   auto-zero's CDS. Fix: the planted circuit fault for the model is a gate label that takes
   OTA1's gain itself (MPT's gate on vp), which the leak term carries into the resolution.
 
+- **The trim's 32-cycle probes ran for 98 cycles.** Once convert read the decoder's word at the
+  end of each run, the run's length followed the sequencer's 96 cycles for every conversion, so
+  each probe cost three times its own length (seen in a clean-clone CI run on e920b6a, which was
+  stopped). Fix: a run ends after its own decoded cycles, and only a conversion of the
+  sequencer's whole length measures DOUT and DVALID.
+
 Logic
 -----
 

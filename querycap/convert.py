@@ -73,9 +73,10 @@ WORD_NODES = ("dvalid",) + tuple(f"dout{bit}" for bit in range(WORD_BITS - 1, -1
 
 
 def run_us(conversion):
-    """Length of a conversion's run: the sequencer's DONE and the decoder's word come
-    2.5 + (2 + N) periods in, N the sequencer's length, and the run ends half a microsecond later."""
-    return CLOCK_DELAY_US + (2 + max(96, conversion.cycles)) * PERIOD_US + 0.5
+    """Length of a conversion's run: half a microsecond past the edge that ends its last decoded
+    cycle, 2.5 + (2 + N) periods in. For a conversion of the sequencer's whole length that edge
+    raises DONE and brings the decoder's word; a shorter probe ends before it."""
+    return CLOCK_DELAY_US + (2 + conversion.cycles) * PERIOD_US + 0.5
 
 
 def read_word(path, conversion):
@@ -152,21 +153,22 @@ def deck(conversion, header_path, netlist_path, max_step_ns=MAX_STEP_NS[0]):
         "cdone done 0 50f",
     ]
     lines += [f"c{node} {node} 0 50f" for node in WORD_NODES]
+    lines.append("")
+
+    # A probe shorter than the sequencer's length ends before the decoder's word.
+    word = WORD_NODES if c.cycles in LEN_CODE else ()
     lines += [
-        "",
-        ".save v(bs) v(busy) i(vdd) v(xq.out2) v(xq.ref2) v(xq.strobe) " + " ".join(f"v({node})" for node in WORD_NODES),
+        ".save v(bs) v(busy) i(vdd) v(xq.out2) v(xq.ref2) v(xq.strobe)" + "".join(f" v({node})" for node in word),
         f".tran 20n {stop_us:g}u 0 {max_step_ns}n uic",
         ".control",
         f"shell ln -sf {ROOT / 'build/cosim/qc_logic.vvp'} qc_logic.vvp",
         "run",
         "wrdata bits.txt v(bs) v(busy) i(vdd) v(xq.out2) v(xq.ref2) v(xq.strobe)",
     ]
-    lines += [f"meas tran w_{node} find v({node}) at={stop_us - WORD_US:g}u" for node in WORD_NODES]
-    lines += [
-        "print " + " ".join(f"w_{node}" for node in WORD_NODES) + " > word.txt",
-        ".endc",
-        ".end",
-    ]
+    lines += [f"meas tran w_{node} find v({node}) at={stop_us - WORD_US:g}u" for node in word]
+    if word:
+        lines.append("print " + " ".join(f"w_{node}" for node in word) + " > word.txt")
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -231,7 +233,6 @@ def run(conversion, folder, header_text, netlist_path):
         print(f"{conversion.name}: stopped with 'timestep too small' at a {max_step_ns} ns largest step; run again",
               file=sys.stderr)
     bits, idd_ua, strobe_mv = read_bits(folder / "bits.txt", conversion)
-    # A probe shorter than the sequencer's 96 cycles ends before the decoder's word.
     dout = read_word(folder / "word.txt", conversion) if conversion.cycles in LEN_CODE else None
     return Result(conversion, bits, decoder.decode(bits, conversion.cycles), idd_ua, reruns, strobe_mv, dout)
 

@@ -187,3 +187,9 @@ def test_bench_figures_with_the_model_and_the_live_word(tmp_path, monkeypatch):
     assert figures["dout_diff"] == 1
     figures, _ = convert.convert_bench(tmp_path, "", "", TT, TT, compare_model=False)
     assert "model_diff_fF" not in figures
+
+
+def test_probe_runs_end_after_their_own_cycles():
+    probe = convert.Conversion("probe_30_190", 1.9, 30, 32, TT)
+    assert convert.run_us(probe) == pytest.approx(2.5 + 34 * 5.0 + 0.5)
+    assert "meas tran" not in convert.deck(probe, "header.spice", "cells.spice")
