@@ -72,21 +72,14 @@ at the tester's conditions (1.2 V, 27 C).
 
 ## Results
 
-Figures of the present design (commit cabb252 and later, whose circuits are the same), from two
-kinds of run on 2026-12-21. The block benches and `signoff/qc_int1.toml` come from the clean-clone
-CI run on commit 6fa2c3e (`bash .ci/run` with an empty HOME); that run ended SIGNOFF FAIL because
-its convert bench passed its 90-minute time-out, while a `signoff sim` of convert at tt that was
-started beside it held five of the eight cores for 33 minutes (see CI below). The convert figures
-therefore come from `signoff sim signoff/querycap.toml convert` on the same circuits: at tt on
-cabb252 (beside that CI run), at ss_cold and ff_hot on 6fa2c3e, alone. The rows that the
-specification judges extracted stand on the extraction of the drawn qc_int1, with every other cell
-a schematic with estimated wire loads for the top level. Rows marked pending stand in
-`signoff/pending` with their reason. The model's figures come from `signoff sim
-signoff/querycap.toml model` on commit a1b5cdf (tt and ss_cold in one run, ff_hot in another;
-`doc/model.rst` has its terms, parameters and shares), the flow's from `signoff sim` of `flow`
-on 8fda1b9, whose logic RTL is the same as today's, and the live decoder check from one 96-cycle
-conversion at tt (Cx = 2.00 pF, BASE 30) on 2b17518 with the decoder in the cosimulation: DOUT
-read -38, as the Python decoder did on the bits read from BS, with 12.95 uA of supply current.
+Every figure below comes from the clean-clone CI run on commit 5c344c3 (`bash .ci/run` with an
+empty HOME, 2026-12-21, 14:40 to 16:09, SIGNOFF PASS on both configurations), unless its line
+says otherwise. The rows that the specification judges extracted stand on the extraction of the
+drawn qc_int1, with every other cell a schematic with estimated wire loads for the top level.
+The model's figures are the model's, with its parameters from block simulations that the model
+bench ran at each corner in that run (`doc/model.rst` has its terms, parameters and shares).
+Rows marked listed stand in `signoff/pending` with their reason. The datasheet's tables
+(`doc/datasheet_tables.rst`) are generated from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -106,11 +99,11 @@ read -38, as the Python decoder did on the bits read from BS, with 12.95 uA of s
 | Comparator strobe ahead of p2's fall (strobe_lead, the project's own row) | >= 5 ns | 15.7 | 15.6 | 17.3 | schematic | met |
 | Start-up after a 10 us supply ramp (startup) | <= 50 us | 4.98 | 4.98 | 4.98 | schematic, qc_int1 extracted | met |
 | Logic testbench failures, reset unknowns, sequencer and decoder (logic_bench, logic_reset) | 0, 0 | 0, 0 | | | RTL (Icarus) | met |
-| RTL decoder's word on the live BS stream against the Python decoder (decoder_live, the project's own row) | 0 | 0 | | | transistors and RTL | met in one 96-cycle conversion at tt; convert judges it at every corner |
+| RTL decoder's word on the live BS stream against the Python decoder, trim and test conversions (decoder_live, the project's own row) | 0 | 0 | 0 | 0 | transistors and RTL | met |
 | OTA1 DC gain on qc_int1 alone (signoff/qc_int1.toml) | >= 42 dB | 64.7 | 59.3 | 52.2 | extracted | met (SIGNOFF PASS) |
 | Resolution over 1024 cycles, Cp1 = Cp2 = 5 pF, worst of three mismatch seeds (resolution) | <= 20 aF | 12.5 | 11.2 | 13.2 | model | met |
 | The same, stretch (resolution_stretch) | <= 10 aF | 12.5 | 11.2 | 13.2 | model | missed (listed) |
-| Model against transistors, decoded Cx at the three test points (model_agreement) | <= 1 fF | see CI | | | model and transistors | judged in CI |
+| Model against transistors, decoded Cx at the three test points, each die trimmed alike (model_agreement) | <= 1 fF | 0.090 | | | model and transistors | met |
 | Logic flow: worst setup or hold slack at slow and fast, 5% derate (flow_slack) | >= 0 ns | 0.125 | | | OpenROAD, routed | met |
 | Logic flow: routing DRC, antenna, slew, capacitance and fanout violations (flow_violations) | 0 | 0 | | | OpenROAD, routed | met |
 
@@ -128,7 +121,7 @@ into VG with VG at its trip (`vg_leak_nA` in ota1_ac) reads 0.14 / 0.04 / 0.49 n
 input's gate tunnelling; the AZ switch measures 28.7 kOhm over trip +-0.2 V at ss_cold (1.5 kOhm
 at tt), with both margins above 91 degrees there. The noise bench ranks its contributors: at tt
 the P input gives 12.6 nV/rtHz, the eight starving-source units 7.6, the triode P device 2.0 and
-the gate filter's resistor 2.0 (the CI run on 6fa2c3e). The start-up figure is the first sample
+the gate filter's resistor 2.0 (the CI run on 5c344c3). The start-up figure is the first sample
 after the ramp, so it says only that every level had settled within one clock cycle.
 
 ## Layout of the first integrator
@@ -156,7 +149,8 @@ p2, and must fail the full-scale step row (int1_step) at every corner.
 drain, which takes OTA1's gain down to 9 to 21 dB; the model's leak term carries it into the
 resolution, which must fail at every corner (99.2 / 98.3 / 89.7 aF at tt / ss_cold / ff_hot on a
 patched copy, model). `tests/faults/dec_weight_one_short.patch` gives the decoder's weights one
-too little, so the logic bench must count failures (76 on a patched copy).
+too little, so the logic bench must count failures (76 on a patched copy). In the CI run above the sign-off's
+fault check caught all three of the macro's configuration and the layout fault of qc_int1's.
 
 ## Crossings
 
@@ -232,19 +226,16 @@ with this clock generator in one of four runs, so the macro benches keep trtol 1
 failures).
 
 The budget of 160 core-minutes for the whole sign-off run is not met. The clean-clone CI run on
-commit 6fa2c3e (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`, 8 cores, 2026-12-21 08:30 to
-10:13) took 102 minutes and ended SIGNOFF FAIL: the convert bench passed its time-out of 90
-minutes with its fifteen 96-cycle conversions at 85 to 95 %, because a `signoff sim` of convert
-at tt ran beside it for its first 33 minutes on five of the eight cores. `/usr/bin/time` counted
-8,994 s user and 64 s system, 151 core-minutes: the tests, `signoff run signoff/qc_int1.toml`,
-every block bench, the fault and convert's six probes, but not the fifteen conversions, which the
-time-out killed before they were reaped. Convert's own count of its ngspice runs
-(`cpu_core_min`) read 191.8 core-minutes at tt (beside that CI run) and 157.3 and
-147.1 at ss_cold and ff_hot (`signoff sim` of both corners alone on 8 cores), so the whole
-sign-off run costs about 600 (convert's three counts, 496, and about 100 for the rest: the CI run's 151 less about 50 for the six probes that it counted) core-minutes: the convert bench is most of it, 558 clock cycles a
-corner. The post-stop CI run of the previous landing (a7288c2, whose convert ran alone) took 77
-minutes in all; convert's time-out is now 110 minutes, so that a loaded machine is not read as a
-failed bench. The post-stop CI run of 5334224 passed in 4,096 s (68 minutes), which counts no
-CPU time. This landing adds the model bench (2.1 / 4.2 / 2.3 core-minutes at tt / ss_cold /
-ff_hot, `cpu_core_min`), its planted fault (the same again, with qc_int1's layout redrawn), the
-flow (6.7 core-minutes) and the model's block simulations inside convert at tt (about 1.5). On a 2-core machine this CI would take five hours or more.
+commit 5c344c3 (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`, 8 cores, 2026-12-21 14:40 to
+16:09, nothing else running) took 89 minutes and ended SIGNOFF PASS on both configurations.
+`/usr/bin/time` counted 39,088 s user and 245 s system, 656 core-minutes in all. Convert's own
+counts of its ngspice runs (`cpu_core_min`) read 187.0 / 190.2 / 183.0 core-minutes at tt /
+ss_cold / ff_hot, 560 together, with its fifteen 96-cycle conversions running side by side on
+the eight cores; the model bench read 1.9 / 4.1 / 2.7 and the flow 7.9. The rest, about 80
+core-minutes, is the tests, `signoff/qc_int1.toml`, the other block benches and the three
+planted faults of this configuration. Convert ran from 14:46 to 16:05 (79 minutes, its model
+comparison included) against its time-out of 110 minutes, within the 85 minutes of the rows'
+simulations. On a 2-core machine this CI would take about five and a half hours.
+
+An earlier clean-clone run of this landing, on e920b6a, was stopped after 33 minutes: the trim's
+32-cycle probes had come to run for 98 cycles (see Design failures). On a 2-core machine this CI would take five hours or more.
