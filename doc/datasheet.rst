@@ -45,7 +45,8 @@ output, and the driven plates return to their rest levels. In p2 the element's p
 selected baseline units fall and the reference capacitor's plate moves by -VDD (2 bs - 1), so the
 integrating capacitor receives VDD (Cx - Coff - d Cref). The second integrator samples the first
 one's output through Cs2. About 12 ns after CLK's rise, while p2 is still high and OTA2 holds
-OUT2, the comparator is strobed, and p2 falls about 16 ns later. The new bit reaches the
+OUT2, the comparator is strobed, and p2 falls 15.7 / 15.6 / 17.3 ns later at tt / ss_cold /
+ff_hot (``clkgen_timing`` in the CI run named under Characteristics, schematic). The new bit reaches the
 reference plates only after p2d has fallen, so it is applied from the next p1.
 
 A conversion starts on the first rising edge of CLK with START high while the macro is idle.
@@ -61,8 +62,10 @@ With d = 2 bs - 1 and d_0 the decision of the reset cycle, the word is
 and the element is Cx = offset + gain x, with the trim's coefficients. At N = 1024 |D| is at most
 525,824, inside 21 bits.
 
-After VDD and IBIAS come up, the bias settles within about 10 us (OTA1's gate filter is
-bypassed while the macro is idle), so START should follow no earlier than that.
+After VDD and IBIAS come up, the bias and both auto-zero levels settle within 4.98 us
+(``startup`` in the same CI run, schematic with qc_int1 extracted, read to one clock cycle),
+since OTA1's gate filter is bypassed while the macro is idle. START should follow no earlier
+than 10 us after VDD and IBIAS come up.
 
 Trim
 ----
@@ -119,7 +122,8 @@ Plots
 
 .. figure:: qc_int1_layout.png
 
-   Layout of the first integrator, qc_int1 (155.6 x 291.4 um).
+   Layout of the first integrator, qc_int1: 155.6 x 291.4 um, zero DRC errors and an LVS match
+   (``signoff run signoff/qc_int1.toml`` in the same CI run).
 
 Limitations
 -----------

@@ -40,7 +40,7 @@ def error_plot(run, out):
     transistors' test points at each corner."""
     folder = Path(run) / "spec/model/tt"
     work = Path("build/plots")
-    tt = model.Conditions(1.2, 27.0)
+    tt = model.Conditions(*datasheet.read_corners(Path(__file__).resolve().parent.parent)["tt"])
     params = model.block_parameters(work, (folder / "header.spice").read_text(), (folder / "cells.spice").resolve(), tt)
     coefficients = model.trim_die(params, SEED)
     errors = []

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -72,3 +73,11 @@ def test_energy_table_at_each_length():
     # 1024 cycles at 13 uA and 1.2 V: 79.95 nJ, ENOB 14.29, 4.00 pJ a step
     line = next(line for line in table.splitlines() if line.startswith("tt") and " 1024 " in line)
     assert line.split()[2:] == ["80", "10", "14.29", "4"]
+
+
+def test_corners_read_from_the_limits_file():
+    root = Path(__file__).resolve().parent.parent
+    corners = datasheet.read_corners(root)
+    assert corners["tt"] == (1.2, 27.0)
+    assert corners["ss_cold"] == (1.08, -40.0)
+    assert corners["ff_hot"] == (1.32, 105.0)
