@@ -1,4 +1,4 @@
-"""Datasheet arithmetic: energy per conversion, ENOB and energy per step."""
+"""Datasheet arithmetic (energy per conversion, ENOB and energy per step) and its tables from a sign-off run."""
 
 import argparse
 import csv
@@ -139,6 +139,17 @@ def energy_table(model_figures, convert_figures, vdd):
                   lines)
 
 
+def trim_error_table(model_figures):
+    """The model's largest mean error over the element's range with each die's 96-cycle trim
+    coefficients, at each length and corner (fF)."""
+    lines = []
+    for cycles in LENGTHS:
+        name = f"trim_err_{cycles}_fF"
+        lines.append([cycles] + [f"{_positive(f'{name} at {corner}', model_figures[corner][name]):.3g}"
+                                 for corner in CORNERS])
+    return _table(["Cycles"] + [f"{corner} (fF)" for corner in CORNERS], lines)
+
+
 def render(root, run, run_name):
     """The datasheet's generated tables from the sign-off run folder `run`."""
     run = Path(run)
@@ -160,6 +171,12 @@ def render(root, run, run_name):
         " over the 2.00 pF test point, resolution from the model)",
         "",
         _indent(energy_table(model_figures, convert_figures, vdd)),
+        "",
+        ".. table:: Accuracy of the 96-cycle trim at each conversion length: the largest error of the mean"
+        " decoded Cx over 21 elements from 1.90 to 2.10 pF, 16 conversions each, with each die's 96-cycle"
+        " coefficients, worst of three mismatch seeds (model)",
+        "",
+        _indent(trim_error_table(model_figures)),
         "",
     ]
     return "\n".join(text)

@@ -23,12 +23,14 @@ CDS_S = 2.45e-6           # auto-zero sample to transfer sample
 CP1_PF = 5.0
 CP2_PF = 5.0
 RX_OHM = 10e9
-OTA1_INPUT_PF = 0.5       # OTA1's gate capacitance on VG, from the plan's budget
 OTA2_GAMMA = 2.0 / 3.0    # OTA2's excess noise factor, not simulated
 LENGTHS = (96, 256, 512, 1024)
 CX_GRID_PF = tuple(round(1.90 + 0.01 * step, 2) for step in range(21))
 TRIALS = 16               # noise sequences at each Cx
 DIES = (1, 2, 3)          # mismatch seeds
+# OTA1's input capacitance is read at 100 kHz, within 0.1 % of its value at 1 kHz (tt, extracted);
+# the leak acts over a whole 2.4 us phase, so the figure wanted is the slow one.
+CIN_HZ = 100e3
 CMP_SPAN_MV = 40.0        # OUT2 - REF2 swept from +span to -span
 # A threshold read to 2 mV moves U2's threshold by 0.08 of VDD Cref2, far inside the loop's own
 # swing of U2, so coarse steps keep the comparator runs short.
@@ -65,15 +67,16 @@ class Parameters:
     vn_white: float           # V/rtHz, the spectrum's floor below the closed-loop bandwidth
     flicker_corner_hz: float
     cmp_offset_v: float       # OUT2 - REF2 at which the decision flips
+    ota1_cin_pf: float        # qc_int1's capacitance at VG besides Cint1 and Cref: OTA1's inputs, switches, wiring
     capacitors: dict = field(default_factory=dict)  # pF, CAPACITORS' names
 
     def __post_init__(self):
         for name in ("vdd", "temp", "gain_db", "tau_s", "trip_v", "vg_leak_a", "ota1_cds_v2", "vn_white",
-                     "flicker_corner_hz", "cmp_offset_v"):
+                     "flicker_corner_hz", "cmp_offset_v", "ota1_cin_pf"):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError(f"model parameter {name} = {value!r} is not a finite number")
-        for name in ("vdd", "tau_s"):
+        for name in ("vdd", "tau_s", "ota1_cin_pf"):
             if getattr(self, name) <= 0:
                 raise ValueError(f"model parameter {name} must be positive")
         missing = set(CAPACITORS) - set(self.capacitors)
@@ -149,6 +152,12 @@ def white_and_corner(frequency_hz, spectrum_v, bandwidth_hz):
     return floor, corner
 
 
+def c_vg(cx_pf, coff_pf, cref_pf, ota1_cin_pf, cp2_pf=CP2_PF):
+    """Capacitance (pF) from VG to nodes that do not follow it in p2: the element, the selected
+    baseline, Cref, the sensed plate's parasitic and qc_int1's own (OTA1's inputs, switches, wiring)."""
+    return cx_pf + coff_pf + cref_pf + cp2_pf + ota1_cin_pf
+
+
 def leak_lambda(c_vg_pf, gain_db, cint1_pf):
     """Share of the state lost each cycle: VG misses its trip point by OUT1 / A, so C_VG OUT1 / A leaves Cint1."""
     return c_vg_pf / (10.0 ** (gain_db / 20.0) * cint1_pf)
@@ -195,7 +204,7 @@ def terms(cx_pf, base, params, sources=SOURCES):
     coff = (c["coff_fixed"] + sum(c[f"coff_bit{bit}"] for bit in range(6) if (base >> bit) & 1))
     cref, cint1 = c["cref"], c["cint1"]
     g = c["cs2"] * cref / (cint1 * c["cref2"])
-    c_vg = cx_pf + coff + cref + CP2_PF + OTA1_INPUT_PF
+    c_vg_pf = c_vg(cx_pf, coff, cref, p.ota1_cin_pf)
 
     extra_pf = 0.0
     if "rx_leak" in sources:
@@ -204,17 +213,17 @@ def terms(cx_pf, base, params, sources=SOURCES):
         extra_pf += leak_charge(p.vg_leak_a) / p.vdd * 1e12
     x = (cx_pf + extra_pf - coff) / cref
 
-    keep = 1.0 - leak_lambda(c_vg, p.gain_db, cint1) if "gain_leak" in sources else np.ones_like(cx_pf)
+    keep = 1.0 - leak_lambda(c_vg_pf, p.gain_db, cint1) if "gain_leak" in sources else np.ones_like(cx_pf)
     settled = 1.0 - settling_error(p.tau_s) if "settling" in sources else 1.0
     threshold = cmp_threshold(p.cmp_offset_v, p.vdd, c["cint2"], c["cref2"]) if "cmp_offset" in sources else 0.0
 
     variance1 = np.zeros_like(cx_pf)
     if "az_ktc" in sources:
-        variance1 = variance1 + ktc_charge_variance(c_vg * 1e-12, p.temp)
+        variance1 = variance1 + ktc_charge_variance(c_vg_pf * 1e-12, p.temp)
     if "plate_ktc" in sources:
         variance1 = variance1 + ktc_charge_variance((cx_pf + coff + cref) * 1e-12, p.temp)
     if "ota1_noise" in sources:
-        variance1 = variance1 + (c_vg * 1e-12) ** 2 * p.ota1_cds_v2
+        variance1 = variance1 + (c_vg_pf * 1e-12) ** 2 * p.ota1_cds_v2
     variance2 = 0.0
     # Cs2 samples OUT1 in both phases; OTA2's white noise, sampled twice, by the same formula.
     if "int2_ktc" in sources:
@@ -282,19 +291,45 @@ def trim_die(tester, seed):
     return trim.fit(base, fit_points)
 
 
-def resolution_af(coefficients, corner, cycles, seed, sources=SOURCES, trials=TRIALS):
-    """Rms of the trimmed conversions about their best straight line against Cx, in aF.
-
-    Every Cx of the grid is converted `trials` times with fixed noise seeds. The line takes
-    out the trim's own error of gain and offset, which is accuracy, not resolution; what is
-    left is noise, quantisation residue and any bend.
-    """
+def grid_conversions(coefficients, corner, cycles, seed, sources=SOURCES, trials=TRIALS):
+    """Every Cx of the grid converted `trials` times with fixed noise seeds and decoded with the
+    die's coefficients: (Cx, decoded Cx) in pF, one row a Cx, one column a trial."""
     cx = np.repeat(np.array(CX_GRID_PF)[:, None], trials, axis=1)
     t = terms(cx, coefficients.base, corner, sources)
     decoded = coefficients.capacitance(decode_bits(run_loop(t, cycles, np.random.default_rng(seed))))
+    return cx, decoded
+
+
+def resolution_of(cx, decoded):
+    """Rms of the conversions about their best straight line against Cx, in aF.
+
+    The line takes out the trim's own error of gain and offset, which is accuracy, not
+    resolution; what is left is noise, quantisation residue and any bend.
+    """
     slope, intercept = np.polyfit(cx.ravel(), decoded.ravel(), 1)
     residual = decoded - (slope * cx + intercept)
     return float(np.sqrt(np.mean(residual ** 2)) * 1e6)
+
+
+def trim_error_of(cx, decoded):
+    """The largest error of the mean decoded Cx at one element of the grid, in fF (absolute).
+
+    Each row holds one element's conversions; their mean takes out most of the noise, so what
+    is left is the accuracy of the coefficients at this length and corner.
+    """
+    cx, decoded = np.asarray(cx, dtype=float), np.asarray(decoded, dtype=float)
+    if cx.ndim != 2 or cx.shape != decoded.shape or cx.size == 0:
+        raise ValueError(f"conversions need one row an element, got shapes {cx.shape} and {decoded.shape}")
+    if np.any(np.ptp(cx, axis=1) != 0):
+        raise ValueError("each row of conversions must hold one element")
+    if not np.all(np.isfinite(decoded)):
+        raise ValueError("a decoded conversion is not finite")
+    return float(np.max(np.abs(np.mean(decoded - cx, axis=1))) * 1e3)
+
+
+def resolution_af(coefficients, corner, cycles, seed, sources=SOURCES, trials=TRIALS):
+    """Rms of the trimmed conversions of the grid about their best straight line against Cx, in aF."""
+    return resolution_of(*grid_conversions(coefficients, corner, cycles, seed, sources, trials))
 
 
 def nominal_capacitors(capacitors):
@@ -489,6 +524,73 @@ def read_threshold(path, vdd):
     return (low1 + high0) / 2
 
 
+CIN_DECK = """model_ota1_cin: qc_int1's capacitance at VG besides Cint1 and Cref, at the auto-zero level
+.include header.spice
+.include {netlist}
+
+* SUPPLY
+vdd vdd 0 {{vdd}}
+
+* FIXTURES
+* One copy auto-zeroes to find the trip point, as in ota1_noise. A second copy, in the transfer
+* phase, has VG held at that level by a source that carries the AC signal. OUT1 and oa (and
+* through Cint1's switch its plate c1) and bs and bsb (and through Cref's switch its plate) carry
+* the same signal, so that Cint1 and Cref, with the wiring beside them, carry no current: the
+* source on VG sees only the capacitance from VG to nodes that do not follow it, which are
+* OTA1's input devices, the switches' gates and VG's wiring to the rails and bias lines.
+.subckt ota1_az vg vdd
+ibias vdd ibias 1u
+xbias ibias pb nbf one vdd 0 qc_bias
+rone one vdd 1k
+rzero zero 0 1k
+xint vg vg vg one zero zero one one zero zero one zero one zero nbf pb vdd 0 qc_int1
+.ends
+.subckt ota1_held vg out1 bs bsb vdd
+ibias vdd ibias 1u
+xbias ibias pb nbf one vdd 0 qc_bias
+rone one vdd 1k
+rzero zero 0 1k
+xint vg out1 out1 zero one one zero zero one one zero bs bsb zero nbf pb vdd 0 qc_int1
+.ends
+
+xaz vgaz vdd ota1_az
+xc vgc outc bsc bsbc vdd ota1_held
+vgc vgc 0 dc 0.6 ac 1
+voc outc 0 dc 0.6 ac 1
+vbs bsc 0 dc 0 ac 1
+vbsb bsbc 0 dc {{vdd}} ac 1
+
+.control
+op
+let trip = v(vgaz)
+set vtrip = "$&trip"
+echo "cin_trip_V = $vtrip"
+alter vgc dc = $vtrip
+alter voc dc = $vtrip
+ac lin 1 {hz} {hz}
+* the current into VG is the negative of the source's branch current
+let cin = -imag(i(vgc)) / (2 * pi * {hz}) * 1e12
+echo "ota1_cin_pF = $&cin"
+.endc
+.end
+"""
+
+
+def ota1_cin_deck(netlist_path, hz=CIN_HZ):
+    return CIN_DECK.format(netlist=netlist_path, hz=f"{hz:g}")
+
+
+def measure_ota1_cin(folder, header_text, netlist_path, conditions):
+    """qc_int1's capacitance at VG (pF) besides Cint1 and Cref, at its trip point, from an AC run."""
+    header = corner_header(header_text, conditions)
+    tag = f"{conditions.vdd:g}V_{conditions.temp:g}C"
+    _, output = spice_run(folder, f"ota1_cin_{tag}", ota1_cin_deck(netlist_path), header)
+    value = figures(output, ["ota1_cin_pF"])["ota1_cin_pF"]
+    if not value > 0:
+        raise SimulationError(f"OTA1's input capacitance came out {value} pF")
+    return value
+
+
 def measure_dies(folder, header_text, netlist_path, conditions, seeds):
     """Capacitors and comparator threshold of each die: the kit's MOS and MIM mismatch at each seed, or nominal for None."""
     netlist_text = Path(netlist_path).read_text()
@@ -510,7 +612,7 @@ def measure_dies(folder, header_text, netlist_path, conditions, seeds):
 
 
 def measure_ota1(folder, header_text, netlist_path, conditions):
-    """OTA1's gain, trip point, leakage into VG, transfer bandwidth and input noise spectrum."""
+    """OTA1's gain, trip point, leakage into VG, transfer bandwidth, input capacitance and input noise spectrum."""
     header = corner_header(header_text, conditions)
     tag = f"{conditions.vdd:g}V_{conditions.temp:g}C"
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
@@ -518,9 +620,12 @@ def measure_ota1(folder, header_text, netlist_path, conditions):
                              with_includes((ROOT / "bench/ota1_ac.sp").read_text(), netlist_path), header)
         noise_job = pool.submit(spice_run, folder, f"ota1_noise_{tag}",
                                 with_includes((ROOT / "bench/ota1_noise.sp").read_text(), netlist_path), header)
+        cin_job = pool.submit(measure_ota1_cin, folder, header_text, netlist_path, conditions)
         _, ac_output = ac_job.result()
         noise_folder, _ = noise_job.result()
+        cin_pf = cin_job.result()
     values = figures(ac_output, ["gain_dB", "trip_V", "vg_leak_nA", "fu_xfer5_MHz"])
+    values["ota1_cin_pF"] = cin_pf
     frequency, spectrum = read_noise(noise_folder / "noise1.raw")
     return values, frequency, spectrum
 
@@ -542,7 +647,8 @@ def block_parameters(folder, header_text, netlist_path, conditions, die=None, di
         vdd=conditions.vdd, temp=conditions.temp, gain_db=values["gain_dB"], tau_s=tau,
         trip_v=values["trip_V"], vg_leak_a=values["vg_leak_nA"] * 1e-9,
         ota1_cds_v2=cds_variance(frequency, spectrum, bandwidth), vn_white=vn_white,
-        flicker_corner_hz=corner, cmp_offset_v=cmp_offset, capacitors=capacitors)
+        flicker_corner_hz=corner, cmp_offset_v=cmp_offset, ota1_cin_pf=values["ota1_cin_pF"],
+        capacitors=capacitors)
 
 
 # THE BENCH
@@ -576,22 +682,32 @@ def model_bench(folder, header_text, netlist_path, corner_conditions, tester_con
         capacitors, offset = dies[die]
         corner = replace(corner_nominal, cmp_offset_v=offset, capacitors=capacitors)
         coefficients = trim_die(replace(tester_nominal, cmp_offset_v=offset, capacitors=capacitors), die)
-        lengths = {cycles: resolution_af(coefficients, corner, cycles, die * 1000 + cycles) for cycles in LENGTHS}
-        reports.append((die, corner, coefficients, lengths))
+        lengths, trim_errors = {}, {}
+        for cycles in LENGTHS:
+            # one set of conversions a length gives both figures
+            cx, decoded = grid_conversions(coefficients, corner, cycles, die * 1000 + cycles)
+            lengths[cycles] = resolution_of(cx, decoded)
+            trim_errors[cycles] = trim_error_of(cx, decoded)
+        reports.append((die, corner, coefficients, lengths, trim_errors))
 
     worst = worst_die({report[0]: report[3][1024] for report in reports})
-    die, corner, coefficients, lengths = next(report for report in reports if report[0] == worst)
-    c_vg = 2.0 + corner.coff(coefficients.base) + corner.capacitors["cref"] + CP2_PF + OTA1_INPUT_PF
+    die, corner, coefficients, lengths, _ = next(report for report in reports if report[0] == worst)
+    c_vg_pf = c_vg(2.0, corner.coff(coefficients.base), corner.capacitors["cref"], corner.ota1_cin_pf)
     result = {"resolution_aF": lengths[1024]}
     result.update({f"resolution_{cycles}_aF": value for cycles, value in lengths.items()})
     result["enob"] = math.log2(200e3 / lengths[1024])
     result["worst_die_seed"] = die
-    for other_die, _, _, other in reports:
+    for other_die, _, _, other, _ in reports:
         result[f"resolution_seed{other_die}_aF"] = other[1024]
+    # Each die's 96-cycle coefficients at every length, worst of the dies: the trials above.
+    for cycles in LENGTHS:
+        result[f"trim_err_{cycles}_fF"] = max(report[4][cycles] for report in reports)
     result.update({f"share_{name}_pct": value for name, value in shares(coefficients, corner, die * 1000 + 1024).items()})
     result.update({
         "gain_dB": corner.gain_db,
-        "lambda": leak_lambda(c_vg, corner.gain_db, corner.capacitors["cint1"]),
+        "lambda": leak_lambda(c_vg_pf, corner.gain_db, corner.capacitors["cint1"]),
+        "ota1_cin_pF": corner.ota1_cin_pf,
+        "c_vg_pF": c_vg_pf,
         "tau_ns": corner.tau_s * 1e9,
         "settling_error": settling_error(corner.tau_s),
         "trip_V": corner.trip_v,
@@ -640,6 +756,8 @@ def main(argv=None):
     print("The noise of the clocked circuit is an estimate from .noise (ngspice has no periodic noise analysis).")
     print(f"Resolution: rms about the best line through {len(CX_GRID_PF)} trimmed Cx from 1.90 to 2.10 pF, "
           f"{TRIALS} noise sequences each, worst of {len(DIES)} mismatch seeds.")
+    print(f"trim_err_N_fF: the largest error of the mean of those {TRIALS} conversions at one Cx, N cycles "
+          f"long, decoded with the die's 96-cycle trim coefficients, worst of the {len(DIES)} dies.")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

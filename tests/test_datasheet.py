@@ -75,6 +75,23 @@ def test_energy_table_at_each_length():
     assert line.split()[2:] == ["80", "10", "14.29", "4"]
 
 
+def test_trim_error_table_at_each_length_and_corner():
+    model = {corner: {f"trim_err_{n}_fF": 0.01 * n / 96 for n in datasheet.LENGTHS} for corner in datasheet.CORNERS}
+    model["ff_hot"]["trim_err_512_fF"] = 0.55
+    table = datasheet.trim_error_table(model)
+    # rows by length, columns tt, ss_cold, ff_hot: 256 cycles reads 0.01 x 256 / 96 = 0.0267
+    rows = {line.split()[0]: line.split()[1:] for line in table.splitlines() if line[:1].isdigit()}
+    assert rows["256"] == ["0.0267", "0.0267", "0.0267"]
+    assert rows["512"] == ["0.0533", "0.0533", "0.55"]
+    assert list(rows) == ["96", "256", "512", "1024"]
+    del model["ss_cold"]["trim_err_1024_fF"]
+    with pytest.raises(KeyError):
+        datasheet.trim_error_table(model)
+    model["ss_cold"]["trim_err_1024_fF"] = math.nan
+    with pytest.raises(ValueError):
+        datasheet.trim_error_table(model)
+
+
 def test_corners_read_from_the_limits_file():
     root = Path(__file__).resolve().parent.parent
     corners = datasheet.read_corners(root)

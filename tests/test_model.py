@@ -1,11 +1,13 @@
 import math
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from querycap import decoder, loop, model
+from querycap import decoder, loop, model, trim
 
+CASES = Path(__file__).parent / "cases"
 NOMINAL_CAPACITORS = {"cint1": 3.0, "cref": 0.2, "cs2": 0.5, "cint2": 1.5, "cref2": 0.033, "coff_fixed": 1.40,
                       **{f"coff_bit{bit}": 0.020 * 2 ** bit for bit in range(6)}}
 
@@ -13,7 +15,8 @@ NOMINAL_CAPACITORS = {"cint1": 3.0, "cref": 0.2, "cs2": 0.5, "cint2": 1.5, "cref
 def parameters(**changes):
     base = model.Parameters(
         vdd=1.2, temp=27.0, gain_db=60.0, tau_s=50e-9, trip_v=0.6, vg_leak_a=0.0, ota1_cds_v2=0.0,
-        vn_white=10e-9, flicker_corner_hz=50e3, cmp_offset_v=0.0, capacitors=dict(NOMINAL_CAPACITORS))
+        vn_white=10e-9, flicker_corner_hz=50e3, cmp_offset_v=0.0, ota1_cin_pf=0.5,
+        capacitors=dict(NOMINAL_CAPACITORS))
     return replace(base, **changes)
 
 
@@ -102,6 +105,21 @@ def test_az_ktc_in_units_of_the_loop():
     expected = math.sqrt(1.380649e-23 * 300.15 * c_vg * 1e-12) / (1.2 * 0.2e-12)
     assert t.sigma1[0] == pytest.approx(expected, rel=1e-9)
     assert t.sigma2 == 0.0
+
+
+def test_ota1_input_capacitance_enters_c_vg():
+    # C_VG = Cx 2 + Coff(30) 2.0 + Cref 0.2 + Cp2 5 + OTA1 1.0 = 10.2 pF
+    assert model.c_vg(2.0, 2.0, 0.2, 1.0) == pytest.approx(10.2)
+    small, large = parameters(ota1_cin_pf=0.5), parameters(ota1_cin_pf=1.0)
+    cx = np.array([2.0])
+    # kT/C on VG goes as C_VG: 9.7 pF against 10.2 pF
+    ratio = model.terms(cx, 30, large, ("az_ktc",)).sigma1[0] / model.terms(cx, 30, small, ("az_ktc",)).sigma1[0]
+    assert ratio == pytest.approx(math.sqrt(10.2 / 9.7), rel=1e-9)
+    # the leak, 1 - keep = C_VG / (A Cint1), at 60 dB: 10.2 / 3000
+    assert 1.0 - model.terms(cx, 30, large, ("gain_leak",)).keep[0] == pytest.approx(10.2 / 3000.0, rel=1e-9)
+    for bad in (0.0, -0.5, float("nan")):
+        with pytest.raises(ValueError):
+            parameters(ota1_cin_pf=bad)
 
 
 def test_cds_transfer_at_known_frequencies():
@@ -219,6 +237,32 @@ def test_mismatch_moves_g_and_x_only_when_switched_on():
     assert on.x[0] == pytest.approx((2.0 - 2.0) / 0.201 + 0.0, abs=1e-12)
 
 
+# ACCURACY OF THE 96-CYCLE TRIM AT OTHER LENGTHS
+
+def test_trim_error_is_the_worst_mean_over_the_grid():
+    cx = np.array([[1.90, 1.90], [2.00, 2.00], [2.10, 2.10]])
+    # mean errors +0.02, -0.05 and +0.01 fF
+    decoded = cx + np.array([[1e-5, 3e-5], [-4e-5, -6e-5], [0.0, 2e-5]])
+    assert model.trim_error_of(cx, decoded) == pytest.approx(0.05, rel=1e-6)
+    with pytest.raises(ValueError):
+        model.trim_error_of(cx, decoded[:2])
+    with pytest.raises(ValueError):
+        model.trim_error_of(cx, np.where(cx > 2.05, np.nan, decoded))
+    with pytest.raises(ValueError):
+        model.trim_error_of(np.array([[1.90, 2.00]]), np.array([[1.90, 2.00]]))
+
+
+def test_trim_error_of_an_offset_die_at_every_length():
+    # An ideal loop on the nominal die (Coff(30) = 2.0, Cref = 0.2) decodes Cx = 2.0 + 0.2 x up to
+    # its residue, below 0.06 fF at 96 cycles and 0.003 fF at 1024 over this grid; coefficients
+    # 1 fF high read 1 fF high at every length.
+    coefficients = trim.Coefficients(30, 0.2, 2.001)
+    for cycles, residue in ((96, 0.06), (1024, 0.003)):
+        cx, decoded = model.grid_conversions(coefficients, parameters(), cycles, seed=1, sources=(), trials=2)
+        assert cx.shape == decoded.shape == (len(model.CX_GRID_PF), 2)
+        assert 1.0 <= model.trim_error_of(cx, decoded) <= 1.0 + residue
+
+
 # WORST DIE
 
 def test_worst_die_in_both_orders():
@@ -275,6 +319,20 @@ def test_corner_header_mismatch_and_missing_lines():
         model.corner_header(header.replace(".temp 27", ""), model.Conditions(1.2, 27.0))
     with pytest.raises(model.SimulationError):
         model.corner_header(header.replace(".lib /kit/cornerCAP.lib cap_typ", ""), model.Conditions(1.2, 27.0), seed=2)
+
+
+def test_ota1_input_capacitance_of_a_known_deck(tmp_path):
+    # Stand-ins for qc_int1 and qc_bias: 0.8 pF to vss and 0.15 pF to vdd count; Cint1, Cref,
+    # the wiring to OUT1 and a 1 GOhm leak do not.
+    header = "* test\n.temp 27\n.param vdd=1.2\n"
+    conditions = model.Conditions(1.2, 27.0)
+    value = model.measure_ota1_cin(tmp_path, header, CASES / "ota1_cin_known.spice", conditions)
+    assert value == pytest.approx(0.95, rel=2e-3)
+    # a netlist without the cells cannot be measured
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* no cells\n")
+    with pytest.raises(model.SimulationError):
+        model.measure_ota1_cin(tmp_path / "empty", header, empty, conditions)
 
 
 def test_capacitor_deck_needs_every_group():
