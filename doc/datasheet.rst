@@ -83,6 +83,10 @@ the element's pins:
 #. Store BASE, gain and offset for the die.
 
 The same coefficients serve every length, because the decoder's definition has no term in 1/N.
+The model checks this at each corner. It decodes the conversions behind its resolution figure
+with each die's 96-cycle coefficients, at 96, 256, 512 and 1024 cycles. The largest mean error
+over 1.90 to 2.10 pF at each length is in the table "Accuracy of the 96-cycle trim at each
+conversion length" under Characteristics, from the run named there.
 
 Characteristics
 ---------------
@@ -93,10 +97,10 @@ The notes under the table say where each figure comes from.
 
 .. include:: datasheet_tables.rst
 
-- Resolution, ENOB and energy per step come from the model (``querycap.model``), whose
-  parameters come from block simulations at the same corner (OTA1's gain, bandwidth and input
-  noise spectrum by .noise, the comparator's threshold and the capacitors at three mismatch
-  seeds). ngspice has no periodic noise analysis, so the noise of the clocked circuit is an
+- Resolution, ENOB, energy per step and the trim's accuracy at each length come from the
+  model (``querycap.model``), whose parameters come from block simulations at the same corner
+  (OTA1's gain, bandwidth, input capacitance and input noise spectrum by .noise, the
+  comparator's threshold and the capacitors at three mismatch seeds). ngspice has no periodic noise analysis, so the noise of the clocked circuit is an
   estimate from .noise. The resolution is the worst of the three seeds.
 - OTA1's gain, noise, settling, offset and margins come from the extraction of qc_int1.
 - The whole-modulator rows, the supply current, the strobe's lead, OTA2's margin and start-up

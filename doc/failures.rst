@@ -252,6 +252,13 @@ Benches and netlists
   bypassed while converting (13.2 aF) or a filter capacitor at 0.1 pF (13.0 aF) fell to the
   auto-zero's CDS. Fix: the planted circuit fault for the model is a gate label that takes
   OTA1's gain itself (MPT's gate on vp), which the leak term carries into the resolution.
+- **The model took OTA1's input capacitance as 0.5 pF, half of what the circuit presents.** The
+  model's own AC deck at the trip point (``signoff sim signoff/querycap.toml model``, commit
+  592a136, 2026-12-21, extracted qc_int1) reads 1.005 / 0.939 / 1.000 pF at tt / ss_cold / ff_hot
+  at VG, besides Cint1 and Cref. Cause: the figure was the plan's budget and was never simulated.
+  The 160u/1u input PMOS alone has 160 um2 of gate, and the extraction adds about 0.1 pF of
+  wiring. Fix: the model measures it at each condition and carries it in C_VG. The resolution at
+  1024 cycles rose from 12.5 to 13.0 aF at tt (11.2 to 11.6 at ss_cold, 13.2 to 13.7 at ff_hot).
 
 - **The trim's 32-cycle probes ran for 98 cycles.** Once convert read the decoder's word at the
   end of each run, the run's length followed the sequencer's 96 cycles for every conversion, so

@@ -183,7 +183,9 @@ die trimmed by the same procedure with its parameters from block simulations tha
     make convert
 
 The model at one corner, and the logic through OpenROAD's stock flow (`flow/run.py`, work in
-`build/flow`):
+`build/flow`). The model prints the resolution at each length, the largest mean error of each
+die's 96-cycle trim at each length (`trim_err_N_fF`), and OTA1's input capacitance at VG from
+its own AC deck (`ota1_cin_pF`), among its parameters (`doc/model.rst`):
 
     signoff sim signoff/querycap.toml model --corner tt
     make flow
