@@ -5,7 +5,7 @@ CELLS    := qc_bias qc_exc qc_int1 qc_int2 qc_cmp qc_clkgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists layout layout-png cosim logic-bench flow test signoff convert crossings clean
+.PHONY: all netlists layout layout-png cosim logic-bench flow test signoff convert trim measure crossings clean
 
 all: netlists layout cosim
 
@@ -85,6 +85,30 @@ signoff: all
 # ONE CONVERSION AT TYPICAL ON THE DEFAULT ELEMENT
 convert: all
 	signoff sim signoff/querycap.toml convert --corner tt
+
+# THE USER'S FLOW: TRIM ONCE, THEN MEASURE (outside CI)
+# make trim [COEFFS=file]; make measure CX=2.031 [CP1=5 CP2=5 RX=10 LEN=96 COEFFS=file]
+# CX, CP1 and CP2 in pF, RX in GOhm, LEN in cycles (96, 256, 512 or 1024); an empty one takes
+# the benches' default. The arguments and the coefficient file are checked before the sign-off
+# starts, and again with the cells' netlist inside the bench, before any simulation.
+# signoff sim keeps a bench's output in the run's command.log: it is printed as it grows.
+COEFFS ?= build/trim/coefficients.json
+USER_ENV = QUERYCAP_COEFFICIENTS='$(abspath $(COEFFS))' QUERYCAP_CX='$(CX)' QUERYCAP_CP1='$(CP1)' \
+  QUERYCAP_CP2='$(CP2)' QUERYCAP_RX='$(RX)' QUERYCAP_LEN='$(LEN)'
+
+define user_bench
+@$(USER_ENV) $(PYTHON) -m querycap.user $(1) --check
+@rm -rf build/user/$(1) && mkdir -p build/user
+@$(USER_ENV) signoff sim user/querycap.toml $(1) --corner tt --out build/user/$(1) > build/user/$(1).log 2>&1 & sim=$$!; \
+  tail --pid=$$sim -n +1 -F build/user/$(1)/spec/$(1)/tt/command.log 2> /dev/null; \
+  wait $$sim; status=$$?; cat build/user/$(1).log; exit $$status
+endef
+
+trim: all
+	$(call user_bench,trim)
+
+measure: all
+	$(call user_bench,measure)
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES (outside CI)
 # Each block's shortest bench at the five crossings, and four mismatch seeds for the offset;

@@ -7,6 +7,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -40,6 +41,9 @@ class Conversion:
     base: int
     cycles: int           # cycles decoded; the sequencer runs 96 of them or more
     conditions: Conditions
+    cp1_pf: float = CP1_PF   # parasitic on the driven plate
+    cp2_pf: float = CP2_PF   # parasitic on the sensed plate
+    rx_ohm: float = RX_OHM   # shunt of the element
 
 
 @dataclass(frozen=True)
@@ -141,9 +145,9 @@ def deck(conversion, header_path, netlist_path, max_step_ns=MAX_STEP_NS[0]):
         "",
         "* ELEMENT",
         f"cx cxd cxs {c.cx_pf}p",
-        f"rx cxd cxs {RX_OHM:g}",
-        f"cp1 cxd 0 {CP1_PF}p",
-        f"cp2 cxs 0 {CP2_PF}p",
+        f"rx cxd cxs {c.rx_ohm:g}",
+        f"cp1 cxd 0 {c.cp1_pf}p",
+        f"cp2 cxs 0 {c.cp2_pf}p",
         "",
         "* MACRO, BS LOADED BY A PAD",
         "xq vdd 0 ibias clk rstn start len1 len0 base5 base4 base3 base2 base1 base0 cxd cxs bs busy done",
@@ -214,8 +218,15 @@ def read_bits(path, conversion):
     return bits, idd_ua, strobe_mv
 
 
-def run(conversion, folder, header_text, netlist_path):
-    """Simulate one conversion in its own folder on one thread and decode it."""
+def run(conversion, folder, header_text, netlist_path, report=None):
+    """Simulate one conversion in its own folder on one thread and decode it.
+
+    `report`, if given, is called with a line as the conversion starts and as it ends.
+    """
+    started = time.monotonic()
+    if report:
+        report(f"{conversion.name}: started, Cx {conversion.cx_pf} pF, BASE {conversion.base}, "
+               f"{conversion.cycles} cycles, {conversion.conditions.vdd:g} V, {conversion.conditions.temp:g} C")
     folder = Path(folder) / conversion.name
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
@@ -234,12 +245,15 @@ def run(conversion, folder, header_text, netlist_path):
               file=sys.stderr)
     bits, idd_ua, strobe_mv = read_bits(folder / "bits.txt", conversion)
     dout = read_word(folder / "word.txt", conversion) if conversion.cycles in LEN_CODE else None
-    return Result(conversion, bits, decoder.decode(bits, conversion.cycles), idd_ua, reruns, strobe_mv, dout)
+    result = Result(conversion, bits, decoder.decode(bits, conversion.cycles), idd_ua, reruns, strobe_mv, dout)
+    if report:
+        report(f"{conversion.name}: ended after {(time.monotonic() - started) / 60:.1f} min, x = {result.x:.5f}")
+    return result
 
 
-def run_all(conversions, folder, header_text, netlist_path):
+def run_all(conversions, folder, header_text, netlist_path, report=None):
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(conversions)) as pool:
-        futures = [pool.submit(run, c, folder, header_text, netlist_path) for c in conversions]
+        futures = [pool.submit(run, c, folder, header_text, netlist_path, report) for c in conversions]
         return [future.result() for future in futures]
 
 
@@ -261,25 +275,35 @@ def model_test_points(folder, header_text, netlist_path, tester, corner):
     return coefficients, decoded
 
 
-def convert_bench(folder, header_text, netlist_path, tester, corner, compare_model=False):
-    """Trim the die at the tester's conditions, then convert the test points at the corner's own."""
-    # STEP 1: 32-cycle probes of C_lo and C_hi at the nominal die's code
+def probe_die(folder, header_text, netlist_path, tester, report=None):
+    """Step 1 of the trim: 32-cycle probes of C_lo and C_hi at the nominal die's code, at the
+    tester's conditions; returns the MIM scale that they estimate, the BASE code and the probes."""
     probes = [
         Conversion(f"probe_{code}_{int(round(c * 100))}", c, code, trim.PROBE_CYCLES, tester)
         for code in trim.probe_codes()
         for c in (trim.C_LO_PF, trim.C_HI_PF)
     ]
-    probe_results = run_all(probes, folder, header_text, netlist_path)
+    probe_results = run_all(probes, folder, header_text, netlist_path, report)
     points = {}
     for result in probe_results:
         points.setdefault(result.conversion.base, []).append((result.conversion.cx_pf, result.x))
         print(f"probe BASE {result.conversion.base} at {result.conversion.cx_pf} pF: x = {result.x:.4f}")
-    mim = trim.estimate_mim(points)
-    base = trim.choose_base(points)
+    return trim.estimate_mim(points), trim.choose_base(points), probe_results
+
+
+def trim_conversions(base, tester):
+    """Step 2 of the trim: 96-cycle conversions of C_lo and C_hi at the chosen code, at the tester's conditions."""
+    return [Conversion(f"trim_{int(round(c * 100))}", c, base, trim.TRIM_CYCLES, tester)
+            for c in (trim.C_LO_PF, trim.C_HI_PF)]
+
+
+def convert_bench(folder, header_text, netlist_path, tester, corner, compare_model=False):
+    """Trim the die at the tester's conditions, then convert the test points at the corner's own."""
+    # STEP 1: 32-cycle probes of C_lo and C_hi at the nominal die's code
+    mim, base, probe_results = probe_die(folder, header_text, netlist_path, tester)
 
     # STEP 2: trim points and test points side by side
-    trims = [Conversion(f"trim_{int(round(c * 100))}", c, base, trim.TRIM_CYCLES, tester)
-             for c in (trim.C_LO_PF, trim.C_HI_PF)]
+    trims = trim_conversions(base, tester)
     tests = [Conversion(f"test_{int(round(c * 100))}", c, base, trim.TRIM_CYCLES, corner) for c in TEST_PF]
     results = run_all(trims + tests, folder, header_text, netlist_path)
     coefficients = trim.fit(base, [(r.conversion.cx_pf, r.x) for r in results[:2]])

@@ -135,15 +135,20 @@ def fit(base, points, limit=USABLE_X):
     return Coefficients(int(base), gain, offset)
 
 
-def write_coefficients(path, coefficients):
+def write_coefficients(path, coefficients, extra=None):
     """Write the coefficients as a small JSON file.
 
         {"base": 30, "gain_pF": 0.2, "offset_pF": 2.0}
 
     A conversion with baseline code `base` that decodes to x reads
-    Cx = offset_pF + gain_pF * x, in pF.
+    Cx = offset_pF + gain_pF * x, in pF. `extra` adds entries of its own
+    (what the trim ran on), which read_coefficients leaves alone.
     """
     record = {"base": coefficients.base, "gain_pF": coefficients.gain, "offset_pF": coefficients.offset}
+    for key, value in (extra or {}).items():
+        if key in record:
+            raise ValueError(f"{key} is a coefficient, not an extra entry")
+        record[key] = value
     Path(path).write_text(json.dumps(record, indent=2) + "\n")
 
 

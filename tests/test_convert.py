@@ -163,7 +163,7 @@ def test_bench_figures_with_the_model_and_the_live_word(tmp_path, monkeypatch):
     model whose test points sit 0.3 fF above the transistors'."""
     bits = "01" * 48
 
-    def fake_run_all(conversions, folder, header_text, netlist_path):
+    def fake_run_all(conversions, folder, header_text, netlist_path, report=None):
         results = []
         for c in conversions:
             x = (c.cx_pf - 2.0) / 0.2
