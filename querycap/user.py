@@ -196,8 +196,8 @@ def check_identity(path, record, identity):
     """The file was made on these netlists: every SHA-256 that `identity` holds is the recorded one."""
     changed = [name for name, sha in identity.items() if record["netlists"].get(name) != sha]
     if changed:
-        raise UsageError(f"{path} was trimmed on other netlists: {', '.join(changed)} "
-                         f"{'differs' if len(changed) == 1 else 'differ'} from this run's; run make trim again")
+        raise UsageError(f"{path} was trimmed on other netlists (changed since: {', '.join(changed)}); "
+                         f"run make trim again")
 
 
 def die_from(environ):
@@ -315,7 +315,8 @@ def main(argv=None, environ=None):
     parser.add_argument("--check", action="store_true", help="check the arguments and the coefficient file only")
     args = parser.parse_args(argv)
     # The sign-off writes the output to a file that make follows: each line as it comes.
-    sys.stdout.reconfigure(line_buffering=True)
+    if hasattr(sys.stdout, "reconfigure"):
+        sys.stdout.reconfigure(line_buffering=True)
     try:
         if args.check:
             print(precheck(args.command, environ))
@@ -338,7 +339,7 @@ def main(argv=None, environ=None):
     except UsageError as error:
         print(f"{args.command}: {error}; nothing was simulated", file=sys.stderr, flush=True)
         return 2
-    except (SimulationError, trim.TrimError, ValueError) as error:
+    except (SimulationError, trim.TrimError, ValueError, OSError) as error:
         print(f"{args.command}: {error}", file=sys.stderr, flush=True)
         return 1
     print_figures(figures)

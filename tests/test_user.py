@@ -234,9 +234,9 @@ def test_bad_coefficient_file_refused(tmp_path, capsys, how, words, check):
 
 
 @pytest.mark.parametrize("changes, words", [
-    ({"SIGNOFF_NETLIST": str(CASES / "cells_other.spice")}, "cells differs"),
-    ({"vvp": "logic_other.vvp"}, "build/cosim/qc_logic.vvp differs"),
-    ({"spice": "changed"}, "spice/querycap.spice, spice/qc_logic.spice, sg13g2_stdcell.spice differ"),
+    ({"SIGNOFF_NETLIST": str(CASES / "cells_other.spice")}, "changed since: cells)"),
+    ({"vvp": "logic_other.vvp"}, "changed since: build/cosim/qc_logic.vvp)"),
+    ({"spice": "changed"}, "changed since: spice/querycap.spice, spice/qc_logic.spice, sg13g2_stdcell.spice)"),
 ])
 def test_file_made_on_other_netlists_refused(tmp_path, capsys, case_files, changes, words):
     if changes.pop("vvp", None):

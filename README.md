@@ -182,6 +182,45 @@ die trimmed by the same procedure with its parameters from block simulations tha
 
     make convert
 
+The user's flow: trim the die once at the tester's conditions, then measure elements with its
+coefficients:
+
+    make trim
+    make measure CX=2.031
+
+`make trim` runs the production trim of `querycap.trim` on the convert bench's own transistor
+conversions at tt, 1.2 V and 27 C: the two 32-cycle probes of 1.90 and 2.10 pF side by side,
+then two 96-cycle conversions of them at the chosen BASE side by side. It writes BASE, gain and
+offset to `build/trim/coefficients.json` (`COEFFS=FILE` names another), with the die (process,
+passives, seed) and the SHA-256 of each netlist that it ran: the sign-off's netlist of the six
+leaf cells, qc_int1 extracted, without its comment lines (`grep -v '^\*' FILE | sha256sum`),
+`spice/querycap.spice`, `spice/qc_logic.spice`, the kit's standard cells and the compiled logic
+with Icarus's memory addresses renumbered, so that a rebuild of the same RTL keeps its identity.
+`make measure CX=2.031` converts that element at tt with the file's BASE and decodes it at its
+own length with the file's gain and offset. CP1 and CP2 (pF, default 5), RX (GOhm, default 10),
+LEN (96, 256, 512 or 1024 cycles, default 96) and COEFFS may be given. It prints the decoded Cx
+(`cx_pF`), its error against CX (`err_fF`), the BASE, the supply current over the conversion
+(`idd_uA`) and the CPU time of its ngspice run (`cpu_core_min`), with the RTL decoder's word
+(`dout`) against the Python decoder's (`dout_diff`). Both run as command benches of
+`user/querycap.toml` through `signoff sim`, print a line as each conversion starts and ends (make
+follows the bench's log under `build/user/` as it grows), and end with signoff sim's line of
+figures. A missing, truncated or garbled coefficient file, one made on other netlists or another
+die, a length other than those four, an element outside 1.9 to 2.1 pF, Cp above 5 pF or Rx below
+10 GOhm stops either command with an error before any simulation (`tests/test_user.py`).
+
+Their cost, from `/usr/bin/time -v make trim` and then `make measure CX=2.031` on commit 3b5a889
+(2026-12-21, 21:26 to 21:58, at tt with qc_int1 extracted and the other cells schematics with
+estimated wire loads, on the 8 cores shared with other work, load 2 to 4): `make trim` took 15.3
+minutes and 30.3 core-minutes (BASE 30, MIM scale 1.001, gain 0.21828 pF, offset 2.00155 pF,
+`dout_diff` 0); `make measure CX=2.031` took 11.1 minutes and 11.1 core-minutes, and read
+2.03099 pF, an error of -0.011 fF, with BASE 30 and 12.96 uA. Both ran at 6.7 to 6.8 s of one
+core a clock cycle. The trim never runs more than two ngspice processes at once and a
+measurement one, so on a 2-core machine with nothing else running they would take about as long
+(an estimate). A run of N cycles simulates N + 2.6 clock periods, so from the measured rate of
+6.7 s a cycle, LEN=256, 512 and 1024 would take about 29 minutes, 58 minutes and 1.9 hours of one
+core (an estimate from that rate, not a run). A loaded machine takes longer: in the CI run on
+5c344c3 convert's conversions, fifteen side by side on 8 cores, took about 20 s a cycle.
+
 The model at one corner, and the logic through OpenROAD's stock flow (`flow/run.py`, work in
 `build/flow`):
 
