@@ -28,6 +28,9 @@ rb63 b63 vdd 1k
 
 * ELEMENT, BASE = 30
 * vgx stands in for the first integrator's virtual ground: 0.6 V through 1 kOhm.
+* The element is an ideal 2 pF against a MIM baseline of about 2.0 pF, so cnet_fF follows the
+* cap corner: the baseline moves 10 % (about 200 fF) between wcs and bcs while the element does
+* not, and cnet_fF changes sign. On a die the trim's choice of BASE takes that out.
 xdut cxd vgx b30_5 b30_4 b30_3 b30_2 b30_1 b30_0 p1d p1db p2d p2db vdd_dut 0 qc_exc
 cx cxd vgx 2p
 cp1 cxd 0 5p

@@ -300,3 +300,91 @@ through on the runs named.
      - Open. Both fall with more capacitance on OTA1's output or less on VG (the baseline
        array and Cp2 set most of C_VG); listed in the pending list.
      - ``resolution_stretch`` (printed, gating nothing).
+
+Review of the third landing
+---------------------------
+
+The review read the changed cells, benches, model, configurations and pending list, the waveforms
+of a 12-cycle trim probe at tt, and ran the landed model to check the datasheet's claim on
+lengths. The cases below are the ones that this landing closes or leaves open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR27
+     - CI cost 656 core-minutes (convert 560, about 1,670 clock cycles at about 20 s of one core
+       each), so a 2-core machine could not finish it within 120 minutes.
+     - serious
+     - The clock generator and the comparator reworked (DR28, DR37); the settings that would
+       have given more were checked and not taken (DR29). convert reads 5.7 to 5.9 s of one core
+       a cycle with fifteen conversions side by side on 8 cores (``cpu_s_per_cycle``), against
+       about 20 before; the budget of 160 core-minutes is still not met and stays listed.
+     - convert's ``cycles``, ``cpu_s_per_cycle`` and ``cpu_core_min`` at every corner; the
+       clean-clone CI run's CPU time in the README.
+   * - DR28
+     - Macro runs stopped just after the strobe, with qc_clkgen's g2c pulled 0.14 V below VSS
+       through the long devices' gate capacitance while a 0.15u/7.5u device drove it.
+     - serious
+     - Each delay is one current-limited stage into a MIM capacitor, squared by one inverter;
+       every node stays within 25 to 28 mV of the rails at tt, ss_cold and ff_hot (schematic).
+       The strobe follows CLK about 10 ns late on both edges, clear of CLK's edge and of p1's
+       fall, and every MIM of the cell has its top plate on VSS (Design failures).
+     - Row ``clkgen_excursion`` (at most 50 mV, every corner), ``strobe_lead``; ``make
+       crossings``; convert's ``reruns``.
+   * - DR29
+     - reltol 1e-3 and XSPICE's trtol of 7 each cut the Newton iterations, but were not checked
+       against tighter settings on the same circuit.
+     - serious
+     - Checked on a 12-cycle deck against reltol 1e-5: the sign-off's settings drift +2.7 uV a
+       cycle; xtrtol 7 put OUT1 5 to 18 mV off and reltol 1e-3 changed the second bit, so
+       neither was taken (Design failures).
+     - The settings' check runs named in Design failures.
+   * - DR30
+     - The datasheet says that the 96-cycle trim serves every length, with no run behind it.
+     - minor
+     - The model bench prints the largest mean error at each length with the die's 96-cycle
+       coefficients (``trim_err_96_fF`` to ``trim_err_1024_fF``), and the datasheet's table
+       cites it.
+     - The model bench at every corner.
+   * - DR31
+     - The model took OTA1's input capacitance as a constant 0.5 pF in C_VG.
+     - minor
+     - Read from an AC run of qc_int1 at its trip point at each condition (``ota1_cin_pF``,
+       about 1.0 pF on the extraction).
+     - The model bench at every corner.
+   * - DR32
+     - The trim's coefficients lived only inside the convert bench, so a user could not trim
+       once and measure, and a file made on other netlists would go unnoticed.
+     - minor
+     - ``make trim`` writes BASE, gain and offset with the SHA-256 of the netlists that it ran;
+       ``make measure`` refuses a missing, garbled or foreign file, a length other than 96,
+       256, 512 or 1024 and an element outside 1.9 to 2.1 pF before any simulation.
+     - ``tests/test_user.py``; the README's commands.
+   * - DR37
+     - The comparator's SR latch holds its decision on nodes of a few fF, less charge than
+       ngspice's charge tolerance, and a long time step let it change state (simulation only).
+     - serious
+     - 20 fF MIM capacitors on na and nb; the gate NANDs of the output latch take en next to
+       their output, so their stack nodes stay within 48 mV of VSS (188 mV before).
+     - convert's ``reruns``, ``cmp_high0_mV`` and ``cmp_low1_mV`` at every corner;
+       ``cmp_decide``.
+   * - DR38
+     - ``signoff sim`` and the report label the convert and model rows as judged on the
+       schematic, while their netlist carries qc_int1's extraction.
+     - minor
+     - Listed in the pending list with a reason that starts with 'tool:'; the README's table,
+       which names each row's source, stands in.
+     - The README's Results table.
+   * - DR39
+     - ``exc_drive``'s net charge changes sign between the wcs and bcs cap corners (-194 and
+       +195 fF).
+     - minor
+     - None needed: it is the MIM baseline moving 10 % against the bench's ideal element, which
+       the trim's choice of BASE absorbs on a die; the bench's comment says so.
+     - ``exc_drive`` at the crossings.

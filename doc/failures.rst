@@ -266,6 +266,68 @@ Benches and netlists
   stopped). Fix: a run ends after its own decoded cycles, and only a conversion of the
   sequencer's whole length measures DOUT and DVALID.
 
+- **The clock generator's delay stages drove their own outputs beyond the rails.** With the
+  clock generator alone and its loads (``clkgen_timing``'s deck, every node saved, tt,
+  2026-12-21), the long-channel stages of the landed version went 0.51 to 0.58 V below VSS (u1,
+  g1a, kd1) and up to 0.54 V above VDD, and the stages behind them 0.14 to 0.19 V (g1c, p1x,
+  ckd). Cause: a 0.15u/5u or 0.15u/7.5u device that switches dumps several fC of channel charge
+  into a node that only another long device drives, a few fF in all. Fix: each delay is one
+  current-limited stage into a MIM capacitor of 25 to 180 fF, squared by one inverter, and the
+  enables are NANDs with the gap input next to the output; every node now stays within 25 to
+  29 mV of the rails at tt, ss_cold and ff_hot and within 32 mV at the five crossings
+  (``excursion_mV``). A draft with NOR enables stopped at ss_cold in its operating point, and
+  its pre-driver nodes bumped 50 to 85 mV beyond the rails on fast input edges until the
+  internal stages were made minimum size and the drivers wider.
+- **The clock generator's bursts of sharp stages cost about 45 % of the macro's Newton
+  iterations.** On a 12-cycle conversion deck (Cx 2.05 pF, BASE 30, tt, qc_int1 extracted,
+  XSPICE's trtol 1, reltol 1e-4, plain ngspice, 2026-12-21) the landed circuit took 87,043
+  iterations and the same deck with ideal phases 47,976. Each burst of sequential stages costs
+  about 85 points. Fix: one ramp and one squaring inverter a delay, and NAND enables that drive
+  the phase drivers directly; with the comparator's change below the deck takes 70,103
+  iterations (71 s of one core against 107 s) with the same 12 bits.
+- **The comparator's SR latch changed state in one time step, in simulation only.** With the
+  sequencer's outputs fed as PWL edges (no XSPICE part, so ngspice's trtol of 7 applies) a
+  12-cycle deck stopped with "timestep too small" at 17.503 us, 3 ns into a CLK edge, naming
+  ibias; at trtol 50 it stopped at 17.5055 us, and the last accepted point shows na and nb
+  swapped (0 to 1.16 V and 1.2 to 0.03 V) within one 0.9 ns step while both of the latch's
+  inputs held it (qa, qb at 1.2 V) and the strobe had only reached 0.06 V. Cause: na and nb
+  hold about 5 fC, less than ngspice's charge tolerance (chgtol, 10 fC), so the step control
+  does not watch them, and a long step across CLK's edge let Newton land the latch in its other
+  state. Stubbing out the comparator, or the bias, or qc_int2 removed the stop; stubbing out
+  qc_exc, or the filter's resistor, did not. chgtol = 1e-16 removed it at 89,022 iterations
+  against 47,678 with the fix; 1e-15 and 3e-15 moved it. Fix: 20 fF MIM capacitors on na and
+  nb (24 fC): no stop at trtol 7 and trtol 1 on the same decks, the same bits. A version of the
+  comparator without the SR latch, the output latch fed from the StrongARM's buffers, decided
+  +48 and +77 mV as 0 in a 96-cycle conversion at ss_cold (convert, 6.3 fF), and was taken back.
+- **With the strobe on CLK's edge, conversions stopped 2 to 3 ns into a CLK edge.** With the
+  reworked clock generator's strobe following CLK within 1 to 2 ns on both edges, the convert
+  bench at the three corners stopped in 4 of 21 runs (tt, ss_cold) and, with the strobe delayed
+  on the rising edge only, in 3 of 21, each 2 to 3 ns into a CLK fall, where the strobe's fast
+  reset fell together with p1 ("cause unrecorded"; 2026-12-21). Fix: the strobe follows CLK
+  about 10 ns late on both edges (one symmetric current-limited stage, as the landed version
+  had), so that neither the decision nor the precharge shares CLK's edge or p1's fall. With
+  that clock generator the three corners still stopped, all at ss_cold: 6 stops in 7 runs
+  there, at the strobe, at p2's fall and at p2's rise, none at tt or ff_hot.
+- **At ss_cold the runs stopped on the clock generator's MIM capacitors.** Three of those
+  ss_cold stops, each run again alone from the same deck (37.55, 42.52 and 70.05 us, "cause
+  unrecorded"), went through with ideal capacitors of the same value in place of the clock
+  generator's six cap_cmim, and went through as well with the cap_cmim turned round. Cause: the
+  kit's cap_cmim puts 55 mOhm in series with its top plate, so a ramp node driven by a few uA
+  and wired to the top plate keeps no capacitance of its own, only that resistor to the
+  capacitor's inner node. Fix: every MIM of qc_clkgen, and the comparator's two hold
+  capacitors, has its top plate on VSS and its bottom plate, whose parasitic to the substrate
+  only adds to the ramp's capacitance, on the node. convert runs a stopped conversion again at
+  100, 50 and then 25 ns largest steps.
+- **XSPICE's trtol of 7 and reltol 1e-3 lost charge on the reworked circuit.** Against a
+  reference at reltol 1e-5 and trtol 1 on the 12-cycle deck (OUT1 at the end of each p2), the
+  sign-off's settings drift +4 uV a cycle (50 uV after 12 cycles). xtrtol 7 with reltol 1e-4
+  put OUT1 5.1 mV off in the first transfer, because Cint1's plate was sampled 15 mV off while
+  p2 fell during the reset cycle's transient, and then 5 to 18 mV off from cycle to cycle, about
+  12 fF of Cx; reltol 1e-3 changed the second bit. xtrtol 7 with reltol 1e-5 stayed within
+  8 uV, but at 75,314 iterations it saves nothing against 70,103. On the landed circuit xtrtol 7
+  drifted only -3.6 uV a cycle. Fix: none taken; the sign-off keeps reltol 1e-4, gear and
+  XSPICE's trtol of 1, and the saving comes from the circuit.
+
 Logic
 -----
 

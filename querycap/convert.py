@@ -28,7 +28,7 @@ CP2_PF = 5.0
 RX_OHM = 10e9
 MODEL_CORNER = "tt"       # the corner where the model's decoded Cx is compared with the transistors'
 MODEL_SEED = 7
-MAX_STEP_NS = (200, 100, 50)  # largest time steps; a run stopped by "timestep too small" is rerun at the next
+MAX_STEP_NS = (200, 100, 50, 25)  # largest time steps; a run stopped by "timestep too small" is rerun at the next
 LEN_CODE = {96: (0, 0), 256: (0, 1), 512: (1, 0), 1024: (1, 1)}
 WORD_BITS = 21           # DOUT[20:0], two's complement
 WORD_US = 0.1            # DOUT and DVALID are read this long before the run ends
@@ -335,6 +335,11 @@ def convert_bench(folder, header_text, netlist_path, tester, corner, compare_mod
     # The RTL decoder on the live BS stream against the Python decoder on the bits read from BS.
     figures["dout_diff"] = max(abs(result.dout - round(decoder.accumulate(result.bits, result.conversion.cycles)))
                                for result in results)
+    # The conversions' own rate: CPU time of their ngspice runs (reruns included) over the clock
+    # cycles that the finished runs span, before the model's block simulations add theirs.
+    conversions_cpu_s = children_cpu_s()
+    figures["cycles"] = sum(run_us(result.conversion) / PERIOD_US for result in probe_results + results)
+    figures["cpu_s_per_cycle"] = conversions_cpu_s / figures["cycles"]
     if compare_model:
         model_trim, model_decoded = model_test_points(folder, header_text, netlist_path, tester, corner)
         figures["model_base"] = model_trim.base
@@ -345,9 +350,14 @@ def convert_bench(folder, header_text, netlist_path, tester, corner, compare_mod
     figures["reruns"] = sum(result.reruns for result in probe_results + results)
     # CPU time of this bench's ngspice runs (user plus system of the finished children),
     # for the README's record of CI's cost; it gates nothing.
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_core_min"] = (children.ru_utime + children.ru_stime) / 60
+    figures["cpu_core_min"] = children_cpu_s() / 60
     return figures, results
+
+
+def children_cpu_s():
+    """User plus system time of this process's finished children, in seconds."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime
 
 
 def main(argv=None):

@@ -312,15 +312,15 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 20 2870 0 1 {name=l916 lab=sn}
 C {lab_pin.sym} 20 2930 0 1 {name=l917 lab=xs}
-C {lab_pin.sym} -20 2900 0 0 {name=l918 lab=nb}
+C {lab_pin.sym} -20 2900 0 0 {name=l918 lab=en}
 C {lab_pin.sym} 20 2900 0 1 {name=l919 lab=vss}
-T {gate NANDs: as the SR latch} -60 2945 0 0 0.2 0.2 {}
+T {gate NANDs: en next to the output, so the\nstack node is never left floating at vss} -60 2945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 2900 0 0 {name=MGSN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 440 2870 0 1 {name=l920 lab=xs}
 C {lab_pin.sym} 440 2930 0 1 {name=l921 lab=vss}
-C {lab_pin.sym} 400 2900 0 0 {name=l922 lab=en}
+C {lab_pin.sym} 400 2900 0 0 {name=l922 lab=nb}
 C {lab_pin.sym} 440 2900 0 1 {name=l923 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 2900 0 0 {name=MGSP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -341,7 +341,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 1700 2870 0 1 {name=l932 lab=rn}
 C {lab_pin.sym} 1700 2930 0 1 {name=l933 lab=xr}
-C {lab_pin.sym} 1660 2900 0 0 {name=l934 lab=na}
+C {lab_pin.sym} 1660 2900 0 0 {name=l934 lab=en}
 C {lab_pin.sym} 1700 2900 0 1 {name=l935 lab=vss}
 T {matches MGSN1: equal loads on na and nb} 1620 2945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2900 0 0 {name=MGRN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -349,7 +349,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 2120 2870 0 1 {name=l936 lab=xr}
 C {lab_pin.sym} 2120 2930 0 1 {name=l937 lab=vss}
-C {lab_pin.sym} 2080 2900 0 0 {name=l938 lab=en}
+C {lab_pin.sym} 2080 2900 0 0 {name=l938 lab=na}
 C {lab_pin.sym} 2120 2900 0 1 {name=l939 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MGRP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -423,3 +423,11 @@ C {lab_pin.sym} 440 3870 0 1 {name=l976 lab=vdd}
 C {lab_pin.sym} 440 3930 0 1 {name=l977 lab=lqb}
 C {lab_pin.sym} 400 3900 0 0 {name=l978 lab=lq}
 C {lab_pin.sym} 440 3900 0 1 {name=l979 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 840 1700 0 0 {name=CHA model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 840 1670 0 1 {name=l980 lab=vss}
+C {lab_pin.sym} 840 1730 0 1 {name=l981 lab=na}
+T {20 fF: the held decision's nodes carry 24 fC,\nmore than ngspice's charge tolerance (10 fC);\nwith a few fF a long step could land the latch\nin its other state (seen in simulation only);\ntop plate on vss, as in qc_clkgen} 780 1745 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 1700 0 0 {name=CHB model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 1670 0 1 {name=l982 lab=vss}
+C {lab_pin.sym} 1260 1730 0 1 {name=l983 lab=nb}
+T {matches CHA} 1200 1745 0 0 0.2 0.2 {}

@@ -37,8 +37,8 @@ datasheet is `doc/datasheet.rst`.
 | qc_exc | plate driver of CXD, 6-bit baseline array | `xschem/qc_exc.sch` |
 | qc_int1 | OTA1, AZ, Cint1 and its switch, reset, Cref | `xschem/qc_int1.sch`, drawn by `layout/qc_int1.py` |
 | qc_int2 | OTA2, AZ, Cs2, Cint2, Cref2, REF2 replica, 1 pF on OUT2 and on REF2 | `xschem/qc_int2.sch` |
-| qc_cmp | StrongARM, SR latch, output latch open while p2 and p2d are low | `xschem/qc_cmp.sch` |
-| qc_clkgen | non-overlapping phases and the strobe, about 16 ns before p2 falls | `xschem/qc_clkgen.sch` |
+| qc_cmp | StrongARM, SR latch with 20 fF hold capacitors, output latch open while p2 and p2d are low | `xschem/qc_cmp.sch` |
+| qc_clkgen | non-overlapping phases and the strobe, about 21 ns before p2 falls; each delay one current-limited stage into a MIM capacitor | `xschem/qc_clkgen.sch` |
 | querycap | the macro, leaves joined, estimated wire loads | `spice/querycap.spice` |
 | qc_logic | sequencer and decoder RTL in d_cosim, kit buffers on the outputs into the analog | `rtl/qc_ctrl.sv`, `rtl/qc_dec.sv`, `rtl/qc_logic.sv`, `spice/qc_logic.spice` |
 
@@ -51,9 +51,9 @@ no earlier than that.
 
 Each clock cycle starts on CLK's rising edge with p1, the auto-zero phase, and ends with p2, the
 transfer phase. In p2 the element's driven plate rises, the selected baseline units fall and Cref's
-plate moves by -VDD (2 bs - 1), so Cint1 receives VDD (Cx - Coff - d Cref). About 12 ns after
+plate moves by -VDD (2 bs - 1), so Cint1 receives VDD (Cx - Coff - d Cref). About 15 ns after
 CLK's rise, while p2 is still high and OTA2 holds OUT2, the comparator is strobed; p2 falls about
-16 ns later, then p2d, then p1 begins; bs = 1 when OUT2 > REF2. The bit
+21 ns later, then p2d, then p1 begins about 42 ns after p2d; bs = 1 when OUT2 > REF2. The bit
 passes an output latch that is open only while p2 and p2d are both low, so the reference plates
 never take a new bit within a p2. A conversion starts with one reset cycle. The bit applied in
 cycle k (k = 1 to N) is the decision taken at the end of cycle k - 1, the first being the reset
