@@ -1,4 +1,4 @@
-qc_clkgen timing: strobe lead on p2's fall, non-overlap gaps, phase widths, supply current
+qc_clkgen timing: strobe lead on p2's fall, non-overlap gaps, phase widths, supply current, excursion beyond the rails
 
 * SUPPLIES
 Vdd vdd 0 {vdd}

@@ -314,10 +314,14 @@ Benches and netlists
   generator's six cap_cmim, and went through as well with the cap_cmim turned round. Cause: the
   kit's cap_cmim puts 55 mOhm in series with its top plate, so a ramp node driven by a few uA
   and wired to the top plate keeps no capacitance of its own, only that resistor to the
-  capacitor's inner node. Fix: every MIM of qc_clkgen, and the comparator's two hold
-  capacitors, has its top plate on VSS and its bottom plate, whose parasitic to the substrate
-  only adds to the ramp's capacitance, on the node. convert runs a stopped conversion again at
-  100, 50 and then 25 ns largest steps.
+  capacitor's inner node. Turned round, two probes at ss_cold still stopped at p2's rise
+  (5.05 and 85.05 us); the first went through once qc_bias's capacitors on ibias and nbf were
+  turned round too (its capacitor on pb as well, or those two alone). Fix: every MIM of
+  qc_clkgen, the comparator's two hold capacitors and qc_bias's capacitors on ibias and nbf have
+  their top plate on VSS and their bottom plate, whose parasitic to the substrate only adds to
+  a capacitance to VSS, on the node. The switched capacitors keep their top plates on the
+  virtual grounds, where a bottom plate's parasitic would add to C_VG. convert runs a stopped
+  conversion again at 100, 50 and then 25 ns largest steps.
 - **XSPICE's trtol of 7 and reltol 1e-3 lost charge on the reworked circuit.** Against a
   reference at reltol 1e-5 and trtol 1 on the 12-cycle deck (OUT1 at the end of each p2), the
   sign-off's settings drift +4 uV a cycle (50 uV after 12 cycles). xtrtol 7 with reltol 1e-4

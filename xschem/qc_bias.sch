@@ -21,9 +21,9 @@ C {lab_pin.sym} -220 0 0 0 {name=l3 lab=ibias}
 C {lab_pin.sym} -180 0 0 1 {name=l4 lab=vss}
 T {2u/4u: same unit as every starving source, 8 um2 for flicker} -260 45 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=CNB model=cap_cmim w=36.4e-6 l=36.4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 100 -30 0 1 {name=l5 lab=ibias}
-C {lab_pin.sym} 100 30 0 1 {name=l6 lab=vss}
-T {2 pF: holds nb against the starving drains\nswinging through their Cgd} 40 45 0 0 0.25 0.25 {}
+C {lab_pin.sym} 100 -30 0 1 {name=l5 lab=vss}
+C {lab_pin.sym} 100 30 0 1 {name=l6 lab=ibias}
+T {2 pF: holds nb against the starving drains\nswinging through their Cgd; top plate on vss (see qc_clkgen)} 40 45 0 0 0.25 0.25 {}
 T {PMOS BIAS} 400 -300 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 60 0 0 {name=MNP l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -60,9 +60,9 @@ C {lab_pin.sym} 1300 -30 0 1 {name=l17 lab=ibias}
 C {lab_pin.sym} 1300 30 0 1 {name=l18 lab=nbf}
 T {32 MOhm (120 x 90u/0.5u): 0.5 kHz with CF; its own noise on the gate,\nsqrt(4kT fp/(2 pi CF))/f, is about 2 nV at the input at 100 kHz. The starving\ngates' tunnelling (about 20 pA) drops 0.6 mV across it at tt.} 1240 45 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 60 0 0 {name=CF model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 30 0 1 {name=l19 lab=nbf}
-C {lab_pin.sym} 1600 90 0 1 {name=l20 lab=vss}
-T {10 pF: fp/CF = 5e13 as with 20 pF and 8 MOhm,\nbut the diode charges it in 9 us, not 16} 1540 105 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1600 30 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 1600 90 0 1 {name=l20 lab=nbf}
+T {10 pF: fp/CF = 5e13 as with 20 pF and 8 MOhm,\nbut the diode charges it in 9 us, not 16; top plate on vss} 1540 105 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -200 0 0 {name=MNBY l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
