@@ -301,13 +301,14 @@ Benches and netlists
   +48 and +77 mV as 0 in a 96-cycle conversion at ss_cold (convert, 6.3 fF), and was taken back.
 - **With the strobe on CLK's edge, conversions stopped 2 to 3 ns into a CLK edge.** With the
   reworked clock generator's strobe following CLK within 1 to 2 ns on both edges, the convert
-  bench at the three corners stopped in 4 of 21 runs (tt, ss_cold) and, with the strobe delayed
-  on the rising edge only, in 3 of 21, each 2 to 3 ns into a CLK fall, where the strobe's fast
-  reset fell together with p1 ("cause unrecorded"; 2026-12-21). Fix: the strobe follows CLK
+  bench at the three corners stopped in 3 of its 21 runs (4 stops: at tt 3 ns into a CLK rise,
+  at ss_cold near p2's fall and rise) and, with the strobe delayed on the rising edge only, in
+  3 of 21, each 2 to 3 ns into a CLK fall, where the strobe's fast reset fell together with p1
+  ("cause unrecorded"; ``signoff sim`` of convert, 2026-12-21). Fix: the strobe follows CLK
   about 10 ns late on both edges (one symmetric current-limited stage, as the landed version
   had), so that neither the decision nor the precharge shares CLK's edge or p1's fall. With
-  that clock generator the three corners still stopped, all at ss_cold: 6 stops in 7 runs
-  there, at the strobe, at p2's fall and at p2's rise, none at tt or ff_hot.
+  that clock generator 4 of the 7 runs at ss_cold still stopped (6 stops with their reruns), at
+  the strobe, at p2's fall and at p2's rise; none at tt or ff_hot.
 - **At ss_cold the runs stopped on the clock generator's MIM capacitors.** Three of those
   ss_cold stops, each run again alone from the same deck (37.55, 42.52 and 70.05 us, "cause
   unrecorded"), went through with ideal capacitors of the same value in place of the clock
@@ -320,8 +321,18 @@ Benches and netlists
   qc_clkgen, the comparator's two hold capacitors and qc_bias's capacitors on ibias and nbf have
   their top plate on VSS and their bottom plate, whose parasitic to the substrate only adds to
   a capacitance to VSS, on the node. The switched capacitors keep their top plates on the
-  virtual grounds, where a bottom plate's parasitic would add to C_VG. convert runs a stopped
-  conversion again at 100, 50 and then 25 ns largest steps.
+  virtual grounds, where a bottom plate's parasitic would add to C_VG.
+- **At ss_cold the runs then stopped where a slow ramp is squared.** With the capacitors turned
+  round, two trim conversions at the tester's conditions on the ss die stopped at p2's rise
+  (110.05 and 140.05 us), and the start-up bench at ss_cold at the strobe (62.52 us, "cause
+  unrecorded"). The last accepted points show g1 (and rs) creeping through the threshold of the
+  inverter that squares it, with steps of 1.6 to 2.6 ns, and the next step failing. Cause: the
+  squared nodes (stb, ckdn, p1xn, p2xn) carry a few fC, less than ngspice's chgtol of 10 fC, so
+  the step control did not watch them and took the whole edge, and the strobe's decision or p2's
+  burst behind it, in one step. chgtol = 1e-15 let the start-up run through but cost 52 % more
+  Newton iterations on the 12-cycle deck (116,591 against 76,492). Fix: 20 fF MIM capacitors on
+  those four nodes (24 fC at VDD); all three runs went through from the same decks. convert
+  runs a stopped conversion again at 100, 50 and then 25 ns largest steps.
 - **XSPICE's trtol of 7 and reltol 1e-3 lost charge on the reworked circuit.** Against a
   reference at reltol 1e-5 and trtol 1 on the 12-cycle deck (OUT1 at the end of each p2), the
   sign-off's settings drift +4 uV a cycle (50 uV after 12 cycles). xtrtol 7 with reltol 1e-4
