@@ -44,9 +44,9 @@ transfer phase. In p1 the first integrator's OTA sits at its own trip point with
 output, and the driven plates return to their rest levels. In p2 the element's plate rises, the
 selected baseline units fall and the reference capacitor's plate moves by -VDD (2 bs - 1), so the
 integrating capacitor receives VDD (Cx - Coff - d Cref). The second integrator samples the first
-one's output through Cs2. About 12 ns after CLK's rise, while p2 is still high and OTA2 holds
-OUT2, the comparator is strobed, and p2 falls 15.7 / 15.6 / 17.3 ns later at tt / ss_cold /
-ff_hot (``clkgen_timing`` in the CI run named under Characteristics, schematic). The new bit reaches the
+one's output through Cs2. The comparator is strobed 16.3 / 25.6 / 12.5 ns after CLK's rise
+at tt / ss_cold / ff_hot, while p2 is still high and OTA2 holds OUT2, and p2 falls 23.1 / 34.9 /
+18.5 ns later (``clkgen_timing`` in the CI run named under Characteristics, schematic). The new bit reaches the
 reference plates only after p2d has fallen, so it is applied from the next p1.
 
 A conversion starts on the first rising edge of CLK with START high while the macro is idle.
@@ -103,8 +103,9 @@ The notes under the table say where each figure comes from.
   comparator's threshold and the capacitors at three mismatch seeds). ngspice has no periodic noise analysis, so the noise of the clocked circuit is an
   estimate from .noise. The resolution is the worst of the three seeds.
 - OTA1's gain, noise, settling, offset and margins come from the extraction of qc_int1.
-- The whole-modulator rows, the supply current, the strobe's lead, OTA2's margin and start-up
-  come from the schematics with qc_int1's extraction.
+- The whole-modulator rows, the supply current, the strobe's lead, the clock generator's
+  excursion beyond the rails, OTA2's margin and start-up come from the schematics with qc_int1's
+  extraction.
 - The logic rows come from the RTL in Icarus, and the flow rows from OpenROAD's stock flow on
   the sequencer and decoder (slow and fast Liberty, 5 % derate).
 
@@ -117,12 +118,14 @@ Plots
 
 .. figure:: resolution.png
 
-   Resolution against conversion length at each corner, Cp1 = Cp2 = 5 pF (model).
+   Resolution against conversion length at each corner, Cp1 = Cp2 = 5 pF (model, the model bench of
+   the clean-clone CI run on 33249ed).
 
 .. figure:: trim_error.png
 
    Error after the die's trim across 1.90 to 2.10 pF over 96 cycles: the model at tt over the
-   whole range, and the transistors' three test points at each corner.
+   whole range, and the transistors' three test points at each corner (convert in the clean-clone
+   CI run on 33249ed; the model's curve from its block simulations at tt on the same commit).
 
 .. figure:: qc_int1_layout.png
 

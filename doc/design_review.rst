@@ -322,9 +322,10 @@ lengths. The cases below are the ones that this landing closes or leaves open.
        each), so a 2-core machine could not finish it within 120 minutes.
      - serious
      - The clock generator and the comparator reworked (DR28, DR37); the settings that would
-       have given more were checked and not taken (DR29). convert reads 5.7 to 5.9 s of one core
-       a cycle with fifteen conversions side by side on 8 cores (``cpu_s_per_cycle``), against
-       about 20 before; the budget of 160 core-minutes is still not met and stays listed.
+       have given more were checked and not taken (DR29). convert reads 6.8 / 8.8 / 6.6 s of one
+       core a cycle at tt / ss_cold / ff_hot with fifteen conversions side by side on 8 cores
+       (``cpu_s_per_cycle``, clean-clone CI run on 33249ed), against about 20 before, and the whole
+       run 242 core-minutes against 656; the budget of 160 is still not met and stays listed.
      - convert's ``cycles``, ``cpu_s_per_cycle`` and ``cpu_core_min`` at every corner; the
        clean-clone CI run's CPU time in the README.
    * - DR28
@@ -332,7 +333,8 @@ lengths. The cases below are the ones that this landing closes or leaves open.
        through the long devices' gate capacitance while a 0.15u/7.5u device drove it.
      - serious
      - Each delay is one current-limited stage into a MIM capacitor, squared by one inverter;
-       every node stays within 25 to 28 mV of the rails at tt, ss_cold and ff_hot (schematic).
+       every node stays within 24 to 28 mV of the rails at tt, ss_cold and ff_hot and within 30 mV
+       at the crossings (schematic).
        The strobe follows CLK about 10 ns late on both edges, clear of CLK's edge and of p1's
        fall, and every MIM of the cell has its top plate on VSS (Design failures).
      - Row ``clkgen_excursion`` (at most 50 mV, every corner), ``strobe_lead``; ``make
@@ -341,9 +343,10 @@ lengths. The cases below are the ones that this landing closes or leaves open.
      - reltol 1e-3 and XSPICE's trtol of 7 each cut the Newton iterations, but were not checked
        against tighter settings on the same circuit.
      - serious
-     - Checked on a 12-cycle deck against reltol 1e-5: the sign-off's settings drift +2.7 uV a
-       cycle; xtrtol 7 put OUT1 5 to 18 mV off and reltol 1e-3 changed the second bit, so
-       neither was taken (Design failures).
+     - Checked on a 12-cycle deck against reltol 1e-5: the sign-off's settings drift about
+       +3 uV a cycle on the final circuit (43 uV after 13 cycles, the same 12 bits); on a draft of
+       the reworked clock generator xtrtol 7 put OUT1 5 to 18 mV off and reltol 1e-3 changed the
+       second bit, so neither was taken (Design failures).
      - The settings' check runs named in Design failures.
    * - DR30
      - The datasheet says that the 96-cycle trim serves every length, with no run behind it.
@@ -370,8 +373,10 @@ lengths. The cases below are the ones that this landing closes or leaves open.
      - The comparator's SR latch holds its decision on nodes of a few fF, less charge than
        ngspice's charge tolerance, and a long time step let it change state (simulation only).
      - serious
-     - 20 fF MIM capacitors on na and nb; the gate NANDs of the output latch take en next to
-       their output, so their stack nodes stay within 48 mV of VSS (188 mV before).
+     - 20 fF MIM capacitors on na and nb (top plate on VSS). The gate NANDs of the output latch
+       take en next to their output, which moved their stack nodes only from -188 to -155 mV
+       (12-cycle deck, tt); the NANDs' stack nodes of both latches still reach -155 to -195 mV
+       and are open for the comparator's redesign.
      - convert's ``reruns``, ``cmp_high0_mV`` and ``cmp_low1_mV`` at every corner;
        ``cmp_decide``.
    * - DR38

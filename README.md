@@ -72,8 +72,8 @@ at the tester's conditions (1.2 V, 27 C).
 
 ## Results
 
-Every figure below comes from the clean-clone CI run on commit 5c344c3 (`bash .ci/run` with an
-empty HOME, 2026-12-21, 14:40 to 16:09, SIGNOFF PASS on both configurations), unless its line
+Every figure below comes from the clean-clone CI run on commit 33249ed (`bash .ci/run` with an
+empty HOME, 2026-12-22, 00:21 to 01:03, SIGNOFF PASS on both configurations), unless its line
 says otherwise. The rows that the specification judges extracted stand on the extraction of the
 drawn qc_int1, with every other cell a schematic with estimated wire loads for the top level.
 The model's figures are the model's, with its parameters from block simulations that the model
@@ -84,44 +84,48 @@ Rows marked listed stand in `signoff/pending` with their reason. The datasheet's
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | Whole modulator at typical, worst of 1.92, 2.00, 2.08 pF after the die's trim (function_typical) | <= 4 fF | 0.047 | | | qc_int1 extracted, rest schematic | met |
-| The same at every corner (function_corners) | <= 4 fF | 0.047 | 0.56 | 0.55 | qc_int1 extracted, rest schematic | met |
-| Supply current over the 2.00 pF conversion (supply_current) | <= 40 uA | 13.0 | 8.4 | 14.8 | qc_int1 extracted, rest schematic | met |
+| The same at every corner (function_corners) | <= 4 fF | 0.047 | 0.61 | 0.64 | qc_int1 extracted, rest schematic | met |
+| Supply current over the 2.00 pF conversion (supply_current) | <= 40 uA | 13.1 | 8.6 | 15.1 | qc_int1 extracted, rest schematic | met |
 | OTA1 lowest DC gain over OUT1 +-0.2 V (ota1_gain) | >= 42 dB | 64.3 | 59.7 | 51.6 | extracted | met |
 | The same, stretch (ota1_gain_stretch) | >= 50 dB | 64.3 | 59.7 | 51.6 | extracted | met |
 | OTA1 input noise at 100 kHz, bias and its filter included (ota1_noise) | <= 20 nV/rtHz | 15.2 | 11.9 | 17.7 | extracted | met |
-| OUT1 error at the end of p2 after a full-scale step, Cp2 = 5 pF (int1_settling) | <= 1 mV | 0.30 | 0.16 | 0.66 | extracted | met |
-| The full-scale step against its capacitor ratio (int1_step, the project's own row) | 0.9 to 1.1 | 0.995 | 1.012 | 0.968 | extracted | met |
+| OUT1 error at the end of p2 after a full-scale step, Cp2 = 5 pF (int1_settling) | <= 1 mV | 0.31 | 0.17 | 0.66 | extracted | met |
+| The full-scale step against its capacitor ratio (int1_step, the project's own row) | 0.9 to 1.1 | 0.998 | 1.017 | 0.969 | extracted | met |
 | Residual offset after auto-zero, 20 seeds (int1_offset) | within +-1 mV | 0.100 to 0.109 | 0.052 to 0.058 | 0.210 to 0.256 | extracted | met |
 | Offset drift from the tester's conditions, same 20 seeds (printed beside it) | plan: 0.1 mV | 0 | -0.009 to -0.007 | -0.006 to 0.006 | extracted | within the plan |
 | OTA1 loop margin in transfer, Cp2 0 and 5 pF (ota1_stability_transfer) | >= 60 deg | 98.0 | 91.8 | 98.1 | extracted | met |
 | OTA1 loop margin in auto-zero (ota1_stability_autozero) | >= 60 deg | 99.0 | 92.6 | 98.9 | extracted | met |
 | OTA2 loop margin, worst phase (ota2_stability) | >= 60 deg | 90.3 | 90.6 | 90.3 | schematic | met |
-| Comparator strobe ahead of p2's fall (strobe_lead, the project's own row) | >= 5 ns | 15.7 | 15.6 | 17.3 | schematic | met |
+| Comparator strobe ahead of p2's fall (strobe_lead, the project's own row) | >= 5 ns | 23.1 | 34.9 | 18.5 | schematic | met |
+| Largest excursion of any qc_clkgen node beyond the rails (clkgen_excursion, the project's own row) | <= 50 mV | 25.4 | 24.2 | 27.8 | schematic | met |
 | Start-up after a 10 us supply ramp (startup) | <= 50 us | 4.98 | 4.98 | 4.98 | schematic, qc_int1 extracted | met |
 | Logic testbench failures, reset unknowns, sequencer and decoder (logic_bench, logic_reset) | 0, 0 | 0, 0 | | | RTL (Icarus) | met |
 | RTL decoder's word on the live BS stream against the Python decoder, trim and test conversions (decoder_live, the project's own row) | 0 | 0 | 0 | 0 | transistors and RTL | met |
 | OTA1 DC gain on qc_int1 alone (signoff/qc_int1.toml) | >= 42 dB | 64.7 | 59.3 | 52.2 | extracted | met (SIGNOFF PASS) |
-| Resolution over 1024 cycles, Cp1 = Cp2 = 5 pF, worst of three mismatch seeds (resolution) | <= 20 aF | 12.5 | 11.2 | 13.2 | model | met |
-| The same, stretch (resolution_stretch) | <= 10 aF | 12.5 | 11.2 | 13.2 | model | missed (listed) |
+| Resolution over 1024 cycles, Cp1 = Cp2 = 5 pF, worst of three mismatch seeds (resolution) | <= 20 aF | 13.0 | 11.6 | 13.7 | model | met |
+| The same, stretch (resolution_stretch) | <= 10 aF | 13.0 | 11.6 | 13.7 | model | missed (listed) |
 | Model against transistors, decoded Cx at the three test points, each die trimmed alike (model_agreement) | <= 1 fF | 0.090 | | | model and transistors | met |
 | Logic flow: worst setup or hold slack at slow and fast, 5% derate (flow_slack) | >= 0 ns | 0.125 | | | OpenROAD, routed | met |
 | Logic flow: routing DRC, antenna, slew, capacitance and fanout violations (flow_violations) | 0 | 0 | | | OpenROAD, routed | met |
 
 The trim chose BASE 30 at tt (MIM scale 1.001 from the probes), 21 (MIM scale 1.094) at ss_cold and
-40 (0.908) at ff_hot; no conversion at any corner needed a rerun (`reruns` = 0). The comparator now decides on CLK's rise, while p2 is still
-high and OTA2 holds OUT2, and p2 falls 15.6 to 17.3 ns later at the three corners (10.3 to
-25.8 ns at the crossings). The convert bench brackets its threshold by the test points'
-decisions: the highest OUT2 - REF2 at a strobe that gave 0 and the lowest that gave 1 are
--0.69 and +0.17 mV at tt, -0.16 and +0.33 mV at ss_cold and -0.04 and +0.15 mV at ff_hot
-(schematic, qc_int1 extracted), so every decision of the test points agrees with the sign of
-OUT2 - REF2 at its strobe. Before OTA2's
-output carried the same 1 pF MIM as REF2, the comparator's kickback placed that threshold
-between +11.1 and +15.1 mV (a 24-cycle conversion at tt; see Design failures). The leakage
+40 (0.908) at ff_hot. At ss_cold three runs of the test points stopped with "timestep too small"
+at p2's rise and went through when run again at a 100 or 50 ns largest step (`reruns` = 3); tt
+and ff_hot needed none. The comparator decides about 15 ns after CLK's rise (12.5 to 25.6 ns at
+the three corners), while p2 is still high and OTA2 holds OUT2, and p2 falls 18.5 to 34.9 ns
+later (12.3 to 47.3 ns at the crossings). No node of the clock generator leaves the rails by
+more than 28 mV at the three corners or 30 mV at the crossings. The convert bench brackets its
+threshold by the test points' decisions: the highest OUT2 - REF2 at a strobe that gave 0 and
+the lowest that gave 1 are -0.39 and +0.21 mV at tt, -0.27 and +0.08 mV at ss_cold and -0.36
+and +0.83 mV at ff_hot (schematic, qc_int1 extracted), so every decision of the test points
+agrees with the sign of OUT2 - REF2 at its strobe. Before OTA2's output carried the same 1 pF
+MIM as REF2, the comparator's kickback placed that threshold between +11.1 and +15.1 mV (a
+24-cycle conversion at tt; see Design failures). The leakage
 into VG with VG at its trip (`vg_leak_nA` in ota1_ac) reads 0.14 / 0.04 / 0.49 nA, mostly the P
 input's gate tunnelling; the AZ switch measures 28.7 kOhm over trip +-0.2 V at ss_cold (1.5 kOhm
 at tt), with both margins above 91 degrees there. The noise bench ranks its contributors: at tt
 the P input gives 12.6 nV/rtHz, the eight starving-source units 7.6, the triode P device 2.0 and
-the gate filter's resistor 2.0 (the CI run on 5c344c3). The start-up figure is the first sample
+the gate filter's resistor 2.0 (the CI run on 5c344c3; the CI run on 33249ed reads the same 15.2 nV/rtHz). The start-up figure is the first sample
 after the ramp, so it says only that every level had settled within one clock cycle.
 
 ## Layout of the first integrator
@@ -254,29 +258,32 @@ it out), and Python 3 with NumPy and pytest; the datasheet's plots also need mat
 
 ## CI
 
-Where the time goes, measured with ngspice's `rusage all` on a 24-cycle conversion at tt (first
-landing's circuit, 2026-12-21): 13.2 s of one core a clock cycle, with 1,183 accepted and 416
-rejected time points a cycle at 3.3 Newton iterations each; loading the devices took 90 % of the
-time, factoring and solving 5 %. The points crowd into the clock edges, 80 to 150 of them within
-10 ns of each edge; the clock generator alone, with its loads, needs 520 accepted and 196
-rejected points a cycle (2.1 s of one core a cycle), so its edges set about half of the macro's
-steps. The cosimulation's own cost is the trtol of 1 that any XSPICE device forces: at 7 (with
-the sequencer's outputs fed as PWL edges, or XSPICE's `xtrtol`) a conversion needs about half
-the time points, but runs at 7 stopped with "timestep too small" at the comparator's strobe,
-with this clock generator in one of four runs, so the macro benches keep trtol 1 (see Design
-failures).
+The clean-clone CI run on commit 33249ed (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash
+.ci/run`, 8 cores, 2026-12-22 00:21 to 01:03, nothing else of weight running) took 42 minutes and
+ended SIGNOFF PASS on both configurations. `/usr/bin/time` counted 14,402 s user and 126 s
+system, 242 core-minutes in all, against 656 in the run on 5c344c3. The budget of 160
+core-minutes is not met, by 82 (listed as `ci_cpu_budget`).
 
-The budget of 160 core-minutes for the whole sign-off run is not met. The clean-clone CI run on
-commit 5c344c3 (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`, 8 cores, 2026-12-21 14:40 to
-16:09, nothing else running) took 89 minutes and ended SIGNOFF PASS on both configurations.
-`/usr/bin/time` counted 39,088 s user and 245 s system, 656 core-minutes in all. Convert's own
-counts of its ngspice runs (`cpu_core_min`) read 187.0 / 190.2 / 183.0 core-minutes at tt /
-ss_cold / ff_hot, 560 together, with its fifteen 96-cycle conversions running side by side on
-the eight cores; the model bench read 1.9 / 4.1 / 2.7 and the flow 7.9. The rest, about 80
-core-minutes, is the tests, `signoff/qc_int1.toml`, the other block benches and the three
-planted faults of this configuration. Convert ran from 14:46 to 16:05 (79 minutes, its model
-comparison included) against its time-out of 110 minutes, within the 85 minutes of the rows'
-simulations. On a 2-core machine this CI would take about five and a half hours.
+| Share | tt | ss_cold | ff_hot | Total |
+|---|---|---|---|---|
+| convert, its own count of its ngspice runs (`cpu_core_min`) | 64.4 | 82.4 | 61.6 | 208 |
+| convert's rate, one core a clock cycle (`cpu_s_per_cycle`, 562 cycles a corner) | 6.8 s | 8.8 s | 6.6 s | |
+| model bench (`cpu_core_min`) | 0.8 | 1.7 | 1.1 | 3.7 |
+| everything else: tests, qc_int1's sign-off, block benches, flow, three faults | | | | about 30 |
 
-An earlier clean-clone run of this landing, on e920b6a, was stopped after 33 minutes: the trim's
-32-cycle probes had come to run for 98 cycles (see Design failures). On a 2-core machine this CI would take five hours or more.
+tt's count includes the model's block simulations that convert runs for `model_agreement`;
+ss_cold's includes three conversions run again after a stop (`reruns` = 3, Design failures).
+With the fifteen 96-cycle conversions side by side on 8 cores, the landed circuit ran at about
+20 s of one core a cycle; the reworked clock generator and comparator (Design failures) bring
+that to 6.6 to 8.8 s. The Newton iterations of a 12-cycle deck fell only from 87,043 to 79,531;
+most of the saving is in the cost of each iteration, with 54 MOS in the clock generator in place
+of 76 and none of its nodes driven beyond a rail.
+
+The lever left is the circuit's own switching: the excitation's 64 and the comparator's 53 MOS
+switch every cycle, and the stops at ss_cold cost a rerun each. Three settings were tried and
+not taken, each against tighter settings on the same deck (Design failures): XSPICE's trtol of
+7 (1.4 times fewer iterations on a draft of the reworked clock generator, but OUT1 5 to 18 mV
+off), reltol 1e-3 (1.6 times, the second bit changed) and chgtol 1e-15 (no stop, but 52 % more
+iterations). Convert's 100
+core-minutes would need about 3.2 s of one core a cycle. On a 2-core machine this CI would take
+about two hours, at CI's limit of 120 minutes (an estimate from the CPU time above, not a run).
