@@ -26,6 +26,7 @@ import os
 import re
 import resource
 import sys
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -216,8 +217,14 @@ def check_die(path, record, die):
 
 # THE TWO COMMANDS
 
+REPORT_LOCK = threading.Lock()
+
+
 def report(line):
-    print(f"{datetime.datetime.now():%H:%M:%S} {line}", flush=True)
+    """One progress line; conversions run in threads, so each line is written whole."""
+    with REPORT_LOCK:
+        sys.stdout.write(f"{datetime.datetime.now():%H:%M:%S} {line}\n")
+        sys.stdout.flush()
 
 
 def cpu_core_min():

@@ -160,17 +160,24 @@ fault check caught all three of the macro's configuration and the layout fault o
 
 `make crossings` runs each block's shortest bench once at the five crossings of the
 specification's ranges (`crossings/querycap.toml`: ss and ff at 105 C and 1.08 V, ff at -40 C and
-1.32 V, ss with the passives at bcs, ff with them at wcs) and writes `doc/crossings.rst`, which
-names the commit that each bench ran on. Every bench has run there. At ss, 1.08 V and 105 C
-OTA1's lowest gain over OUT1 +-0.2 V is 37.1 dB, below the 42 dB row (three sizings tried, see
-Design failures); that case is listed in `signoff/pending`. Everything else holds its row at the
-crossings: OTA1's margins at least 91.3 degrees, its noise at most 18.1 nV/rtHz, settling at
-most 0.64 mV, offset within 0.24 mV over four mismatch samples, OTA2's margins at least 90.3
-degrees, the strobe 10.3 to 25.8 ns ahead of p2's fall, start-up 4.98 us. In some of the
-mismatch samples `cmp_decide` decides its +-2 mV inputs one way (`cmp_ok` 0): the comparator's
-offset there exceeds the bench's 2 mV, which the loop tolerates as an offset at its quantizer.
-`exc_drive` prints a net charge (`cnet_fF`) of -194 fF at the wcs cap corner and +195 fF at bcs;
-that sign change was not examined.
+1.32 V, ss with the passives at bcs, ff with them at wcs) and writes `doc/crossings.rst`. Its last
+run (2026-12-22, on the circuits of 33249ed, at low priority beside the clean-clone CI run) ran
+every bench at every crossing, each with four mismatch samples besides the nominal run. At ss,
+1.08 V and 105 C OTA1's lowest gain over OUT1 +-0.2 V is 37.1 dB, below the 42 dB row (three
+sizings tried, see Design failures); that case is listed in `signoff/pending`. Everything else
+that ran holds its row at the crossings: OTA1's margins at least 91.3 degrees, its noise at most
+18.1 nV/rtHz, settling at most 0.65 mV on the nominal runs, offset within 0.24 mV, OTA2's margins
+at least 90.3 degrees, the strobe 12.3 to 47.3 ns ahead of p2's fall, the non-overlap gaps 25 to
+84 ns, no clock generator node more than 30 mV beyond a rail, start-up 4.98 us. The nominal
+start-up runs at ss_cold_bcs and ff_hot_wcs did not finish within the bench's 20 minutes in that
+run, so the sign-off's table marks the start-up row not measured there; their four mismatch
+samples each read 4.98 us. In the mismatch samples `int1_settle`'s error reaches 1.7 to 2.7 mV
+at every crossing, against at most 0.65 mV on the nominal runs that the row judges; this was not
+examined. In some of the mismatch samples `cmp_decide` decides its +-2 mV inputs one way
+(`cmp_ok` 0): the comparator's offset there exceeds the bench's 2 mV, which the loop tolerates
+as an offset at its quantizer. `exc_drive` prints a net charge (`cnet_fF`) of about -195 fF at
+the wcs cap corner and +195 fF at bcs: the MIM baseline moves 10 % against the bench's ideal
+2 pF element, which the trim's choice of BASE absorbs on a die.
 
 ## Commands
 
