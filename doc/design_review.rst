@@ -321,11 +321,13 @@ lengths. The cases below are the ones that this landing closes or leaves open.
      - CI cost 656 core-minutes (convert 560, about 1,670 clock cycles at about 20 s of one core
        each), so a 2-core machine could not finish it within 120 minutes.
      - serious
-     - The clock generator and the comparator reworked (DR28, DR37); the settings that would
-       have given more were checked and not taken (DR29). convert reads 6.8 / 8.8 / 6.6 s of one
-       core a cycle at tt / ss_cold / ff_hot with fifteen conversions side by side on 8 cores
-       (``cpu_s_per_cycle``, clean-clone CI run on 33249ed), against about 20 before, and the whole
-       run 242 core-minutes against 656; the budget of 160 is still not met and stays listed.
+     - The clock generator and the comparator reworked (DR28, DR37), which cut a 12-cycle deck's
+       Newton iterations only from 87,043 to 79,531; the settings that would have given more
+       were checked and not taken (DR29). In the clean-clone CI run on 33249ed convert read 6.8 /
+       8.8 / 6.6 s of one core a cycle at tt / ss_cold / ff_hot (``cpu_s_per_cycle``) and the
+       whole run 242 core-minutes, against about 20 s and 656 before, but a lone conversion runs
+       at about 6.8 s a cycle on both circuits, so most of that gain is not the rework's and its
+       cause was not found. The budget of 160 is still not met and stays listed.
      - convert's ``cycles``, ``cpu_s_per_cycle`` and ``cpu_core_min`` at every corner; the
        clean-clone CI run's CPU time in the README.
    * - DR28

@@ -283,8 +283,10 @@ Benches and netlists
   XSPICE's trtol 1, reltol 1e-4, plain ngspice, 2026-12-21) the landed circuit took 87,043
   iterations and the same deck with ideal phases 47,976. Each burst of sequential stages costs
   about 85 points. Fix: one ramp and one squaring inverter a delay, and NAND enables that drive
-  the phase drivers directly; with the comparator's change below the deck takes 70,103
-  iterations (71 s of one core against 107 s) with the same 12 bits.
+  the phase drivers directly: 68,647 iterations on a first draft. The strobe's own delay on
+  both edges and the capacitors added against the stops below took back most of it: the final
+  circuit's deck takes 79,531 iterations with the same 12 bits, and a lone 96-cycle conversion
+  at tt runs at 6.8 s of one core a cycle, as the landed circuit did (6.7 s).
 - **The comparator's SR latch changed state in one time step, in simulation only.** With the
   sequencer's outputs fed as PWL edges (no XSPICE part, so ngspice's trtol of 7 applies) a
   12-cycle deck stopped with "timestep too small" at 17.503 us, 3 ns into a CLK edge, naming

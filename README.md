@@ -219,18 +219,19 @@ figures. A missing, truncated or garbled coefficient file, one made on other net
 die, a length other than those four, an element outside 1.9 to 2.1 pF, Cp above 5 pF or Rx below
 10 GOhm stops either command with an error before any simulation (`tests/test_user.py`).
 
-Their cost, from `/usr/bin/time -v make trim` and then `make measure CX=2.031` on commit 3b5a889
-(2026-12-21, 21:26 to 21:58, at tt with qc_int1 extracted and the other cells schematics with
-estimated wire loads, on the 8 cores shared with other work, load 2 to 4): `make trim` took 15.3
-minutes and 30.3 core-minutes (BASE 30, MIM scale 1.001, gain 0.21828 pF, offset 2.00155 pF,
-`dout_diff` 0); `make measure CX=2.031` took 11.1 minutes and 11.1 core-minutes, and read
-2.03099 pF, an error of -0.011 fF, with BASE 30 and 12.96 uA. Both ran at 6.7 to 6.8 s of one
-core a clock cycle. The trim never runs more than two ngspice processes at once and a
-measurement one, so on a 2-core machine with nothing else running they would take about as long
-(an estimate). A run of N cycles simulates N + 2.6 clock periods, so from the measured rate of
-6.7 s a cycle, LEN=256, 512 and 1024 would take about 29 minutes, 58 minutes and 1.9 hours of one
-core (an estimate from that rate, not a run). A loaded machine takes longer: in the CI run on
-5c344c3 convert's conversions, fifteen side by side on 8 cores, took about 20 s a cycle.
+Their cost, from `/usr/bin/time -v make trim` and then `make measure CX=2.031` in a clean clone
+of commit 33249ed with an empty HOME (2026-12-22, 01:10 to 01:35, at tt with qc_int1 extracted
+and the other cells schematics with estimated wire loads, on 8 cores beside a crossing run):
+`make trim` took 14.0 minutes and 27.5 core-minutes (BASE 30, MIM scale 1.001, gain 0.21808 pF,
+offset 2.00145 pF, `dout_diff` 0, no rerun); `make measure CX=2.031` took 11.3 minutes and 11.3
+core-minutes, and read 2.03087 pF, an error of -0.13 fF, with BASE 30 and 13.11 uA. The
+measurement ran at 6.8 s of one core a clock cycle, the trim at 6.2. The trim never runs more
+than two ngspice processes at once and a measurement one, so on a 2-core machine with nothing
+else running they would take about as long (an estimate). A run of N cycles simulates N + 2.6
+clock periods, so from the measured rate of 6.8 s a cycle, LEN=256, 512 and 1024 would take
+about 29 minutes, 58 minutes and 1.9 hours of one core (an estimate from that rate, not a run).
+The same commands on commit 3b5a889, before the clock generator's rework, took 15.3 and 11.1
+minutes.
 
 The model at one corner, and the logic through OpenROAD's stock flow (`flow/run.py`, work in
 `build/flow`). The model prints the resolution at each length, the largest mean error of each
@@ -280,11 +281,14 @@ core-minutes is not met, by 82 (listed as `ci_cpu_budget`).
 
 tt's count includes the model's block simulations that convert runs for `model_agreement`;
 ss_cold's includes three conversions run again after a stop (`reruns` = 3, Design failures).
-With the fifteen 96-cycle conversions side by side on 8 cores, the landed circuit ran at about
-20 s of one core a cycle; the reworked clock generator and comparator (Design failures) bring
-that to 6.6 to 8.8 s. The Newton iterations of a 12-cycle deck fell only from 87,043 to 79,531;
-most of the saving is in the cost of each iteration, with 54 MOS in the clock generator in place
-of 76 and none of its nodes driven beyond a rail.
+In the CI run on 5c344c3 convert's conversions ran at about 20 s of one core a cycle; here they
+ran at 6.6 to 8.8 s. The rework of the clock generator and the comparator does not explain most
+of that: alone, a 96-cycle conversion at tt runs at 6.8 s a cycle on this circuit (`make
+measure` below) and ran at 6.7 s on the landed one (`make measure` on 3b5a889), and a 12-cycle
+deck needs 79,531 Newton iterations against 87,043. Running conversions side by side does not
+explain it either: sixteen copies of a 12-cycle deck on the 8 cores took 69 s of user time each,
+against 65 s for eight copies and 64 s alone (2026-12-21). The cause of the earlier rate was not
+found.
 
 The lever left is the circuit's own switching: the excitation's 64 and the comparator's 53 MOS
 switch every cycle, and the stops at ss_cold cost a rerun each. Three settings were tried and
