@@ -109,8 +109,9 @@ Rows marked listed stand in `signoff/pending` with their reason. The datasheet's
 | Logic flow: routing DRC, antenna, slew, capacitance and fanout violations (flow_violations) | 0 | 0 | | | OpenROAD, routed | met |
 
 The trim chose BASE 30 at tt (MIM scale 1.001 from the probes), 21 (MIM scale 1.094) at ss_cold and
-40 (0.908) at ff_hot. At ss_cold three runs of the test points stopped with "timestep too small"
-at p2's rise and went through when run again at a 100 or 50 ns largest step (`reruns` = 3); tt
+40 (0.908) at ff_hot. At ss_cold two test points' conversions stopped with "timestep too small"
+at p2's rise, three stops in all, and went through when run again at a 100 and a 50 ns largest step
+(`reruns` = 3); tt
 and ff_hot needed none. The comparator decides about 15 ns after CLK's rise (12.5 to 25.6 ns at
 the three corners), while p2 is still high and OTA2 holds OUT2, and p2 falls 18.5 to 34.9 ns
 later (12.3 to 47.3 ns at the crossings). No node of the clock generator leaves the rails by
@@ -280,7 +281,7 @@ core-minutes is not met, by 82 (listed as `ci_cpu_budget`).
 | everything else: tests, qc_int1's sign-off, block benches, flow, three faults | | | | about 30 |
 
 tt's count includes the model's block simulations that convert runs for `model_agreement`;
-ss_cold's includes three conversions run again after a stop (`reruns` = 3, Design failures).
+ss_cold's includes two conversions run again after three stops (`reruns` = 3, Design failures).
 In the CI run on 5c344c3 convert's conversions ran at about 20 s of one core a cycle; here they
 ran at 6.6 to 8.8 s. The rework of the clock generator and the comparator does not explain most
 of that: alone, a 96-cycle conversion at tt runs at 6.8 s a cycle on this circuit (`make
