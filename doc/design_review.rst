@@ -354,14 +354,16 @@ lengths. The cases below are the ones that this landing closes or leaves open.
      - The datasheet says that the 96-cycle trim serves every length, with no run behind it.
      - minor
      - The model bench prints the largest mean error at each length with the die's 96-cycle
-       coefficients (``trim_err_96_fF`` to ``trim_err_1024_fF``), and the datasheet's table
-       cites it.
+       coefficients (``trim_err_96_fF`` to ``trim_err_1024_fF``: at most 0.69 fF, within 0.05 fF
+       of the 96-cycle figure at every length, clean-clone CI run on 33249ed), and the
+       datasheet's table cites it.
      - The model bench at every corner.
    * - DR31
      - The model took OTA1's input capacitance as a constant 0.5 pF in C_VG.
      - minor
      - Read from an AC run of qc_int1 at its trip point at each condition (``ota1_cin_pF``,
-       about 1.0 pF on the extraction).
+       1.005 / 0.939 / 1.000 pF at tt / ss_cold / ff_hot on
+       the extraction, clean-clone CI run on 33249ed).
      - The model bench at every corner.
    * - DR32
      - The trim's coefficients lived only inside the convert bench, so a user could not trim
@@ -390,7 +392,7 @@ lengths. The cases below are the ones that this landing closes or leaves open.
      - The README's Results table.
    * - DR39
      - ``exc_drive``'s net charge changes sign between the wcs and bcs cap corners (-194 and
-       +195 fF).
+       +195 fF; about -195 and +195 fF in the crossing run of 2026-12-22, schematic).
      - minor
      - None needed: it is the MIM baseline moving 10 % against the bench's ideal element, which
        the trim's choice of BASE absorbs on a die; the bench's comment says so.

@@ -182,7 +182,7 @@ C {lab_pin.sym} 20 1570 0 1 {name=l81 lab=p1}
 C {lab_pin.sym} 20 1630 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} -20 1600 0 0 {name=l83 lab=x1n}
 C {lab_pin.sym} 20 1600 0 1 {name=l84 lab=vss}
-T {150 fF of switch gates and wire, about 1 ns} -60 1645 0 0 0.2 0.2 {}
+T {150 fF of switch gates and wire} -60 1645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1600 0 0 {name=D1p l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.408p ad=0.408p ps=3.08u pd=3.08u}
@@ -227,7 +227,7 @@ C {lab_pin.sym} 20 1970 0 1 {name=l105 lab=u1}
 C {lab_pin.sym} 20 2030 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} -20 2000 0 0 {name=l107 lab=p1}
 C {lab_pin.sym} 20 2000 0 1 {name=l108 lab=vss}
-T {L 1u into 25 fF: pd 2 to 5 ns after p, both edges} -60 2045 0 0 0.2 0.2 {}
+T {L 1u into 25 fF: pd 1.7 to 5 ns after p, both edges} -60 2045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2000 0 0 {name=S1p l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -276,7 +276,7 @@ C {lab_pin.sym} 20 2370 0 1 {name=l131 lab=g1}
 C {lab_pin.sym} 20 2430 0 1 {name=l132 lab=vss}
 C {lab_pin.sym} -20 2400 0 0 {name=l133 lab=p1db}
 C {lab_pin.sym} 20 2400 0 1 {name=l134 lab=vss}
-T {long L: discharges CG in 35 to 80 ns, the gap} -60 2445 0 0 0.2 0.2 {}
+T {long L: discharges CG, the gap (25 to 84 ns over corners and crossings)} -60 2445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2400 0 0 {name=G1p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -347,7 +347,7 @@ C {lab_pin.sym} 20 3370 0 1 {name=l167 lab=p2}
 C {lab_pin.sym} 20 3430 0 1 {name=l168 lab=vss}
 C {lab_pin.sym} -20 3400 0 0 {name=l169 lab=x2n}
 C {lab_pin.sym} 20 3400 0 1 {name=l170 lab=vss}
-T {150 fF of switch gates and wire, about 1 ns} -60 3445 0 0 0.2 0.2 {}
+T {150 fF of switch gates and wire} -60 3445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 3400 0 0 {name=D2p l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.408p ad=0.408p ps=3.08u pd=3.08u}
@@ -392,7 +392,7 @@ C {lab_pin.sym} 20 3770 0 1 {name=l191 lab=u2}
 C {lab_pin.sym} 20 3830 0 1 {name=l192 lab=vss}
 C {lab_pin.sym} -20 3800 0 0 {name=l193 lab=p2}
 C {lab_pin.sym} 20 3800 0 1 {name=l194 lab=vss}
-T {L 1u into 25 fF: pd 2 to 5 ns after p, both edges} -60 3845 0 0 0.2 0.2 {}
+T {L 1u into 25 fF: pd 1.7 to 5 ns after p, both edges} -60 3845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 3800 0 0 {name=S2p l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -441,7 +441,7 @@ C {lab_pin.sym} 20 4170 0 1 {name=l217 lab=g2}
 C {lab_pin.sym} 20 4230 0 1 {name=l218 lab=vss}
 C {lab_pin.sym} -20 4200 0 0 {name=l219 lab=p2db}
 C {lab_pin.sym} 20 4200 0 1 {name=l220 lab=vss}
-T {long L: discharges CG in 35 to 80 ns, the gap} -60 4245 0 0 0.2 0.2 {}
+T {long L: discharges CG, the gap (25 to 84 ns over corners and crossings)} -60 4245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 4200 0 0 {name=G2p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
