@@ -1,8 +1,9 @@
-"""Production trim: baseline code from the MIM scale that 32-cycle probes estimate, then gain and offset from two 96-cycle points."""
+"""Production trim: baseline code from the MIM scale that 32-cycle probes estimate, gain and offset from two
+96-cycle points, and the chopped mode's offset from one chopped 96-cycle point."""
 
 import json
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 COFF_FIXED_PF = 1.40      # baseline capacitance at BASE = 0
@@ -15,6 +16,7 @@ C_LO_PF = 1.90
 C_HI_PF = 2.10
 PROBE_CYCLES = 32
 TRIM_CYCLES = 96
+CHOPPED_TRIM_PF = C_LO_PF   # the chopped mode's one trim point
 USABLE_X = 0.75           # the loop's usable range of |x|
 
 
@@ -25,11 +27,18 @@ class TrimError(RuntimeError):
 @dataclass(frozen=True)
 class Coefficients:
     base: int
-    gain: float           # pF per unit x
-    offset: float         # pF
+    gain: float                    # pF per unit x
+    offset: float                  # pF
+    chopped_offset: float = None   # pF, for chopped conversions; None until the chopped point is taken
+    chopped_gain: float = None     # pF per unit x of a second chopped point; None shares the gain
 
-    def capacitance(self, x):
-        return self.offset + self.gain * x
+    def capacitance(self, x, chopped=False):
+        if not chopped:
+            return self.offset + self.gain * x
+        if self.chopped_offset is None:
+            raise TrimError("the coefficients hold no chopped offset, so a chopped conversion can't be decoded")
+        gain = self.gain if self.chopped_gain is None else self.chopped_gain
+        return self.chopped_offset + gain * x
 
 
 def nominal_coff(base):
@@ -135,16 +144,41 @@ def fit(base, points, limit=USABLE_X):
     return Coefficients(int(base), gain, offset)
 
 
+def fit_chopped(coefficients, points, limit=USABLE_X):
+    """The chopped mode's coefficients on top of the unchopped ones.
+
+    One (capacitance in pF, decoded chopped x) point shares the unchopped gain and gives the
+    chopped offset alone: chopping removes the offset terms, not the MIM scale, which the gain
+    carries. Two points give the chopped mode a gain of its own, through fit, in either order.
+    """
+    points = [(float(capacitance), float(x)) for capacitance, x in points]
+    if len(points) not in (1, 2):
+        raise ValueError(f"the chopped trim needs one or two points, got {len(points)}")
+    if _saturated([x for _, x in points], limit):
+        raise TrimError(f"a chopped trim point saturated (|x| >= {limit}): {points}")
+    if len(points) == 1:
+        (capacitance, x), = points
+        return replace(coefficients, chopped_offset=capacitance - coefficients.gain * x, chopped_gain=None)
+    own = fit(coefficients.base, points, limit)
+    return replace(coefficients, chopped_offset=own.offset, chopped_gain=own.gain)
+
+
 def write_coefficients(path, coefficients, extra=None):
     """Write the coefficients as a small JSON file.
 
-        {"base": 30, "gain_pF": 0.2, "offset_pF": 2.0}
+        {"base": 30, "gain_pF": 0.2, "offset_pF": 2.0, "chopped_offset_pF": 2.001}
 
     A conversion with baseline code `base` that decodes to x reads
-    Cx = offset_pF + gain_pF * x, in pF. `extra` adds entries of its own
-    (what the trim ran on), which read_coefficients leaves alone.
+    Cx = offset_pF + gain_pF * x, in pF; a chopped one reads
+    Cx = chopped_offset_pF + gain_pF * x, or with chopped_gain_pF where the file
+    has one. `extra` adds entries of its own (what the trim ran on), which
+    read_coefficients leaves alone.
     """
     record = {"base": coefficients.base, "gain_pF": coefficients.gain, "offset_pF": coefficients.offset}
+    if coefficients.chopped_offset is not None:
+        record["chopped_offset_pF"] = coefficients.chopped_offset
+    if coefficients.chopped_gain is not None:
+        record["chopped_gain_pF"] = coefficients.chopped_gain
     for key, value in (extra or {}).items():
         if key in record:
             raise ValueError(f"{key} is a coefficient, not an extra entry")
@@ -163,4 +197,14 @@ def read_coefficients(path):
         raise ValueError(f"{path}: BASE {base!r} is not a code from 0 to 63")
     if not (math.isfinite(gain) and math.isfinite(offset) and gain > 0.0):
         raise ValueError(f"{path}: gain {gain} and offset {offset} are not a usable trim")
-    return Coefficients(base, gain, offset)
+    chopped = {}
+    for key, name in (("chopped_offset_pF", "chopped_offset"), ("chopped_gain_pF", "chopped_gain")):
+        if key not in record:
+            continue
+        value = record[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{path}: {key} {value!r} is not a usable trim")
+        chopped[name] = float(value)
+    if "chopped_gain" in chopped and ("chopped_offset" not in chopped or chopped["chopped_gain"] <= 0.0):
+        raise ValueError(f"{path}: chopped_gain_pF without a usable chopped trim")
+    return Coefficients(base, gain, offset, **chopped)

@@ -297,3 +297,119 @@ def test_sweep_chosen_code_centres_die(mim):
 def test_sweep_trim_points_within_0p6(mim):
     _, points, _ = trim_die(mim)
     assert max(abs(x) for _, x in points) <= 0.6
+
+
+# CHOPPED MODE: ONE CHOPPED POINT, THE GAIN SHARED
+
+def chopped_x(capacitance, base, mim, cycles, offset_x):
+    """Decoded x of a chopped conversion on the ideal loop: the first half balances x + e, the
+    second -x + e, each from reset; x = (D1 - D2) / (M (M + 1)), weights written out here."""
+    half = cycles // 2
+    x = ideal_x(capacitance, base, mim)
+    sums = []
+    for sense in (1.0, -1.0):
+        decisions = loop.simulate(sense * x + offset_x, half).decisions
+        sums.append(sum((half - j + 1) * d for j, d in enumerate(decisions)))
+    return (sums[0] - sums[1]) / (half * (half + 1))
+
+
+def unchopped_x(capacitance, base, mim, cycles, offset_x):
+    return decoder.decode(loop.simulate(ideal_x(capacitance, base, mim) + offset_x, cycles).bits, cycles)
+
+
+def test_chopped_fit_takes_the_offset_and_shares_the_gain():
+    coefficients = trim.fit(30, [(1.90, -0.5), (2.10, 0.5)])
+    chopped = trim.fit_chopped(coefficients, [(1.90, -0.47)])
+    assert (chopped.base, chopped.gain, chopped.offset) == (coefficients.base, coefficients.gain, coefficients.offset)
+    assert chopped.chopped_gain is None
+    assert chopped.chopped_offset == pytest.approx(1.90 + 0.2 * 0.47, abs=1e-12)
+    assert chopped.capacitance(0.4, chopped=True) == pytest.approx(1.994 + 0.08, abs=1e-12)
+    assert chopped.capacitance(0.4) == pytest.approx(2.08, abs=1e-12)
+
+
+def test_chopped_fit_independent_of_the_unchopped_points_order():
+    points = [(1.90, -0.48713), (2.10, 0.49137)]
+    forward = trim.fit_chopped(trim.fit(30, points), [(1.90, -0.47902)])
+    backward = trim.fit_chopped(trim.fit(30, points[::-1]), [(1.90, -0.47902)])
+    assert forward == backward
+
+
+def test_chopped_fit_with_two_points_in_both_orders():
+    coefficients = trim.fit(30, [(1.90, -0.5), (2.10, 0.5)])
+    gain, offset = 0.197, 2.004
+    low = (1.90, (1.90 - offset) / gain)
+    high = (2.10, (2.10 - offset) / gain)
+    forward = trim.fit_chopped(coefficients, [low, high])
+    backward = trim.fit_chopped(coefficients, [high, low])
+    assert forward == backward
+    assert forward.chopped_gain == pytest.approx(gain, rel=1e-12)
+    assert forward.chopped_offset == pytest.approx(offset, rel=1e-12)
+    assert forward.gain == coefficients.gain
+    assert forward.capacitance((2.08 - offset) / gain, chopped=True) == pytest.approx(2.08, abs=1e-12)
+
+
+@pytest.mark.parametrize("mim", [0.92, 1.00, 1.07])
+@pytest.mark.parametrize("offset_fF", [-6.0, 0.0, 9.0])
+def test_chopped_trim_on_ideal_dies_with_an_offset(mim, offset_fF):
+    # An offset charge e (in units of Cref) shifts both unchopped trim points alike and cancels in
+    # the chopped difference: the chopped offset is the baseline's alone, the unchopped one is not.
+    offset_x = offset_fF * 1e-3 / (0.200 * mim)
+    _, _, plain = trim_die(mim)
+    base = plain.base
+    points = [(c, unchopped_x(c, base, mim, 96, offset_x)) for c in (1.90, 2.10)]
+    coefficients = trim.fit(base, points)
+    coefficients = trim.fit_chopped(coefficients, [(1.90, chopped_x(1.90, base, mim, 96, offset_x))])
+    assert coefficients.offset - mim * (1.40 + 0.020 * base) == pytest.approx(-offset_fF * 1e-3, abs=0.0006)
+    assert coefficients.chopped_offset == pytest.approx(mim * (1.40 + 0.020 * base), abs=0.0006)
+    for capacitance in TEST_POINTS_PF:
+        plain_error = coefficients.capacitance(unchopped_x(capacitance, base, mim, 96, offset_x)) - capacitance
+        chopped_error = coefficients.capacitance(chopped_x(capacitance, base, mim, 96, offset_x), chopped=True) - capacitance
+        assert abs(plain_error) * 1e3 <= 0.5
+        assert abs(chopped_error) * 1e3 <= 1.0
+        # decoded the unchopped way, the chopped value misses by the offset
+        assert abs(coefficients.capacitance(chopped_x(capacitance, base, mim, 96, offset_x)) - capacitance) * 1e3 == (
+            pytest.approx(abs(offset_fF), abs=1.0))
+
+
+def test_chopped_decode_without_chopped_coefficients_raises():
+    with pytest.raises(trim.TrimError, match="no chopped offset"):
+        trim.Coefficients(30, 0.2, 2.0).capacitance(0.1, chopped=True)
+
+
+@pytest.mark.parametrize(
+    "points, error, message",
+    [
+        ([], ValueError, "one or two"),
+        ([(1.90, -0.5), (2.00, 0.0), (2.10, 0.5)], ValueError, "one or two"),
+        ([(1.90, -0.75)], trim.TrimError, "saturated"),
+        ([(1.90, float("nan"))], trim.TrimError, "saturated"),
+        ([(1.90, 0.5), (2.10, -0.5)], trim.TrimError, "falls"),
+    ],
+)
+def test_bad_chopped_points_raise(points, error, message):
+    with pytest.raises(error, match=message):
+        trim.fit_chopped(trim.Coefficients(30, 0.2, 2.0), points)
+
+
+def test_chopped_coefficient_file_round_trip(tmp_path):
+    path = tmp_path / "trim.json"
+    shared = trim.Coefficients(27, 0.2061234, 1.9987654, chopped_offset=1.9991234)
+    trim.write_coefficients(path, shared)
+    assert trim.read_coefficients(path) == shared
+    assert json.loads(path.read_text())["chopped_offset_pF"] == shared.chopped_offset
+    assert "chopped_gain_pF" not in json.loads(path.read_text())
+    own = trim.Coefficients(27, 0.2061234, 1.9987654, chopped_offset=1.9991234, chopped_gain=0.2063)
+    trim.write_coefficients(path, own)
+    assert trim.read_coefficients(path) == own
+
+
+@pytest.mark.parametrize(
+    "extra",
+    ['"chopped_offset_pF": "2.0"', '"chopped_offset_pF": null', '"chopped_offset_pF": true',
+     '"chopped_gain_pF": 0.2', '"chopped_offset_pF": 2.0, "chopped_gain_pF": -0.2'],
+)
+def test_garbled_chopped_coefficients_raise(tmp_path, extra):
+    path = tmp_path / "trim.json"
+    path.write_text('{"base": 30, "gain_pF": 0.2, "offset_pF": 2.0, ' + extra + '}')
+    with pytest.raises(ValueError, match="trim"):
+        trim.read_coefficients(path)
