@@ -5,7 +5,7 @@ CELLS    := qc_bias qc_exc qc_int1 qc_int2 qc_cmp qc_clkgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists layout layout-png cosim logic-bench flow test signoff convert trim measure crossings clean
+.PHONY: all netlists layout layout-png cosim logic-bench flow test signoff convert trim measure crossings chopped-points supply datasheet clean
 
 all: netlists layout cosim
 
@@ -87,14 +87,14 @@ convert: all
 	signoff sim signoff/querycap.toml convert --corner tt
 
 # THE USER'S FLOW: TRIM ONCE, THEN MEASURE (outside CI)
-# make trim [COEFFS=file]; make measure CX=2.031 [CP1=5 CP2=5 RX=10 LEN=96 COEFFS=file]
-# CX, CP1 and CP2 in pF, RX in GOhm, LEN in cycles (96, 256, 512 or 1024); an empty one takes
-# the benches' default. The arguments and the coefficient file are checked before the sign-off
+# make trim [COEFFS=file]; make measure CX=2.031 [CP1=5 CP2=5 RX=10 LEN=96 CHOP=0 COEFFS=file]
+# CX, CP1 and CP2 in pF, RX in GOhm, LEN in cycles (96, 256, 512 or 1024), CHOP 0 or 1 (chopped);
+# an empty one takes the benches' default. The arguments and the coefficient file are checked before the sign-off
 # starts, and again with the cells' netlist inside the bench, before any simulation.
 # signoff sim keeps a bench's output in the run's command.log: it is printed as it grows.
 COEFFS ?= build/trim/coefficients.json
 USER_ENV = QUERYCAP_COEFFICIENTS='$(abspath $(COEFFS))' QUERYCAP_CX='$(CX)' QUERYCAP_CP1='$(CP1)' \
-  QUERYCAP_CP2='$(CP2)' QUERYCAP_RX='$(RX)' QUERYCAP_LEN='$(LEN)'
+  QUERYCAP_CP2='$(CP2)' QUERYCAP_RX='$(RX)' QUERYCAP_LEN='$(LEN)' QUERYCAP_CHOP='$(CHOP)'
 
 define user_bench
 @$(USER_ENV) $(PYTHON) -m querycap.user $(1) --check
@@ -121,6 +121,19 @@ crossings: all
 	  --samples 4 --out build/crossings -j $(shell nproc) > build/crossings.log 2>&1 || { cat build/crossings.log; exit 1; }
 	cat build/crossings.log
 	$(PYTHON) crossings/table.py build/crossings
+
+# CHOPPED TEST POINTS AND SUPPLY CURRENT BY BLOCK (outside CI)
+# make chopped-points: the trim and all three test points in chopped mode at the three corners;
+# make supply: one conversion at typical with each block's current.
+chopped-points: all
+	signoff sim extra/querycap.toml chopped_points --corner tt,ss_cold,ff_hot --out build/extra/chopped_points \
+	  -j 3 > build/chopped_points.log 2>&1 || { cat build/chopped_points.log; exit 1; }
+	cat build/chopped_points.log
+
+supply: all
+	signoff sim extra/querycap.toml supply --corner tt --out build/extra/supply > build/supply.log 2>&1 \
+	  || { cat build/supply.log; exit 1; }
+	cat build/supply.log
 
 # DATASHEET TABLES AND PLOTS FROM A SIGN-OFF RUN (outside CI; the plots need matplotlib)
 # make datasheet RUN=build/signoff/querycap RUN_NAME="the clean-clone CI run on ..."

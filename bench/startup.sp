@@ -26,6 +26,7 @@ rrstn rstn 0 1k
 rstart start 0 1k
 rlen1 len1 0 1k
 rlen0 len0 0 1k
+rchop chop 0 1k
 rb5 base5 0 1k
 rb4 base4 vdd_bench 1k
 rb3 base3 vdd_bench 1k
@@ -42,7 +43,7 @@ cp2 cxs 0 5p
 * MACRO
 .include $ROOT/spice/qc_logic.spice
 .include $ROOT/spice/querycap.spice
-xq vdd 0 ibias clk rstn start len1 len0 base5 base4 base3 base2 base1 base0 cxd cxs bs busy done
+xq vdd 0 ibias clk rstn start len1 len0 chop base5 base4 base3 base2 base1 base0 cxd cxs bs busy done
 + dvalid dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 querycap
 cbs bs 0 200f
 cbusy busy 0 50f

@@ -4,15 +4,17 @@
 user/querycap.toml, through `signoff sim`, which assembles the cells (qc_int1 extracted):
 
     python3 -m querycap.user trim       the trim of querycap.trim on transistor conversions, the
-                                        same as the convert bench's; writes BASE, gain and offset,
-                                        with the identity of the netlists that it ran
-    python3 -m querycap.user measure    one conversion of the element with those coefficients
+                                        same as the convert bench's; writes BASE, gain, offset and
+                                        the chopped mode's offset, with the identity of the
+                                        netlists that it ran
+    python3 -m querycap.user measure    one conversion of the element with those coefficients,
+                                        chopped where QUERYCAP_CHOP is 1
 
     python3 -m querycap.user measure --check
                                         the checks that need no sign-off, before it starts
 
 Both read the coefficient file's path from QUERYCAP_COEFFICIENTS, and measure reads the element
-from QUERYCAP_CX, _CP1, _CP2 (pF), _RX (GOhm) and _LEN (cycles). Every check of the arguments,
+from QUERYCAP_CX, _CP1, _CP2 (pF), _RX (GOhm), _LEN (cycles) and _CHOP (0 or 1). Every check of the arguments,
 the coefficient file and the netlists' identity comes before the first simulation; a failed
 check exits with 2 and simulates nothing.
 """
@@ -31,7 +33,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from querycap import convert, decoder, trim
+from querycap import convert, trim
 from querycap.ngspice import STDCELLS, SimulationError, signoff_bench
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -110,6 +112,7 @@ class Element:
     cp2_pf: float = convert.CP2_PF
     rx_gohm: float = convert.RX_OHM / 1e9
     cycles: int = trim.TRIM_CYCLES
+    chopped: bool = False
 
 
 def _number(environ, name, default, unit):
@@ -128,7 +131,7 @@ def _number(environ, name, default, unit):
 
 
 def element_from(environ):
-    """The element and length that QUERYCAP_CX, _CP1, _CP2, _RX and _LEN give, within the specification."""
+    """The element, length and mode that QUERYCAP_CX, _CP1, _CP2, _RX, _LEN and _CHOP give, within the specification."""
     cx = _number(environ, "CX", None, "pF")
     if not CX_PF[0] - TOLERANCE <= cx <= CX_PF[1] + TOLERANCE:
         raise UsageError(f"CX = {cx:g} pF lies outside the element's range of {CX_PF[0]} to {CX_PF[1]} pF")
@@ -148,7 +151,17 @@ def element_from(environ):
     else:
         raise UsageError(f"LEN = {text!r}: a conversion runs {', '.join(map(str, LENGTHS[:-1]))} "
                          f"or {LENGTHS[-1]} cycles")
-    return Element(cx, cp["CP1"], cp["CP2"], rx, cycles)
+    text = environ.get("QUERYCAP_CHOP", "").strip()
+    if text not in ("", "0", "1"):
+        raise UsageError(f"CHOP = {text!r}: 0 converts unchopped, 1 chopped")
+    return Element(cx, cp["CP1"], cp["CP2"], rx, cycles, text == "1")
+
+
+def check_mode(path, coefficients, element):
+    """A chopped measurement needs the chopped mode's coefficients in the file."""
+    if element.chopped and coefficients.chopped_offset is None:
+        raise UsageError(f"{path} holds no chopped offset, so a chopped conversion can't be decoded; "
+                         f"run make trim again")
 
 
 def coefficient_path(environ):
@@ -240,13 +253,15 @@ def trim_bench(bench, path, die):
     started = time.monotonic()
     mim, base, probe_results = convert.probe_die(bench.folder, bench.header, bench.netlist, bench.tester, report)
     report(f"probes estimate MIM at {mim:.4f} of nominal: BASE {base}")
-    results = convert.run_all(convert.trim_conversions(base, bench.tester), bench.folder, bench.header,
-                              bench.netlist, report)
-    points = [(result.conversion.cx_pf, result.x) for result in results]
-    coefficients = trim.fit(base, points)
-    figures = {"base": base, "mim_scale": mim, "gain_pF": coefficients.gain, "offset_pF": coefficients.offset}
+    results = convert.run_all(convert.trim_conversions(base, bench.tester, chopped=True), bench.folder,
+                              bench.header, bench.netlist, report)
+    points = [(result.conversion.cx_pf, result.x) for result in results if not result.conversion.chopped]
+    chopped_points = [(result.conversion.cx_pf, result.x) for result in results if result.conversion.chopped]
+    coefficients = convert.fit_die(base, results, lambda result: result.x)
+    figures = {"base": base, "mim_scale": mim, "gain_pF": coefficients.gain, "offset_pF": coefficients.offset,
+               "chopped_offset_pF": coefficients.chopped_offset}
     figures.update({f"x_{result.conversion.name}": result.x for result in results})
-    words = [abs(result.dout - round(decoder.accumulate(result.bits, result.conversion.cycles)))
+    words = [abs(result.dout - convert.accumulate(result.conversion, result.bits))
              for result in results if result.dout is not None]
     if words:
         figures["dout_diff"] = max(words)
@@ -257,6 +272,7 @@ def trim_bench(bench, path, die):
     extra = {
         "mim_scale": mim,
         "trim_points": [{"cx_pF": c, "x": x} for c, x in points],
+        "chopped_trim_points": [{"cx_pF": c, "x": x} for c, x in chopped_points],
         "trimmed_at": {"corner": bench.corner_name, "vdd": bench.tester.vdd, "temp": bench.tester.temp},
         "die": die,
         "netlists": identity,
@@ -273,22 +289,27 @@ def trim_bench(bench, path, die):
 
 
 def measure_bench(bench, path, element, coefficients):
-    """Convert the element at the corner's conditions with the trim's BASE, and decode it with its gain and offset."""
+    """Convert the element at the corner's conditions with the trim's BASE, and decode it with the
+    gain and offset of its mode."""
+    mode = "chop_" if element.chopped else ""
     conversion = convert.Conversion(
-        f"measure_{int(round(element.cx_pf * 1000))}_{element.cycles}", element.cx_pf, coefficients.base,
-        element.cycles, bench.corner, element.cp1_pf, element.cp2_pf, element.rx_gohm * 1e9)
+        f"measure_{mode}{int(round(element.cx_pf * 1000))}_{element.cycles}", element.cx_pf, coefficients.base,
+        element.cycles, bench.corner, element.cp1_pf, element.cp2_pf, element.rx_gohm * 1e9, element.chopped)
+    offset = coefficients.chopped_offset if element.chopped else coefficients.offset
+    gain = coefficients.chopped_gain if element.chopped and coefficients.chopped_gain is not None else coefficients.gain
     print(f"element Cx {element.cx_pf:g} pF, Cp1 {element.cp1_pf:g} pF, Cp2 {element.cp2_pf:g} pF, "
-          f"Rx {element.rx_gohm:g} GOhm; {element.cycles} cycles at {bench.corner_name}, "
-          f"{bench.corner.vdd:g} V, {bench.corner.temp:g} C; BASE {coefficients.base}, gain "
-          f"{coefficients.gain:.6f} pF, offset {coefficients.offset:.6f} pF from {path}", flush=True)
+          f"Rx {element.rx_gohm:g} GOhm; {element.cycles} cycles{', chopped,' if element.chopped else ''} at "
+          f"{bench.corner_name}, {bench.corner.vdd:g} V, {bench.corner.temp:g} C; BASE {coefficients.base}, gain "
+          f"{gain:.6f} pF, {'chopped ' if element.chopped else ''}offset {offset:.6f} pF from {path}", flush=True)
     started = time.monotonic()
     result = convert.run(conversion, bench.folder, bench.header, bench.netlist, report)
-    decoded = coefficients.capacitance(result.x)
+    decoded = coefficients.capacitance(result.x, chopped=element.chopped)
     figures = {"cx_pF": decoded, "err_fF": (decoded - element.cx_pf) * 1e3, "x": result.x,
-               "base": coefficients.base, "cycles": element.cycles, "idd_uA": result.idd_ua}
+               "x_free": result.x_free, "base": coefficients.base, "cycles": element.cycles,
+               "chop": int(element.chopped), "idd_uA": result.idd_ua}
     if result.dout is not None:
         figures["dout"] = result.dout
-        figures["dout_diff"] = abs(result.dout - round(decoder.accumulate(result.bits, element.cycles)))
+        figures["dout_diff"] = abs(result.dout - convert.accumulate(conversion, result.bits))
     figures["reruns"] = result.reruns
     figures["wall_min"] = (time.monotonic() - started) / 60
     figures["cpu_core_min"] = cpu_core_min()
@@ -310,9 +331,11 @@ def precheck(command, environ):
         return f"trim: coefficients go to {path}"
     element = element_from(environ)
     coefficients, record = read_trim(path)
+    check_mode(path, coefficients, element)
     check_identity(path, record, macro_identity())
     return (f"measure: Cx {element.cx_pf:g} pF, Cp1 {element.cp1_pf:g} pF, Cp2 {element.cp2_pf:g} pF, "
-            f"Rx {element.rx_gohm:g} GOhm, {element.cycles} cycles, BASE {coefficients.base} from {path}")
+            f"Rx {element.rx_gohm:g} GOhm, {element.cycles} cycles{', chopped' if element.chopped else ''}, "
+            f"BASE {coefficients.base} from {path}")
 
 
 def main(argv=None, environ=None):
@@ -332,6 +355,7 @@ def main(argv=None, environ=None):
         if args.command == "measure":
             element = element_from(environ)
             coefficients, record = read_trim(path)
+            check_mode(path, coefficients, element)
         try:
             bench = signoff_bench(environ)
         except ValueError as error:

@@ -1,11 +1,11 @@
 * querycap: capacitance-to-digital macro, the leaf cells joined
 
-.subckt querycap vdd vss ibias clk rstn start len1 len0 base5 base4 base3 base2 base1 base0
+.subckt querycap vdd vss ibias clk rstn start len1 len0 chop base5 base4 base3 base2 base1 base0
 + cxd cxs bs busy done dvalid
 + dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 
 * SEQUENCER AND DECODER
-xlogic clk rstn start len1 len0 bsi int_rst busy done dvalid
+xlogic clk rstn start len1 len0 chop bsi int_rst busy done inv dvalid
 + dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vdd vss qc_logic
 
 * CLOCK PHASES AND BIAS
@@ -15,8 +15,9 @@ xclk clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd vss qc_clkgen
 xbias ibias pb nbf busy vdd vss qc_bias
 
 * EXCITATION AND FIRST INTEGRATOR
-* The sensed plate (cxs) is the first integrator's virtual ground.
-xexc cxd cxs base5 base4 base3 base2 base1 base0 p1d p1db p2d p2db vdd vss qc_exc
+* The sensed plate (cxs) is the first integrator's virtual ground. Through a chopped conversion's
+* second half inv reverses the plates' sense; qc_exc latches it only while p2d is low.
+xexc cxd cxs base5 base4 base3 base2 base1 base0 inv p1d p1db p2d p2db vdd vss qc_exc
 xint1 cxs out1 out1 p1 p1b p2 p2b p1d p1db p2d p2db bsi bsbi int_rst nbf pb vdd vss qc_int1
 
 * SECOND INTEGRATOR AND COMPARATOR
@@ -46,6 +47,7 @@ cw_strobe strobe vss 10f
 cw_bs bsi vss 20f
 cw_bsb bsbi vss 20f
 cw_rst int_rst vss 30f
+cw_inv inv vss 30f
 cw_nb ibias vss 30f
 cw_nbf nbf vss 20f
 cw_pb pb vss 10f

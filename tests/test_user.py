@@ -5,7 +5,7 @@ import json
 
 import pytest
 
-from querycap import convert, decoder, user
+from querycap import convert, user
 
 CASES = convert.ROOT / "tests/cases/user"
 GOOD = CASES / "coefficients.json"   # BASE 27, gain 0.206 pF, offset 2.003 pF, made on the case files
@@ -22,14 +22,16 @@ def case_files(monkeypatch):
 
 @pytest.fixture
 def simulated(monkeypatch):
-    """Stand-in conversions: each returns the x that `xs` gives for its capacitance; every
-    conversion asked for is kept. Without this fixture any simulation fails the test."""
+    """Stand-in conversions: each returns the x that `xs` gives for its capacitance and mode (or
+    for its capacitance alone); every conversion asked for is kept. Without this fixture any
+    simulation fails the test."""
     calls = []
     xs = {}
 
     def result(c):
-        dout = int(decoder.accumulate(BITS, 96)) if c.cycles == 96 else None
-        return convert.Result(c, BITS, xs[c.cx_pf], 12.5, 0, (), dout)
+        dout = convert.accumulate(c, BITS) if c.cycles == 96 else None
+        x = xs.get((c.cx_pf, c.chopped), xs.get(c.cx_pf))
+        return convert.Result(c, BITS, x, 12.5, 0, (), dout, (), (), x)
 
     def run(conversion, folder, header_text, netlist_path, report=None):
         calls.append(conversion)
@@ -157,12 +159,16 @@ def test_trim_writes_coefficients_and_identity(tmp_path, simulated, capsys):
                           SIGNOFF_NETLIST=str(CASES / "cells_trim.spice"))
     assert user.main(["trim"], environ) == 0
     assert calls[0] == "probes"
-    assert [(c.cx_pf, c.base, c.cycles, c.conditions) for c in calls[1:]] == [
-        (1.9, 27, 96, convert.Conditions(1.2, 27.0)), (2.1, 27, 96, convert.Conditions(1.2, 27.0))]
+    tester = convert.Conditions(1.2, 27.0)
+    assert [(c.cx_pf, c.base, c.cycles, c.conditions, c.chopped) for c in calls[1:]] == [
+        (1.9, 27, 96, tester, False), (2.1, 27, 96, tester, False), (1.9, 27, 96, tester, True)]
     record = json.loads(path.read_text())
     assert record["base"] == 27
     assert record["gain_pF"] == pytest.approx(0.206, rel=1e-12)
     assert record["offset_pF"] == pytest.approx(2.003, rel=1e-12)
+    # the chopped conversion of C_lo decodes as C_lo here: the chopped offset sits 0.206 x 0.5 above it
+    assert record["chopped_offset_pF"] == pytest.approx(1.9 + 0.103, rel=1e-12)
+    assert "chopped_gain_pF" not in record
     assert record["netlists"] == json.loads(GOOD.read_text())["netlists"]
     assert record["die"] == {"process": "tt", "res": "typ", "cap": "typ", "hbt": "typ", "seed": ""}
     assert "dout_diff = 0" in capsys.readouterr().out
@@ -171,6 +177,44 @@ def test_trim_writes_coefficients_and_identity(tmp_path, simulated, capsys):
     xs[2.031] = 0.1
     assert user.main(["measure"], environment(tmp_path, QUERYCAP_COEFFICIENTS=str(path))) == 0
     assert calls[0].base == 27
+
+
+def chopped_file(tmp_path, offset=1.9987):
+    """The good case file with the chopped mode's offset added."""
+    record = json.loads(GOOD.read_text())
+    record["chopped_offset_pF"] = offset
+    path = tmp_path / "chopped.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_chopped_measure_known_answer(tmp_path, simulated, capsys):
+    calls, xs = simulated
+    xs[(2.031, True)] = 0.15
+    xs[(2.031, False)] = 0.1
+    environ = environment(tmp_path, QUERYCAP_COEFFICIENTS=str(chopped_file(tmp_path)), QUERYCAP_CHOP="1")
+    assert user.main(["measure"], environ) == 0
+    (conversion,) = calls
+    assert conversion.chopped and (conversion.cx_pf, conversion.base, conversion.cycles) == (2.031, 27, 96)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line and ":" not in line)
+    # Cx = 1.9987 + 0.206 x 0.15 = 2.0296 pF, with the chopped offset, not the unchopped one
+    assert float(figures["cx_pF"]) == pytest.approx(2.0296, abs=1e-6)
+    assert float(figures["err_fF"]) == pytest.approx(-1.4, abs=1e-3)
+    assert figures["chop"] == "1" and figures["dout_diff"] == "0"
+    calls.clear()
+    environ["QUERYCAP_CHOP"] = "0"
+    assert user.main(["measure"], environ) == 0
+    assert not calls[0].chopped
+
+
+@pytest.mark.parametrize("check", [False, True])
+def test_chopped_measure_refuses_a_file_without_the_chopped_offset(tmp_path, capsys, check):
+    refused(capsys, "measure", environment(tmp_path, QUERYCAP_CHOP="1"), "holds no chopped offset", check)
+
+
+@pytest.mark.parametrize("value", ["2", "yes", "-1", "1.0"])
+def test_other_chop_values_refused(tmp_path, capsys, value):
+    refused(capsys, "measure", environment(tmp_path, QUERYCAP_CHOP=value), "0 converts unchopped, 1 chopped")
 
 
 def test_trim_refuses_a_path_it_cannot_write(tmp_path, capsys):
