@@ -182,3 +182,154 @@ def test_bad_streams_raise(bits, cycles, message):
 def test_bad_gain_raises():
     with pytest.raises(ValueError, match="gain"):
         decoder.decode(GOOD, 96, g=0.0)
+
+
+# RESIDUE-FREE VALUES
+
+@pytest.mark.parametrize("cycles", [32, 96, 256, 512, 1024])
+@pytest.mark.parametrize("g", [1.0, 0.5])
+def test_residue_free_returns_the_loop_input(cycles, g):
+    missed = 0.0
+    for x in (-0.6131, -0.2718, 0.0417, 0.3183, 0.5772):
+        for first in (None, 1, -1):
+            run = loop.simulate(x, cycles, g, first=first)
+            assert decoder.residue_free(run.bits, cycles, run.u2[-1], g) == pytest.approx(x, abs=1e-12)
+            missed = max(missed, abs(decoder.decode(run.bits, cycles, g) - x))
+    # the correction must carry a real residue, or the assert above would not test it
+    assert missed * weight_sum(cycles) > 0.1
+
+
+@pytest.mark.parametrize("u2_end", [None, "0.5", float("nan"), float("inf"), True, [0.5]])
+def test_residue_free_refuses_a_garbled_state(u2_end):
+    with pytest.raises(ValueError, match="u2_end"):
+        decoder.residue_free(GOOD, 96, u2_end)
+
+
+# CHOPPED CONVERSIONS
+# The first half balances x + e and the second, with the element inverted, -x + e, each
+# from its own reset; the loop runs each half alone, and the halves' bits are joined.
+
+CHOPPED = [96, 256, 512, 1024]
+POINTS = [(0.2718, 0.0731), (-0.4137, 0.0731), (0.5236, -0.1523), (-0.1592, -0.1523)]
+
+
+def chopped_run(x, e, cycles, g=1.0, first=(None, None)):
+    half = cycles // 2
+    run_first = loop.simulate(x + e, half, g, first=first[0])
+    run_second = loop.simulate(-x + e, half, g, first=first[1])
+    bits = "".join(map(str, run_first.bits + run_second.bits))
+    return bits, (run_first.u2[-1], run_second.u2[-1])
+
+
+def chopped_steps(cycles):
+    half = cycles // 2
+    return half * (half + 1.0)
+
+
+@pytest.mark.parametrize("cycles", CHOPPED)
+@pytest.mark.parametrize("x, e", POINTS)
+@pytest.mark.parametrize("first", [(None, None), (1, -1), (-1, 1)])
+def test_chopped_decodes_the_input_and_cancels_the_offset(cycles, x, e, first):
+    bits, (first_end, second_end) = chopped_run(x, e, cycles, first=first)
+    decoded = decoder.decode_chopped(bits, cycles)
+
+    # exact residue, and its bound from the end states
+    assert x - decoded == pytest.approx((first_end - second_end) / chopped_steps(cycles), abs=1e-12)
+    assert abs(x - decoded) <= (abs(first_end) + abs(second_end)) / chopped_steps(cycles) + 1e-12
+    assert abs(x - decoded) <= 2.0 * 4.75 / chopped_steps(cycles)  # |U2| <= 4.75 in each half
+    assert decoder.residue_free_chopped(bits, cycles, (first_end, second_end)) == pytest.approx(x, abs=1e-12)
+    assert decoder.accumulate_chopped(bits, cycles) == pytest.approx(decoded * chopped_steps(cycles), abs=1e-9)
+
+
+@pytest.mark.parametrize("cycles", CHOPPED)
+def test_chopped_errors_are_seen(cycles):
+    # swapped halves, a factor of 2 and a residue taken the wrong way must each miss x by far more than the bound
+    x, e = POINTS[0]
+    half = cycles // 2
+    bits, (first_end, second_end) = chopped_run(x, e, cycles)
+    swapped = bits[half:] + bits[:half]
+    bound = (abs(first_end) + abs(second_end)) / chopped_steps(cycles)
+
+    assert decoder.decode_chopped(swapped, cycles) == pytest.approx(-x, abs=bound + 1e-12)
+    assert abs(2.0 * decoder.decode_chopped(bits, cycles) - x) > 100.0 * bound
+    assert abs(first_end - second_end) > 0.05
+    reversed_ends = decoder.residue_free_chopped(bits, cycles, (second_end, first_end))
+    assert abs(reversed_ends - x) > 0.05 / chopped_steps(cycles)
+
+    # either half alone keeps the offset
+    first_half = sum((half - j + 1) * (2 * int(bit) - 1) for j, bit in enumerate(bits[:half]))
+    assert first_half / (chopped_steps(cycles) / 2.0) == pytest.approx(x + e - first_end / (chopped_steps(cycles) / 2.0), abs=1e-12)
+    assert abs(first_half / (chopped_steps(cycles) / 2.0) - x) > 0.05
+
+
+@pytest.mark.parametrize("cycles", CHOPPED)
+def test_chopped_with_gain_half(cycles):
+    x, e = POINTS[1]
+    bits, ends = chopped_run(x, e, cycles, g=0.5)
+    assert decoder.residue_free_chopped(bits, cycles, ends, g=0.5) == pytest.approx(x, abs=1e-12)
+    assert decoder.residue_free_chopped(bits, cycles, ends, g=1.0) != pytest.approx(x, abs=1e-6)
+
+
+# Words by hand: a half of M ones sums M (M + 3) / 2, of M zeros the negative, and
+# flipping decision j of a half moves its sum by 2 (M - j + 1).
+def chopped_full(cycles):
+    half = cycles // 2
+    return half * (half + 3) // 2
+
+
+CHOPPED_KNOWN = {
+    "ones": (lambda n: "1" * n, lambda n: 0),
+    "zeros": (lambda n: "0" * n, lambda n: 0),
+    "ones_then_zeros": (lambda n: "1" * (n // 2) + "0" * (n // 2), lambda n: 2 * chopped_full(n)),
+    "zeros_then_ones": (lambda n: "0" * (n // 2) + "1" * (n // 2), lambda n: -2 * chopped_full(n)),
+    "alternating_10": (lambda n: "10" * (n // 2), lambda n: 0),
+    "first_only": (lambda n: "1" + "0" * (n - 1), lambda n: 2 * (n // 2 + 1)),
+    "second_first_only": (lambda n: "0" * (n // 2) + "1" + "0" * (n // 2 - 1), lambda n: -2 * (n // 2 + 1)),
+    "last_only": (lambda n: "0" * (n - 1) + "1", lambda n: -4),
+}
+
+
+@pytest.mark.parametrize("cycles", CHOPPED)
+@pytest.mark.parametrize("label", sorted(CHOPPED_KNOWN))
+def test_chopped_known_words(cycles, label):
+    stream, word = CHOPPED_KNOWN[label]
+    result = decoder.accumulate_chopped(stream(cycles), cycles)
+    assert isinstance(result, int)
+    assert result == word(cycles)
+    assert decoder.decode_chopped(stream(cycles), cycles) == pytest.approx(word(cycles) / chopped_steps(cycles), abs=1e-15)
+
+
+def test_chopped_word_fits_21_bits():
+    assert decoder.accumulate_chopped("1" * 512 + "0" * 512, 1024) == 512 * 515 < 2 ** 20
+
+
+CHOPPED_GOOD = "0110" * 24
+
+
+@pytest.mark.parametrize(
+    "bits, cycles, message",
+    [
+        (CHOPPED_GOOD[:-1], 96, "truncated"),
+        (CHOPPED_GOOD[:48], 96, "truncated"),
+        (CHOPPED_GOOD[:48] + "1" + CHOPPED_GOOD[48:], 96, "overlong"),  # the half-way reset's bit kept
+        (CHOPPED_GOOD + "10", 96, "overlong"),
+        (CHOPPED_GOOD[:60] + "2" + CHOPPED_GOOD[61:], 96, "bit 60"),
+        ([0, 1] * 47 + [1, None], 96, "garbled"),
+        ("", 96, "empty"),
+        (None, 96, "empty"),
+        ("01" * 16, 32, "chopped conversion length must be one of"),
+        (CHOPPED_GOOD, 48, "chopped conversion length must be one of"),
+    ],
+)
+def test_bad_chopped_streams_raise(bits, cycles, message):
+    for function in (decoder.accumulate_chopped, decoder.decode_chopped):
+        with pytest.raises(ValueError, match=message):
+            function(bits, cycles)
+    with pytest.raises(ValueError, match=message):
+        decoder.residue_free_chopped(bits, cycles, (0.1, -0.2))
+
+
+@pytest.mark.parametrize("u2_ends", [None, 0.5, (0.5,), (0.5, 0.1, 0.2), (0.5, None), (float("nan"), 0.0), ("0", 0.0)])
+def test_chopped_refuses_garbled_end_states(u2_ends):
+    with pytest.raises(ValueError, match="u2_ends"):
+        decoder.residue_free_chopped(CHOPPED_GOOD, 96, u2_ends)
