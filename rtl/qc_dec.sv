@@ -1,4 +1,4 @@
-// Incremental decoder of the second-order loop: DOUT = sum over the N decisions of (N - j + 1) d[j].
+// Incremental decoder of the second-order loop: DOUT = sum over the N decisions of (N - j + 1) d[j], or D1 - D2 when chopped.
 `default_nettype none
 
 module qc_dec (
@@ -6,7 +6,9 @@ module qc_dec (
   input  logic               rstn,
   input  logic               int_rst,
   input  logic               busy,
-  input  logic [9:0]         remaining,  // from the sequencer: N - 1 - j while decision j is on bs
+  input  logic               inv,
+  input  logic [9:0]         remaining,    // from the sequencer: M - 1 - j while decision j of a half is on bs
+  input  logic               final_cycle,  // from the sequencer: the current busy cycle ends the conversion
   input  logic               bs,
   output logic signed [20:0] dout,
   output logic               dvalid
@@ -20,20 +22,25 @@ module qc_dec (
   // BS carries decision j through busy cycle j and changes only after the next rising
   // edge, once p2d has fallen, so the edge that ends the cycle takes it.
   assign weight = {1'b0, remaining} + 11'd2;
-  assign term   = bs ? $signed({10'd0, weight}) : -$signed({10'd0, weight});
+  assign term   = (bs ^ inv) ? $signed({10'd0, weight}) : -$signed({10'd0, weight});
 
   // ACCUMULATION
+  // The second half of a chopped conversion enters negated, so the sum ends as D1 - D2.
+  // Its reset cycle restarts the weights through remaining and leaves the sum, and the
+  // decision on BS during that cycle is not taken.
   always_ff @(posedge clk or negedge rstn) begin
     if (!rstn) begin
       sum    <= '0;
       dout   <= '0;
       dvalid <= 1'b0;
     end else if (int_rst) begin
-      sum    <= '0;
-      dvalid <= 1'b0;
+      if (!busy) begin
+        sum    <= '0;
+        dvalid <= 1'b0;
+      end
     end else if (busy) begin
       sum <= sum + term;
-      if (remaining == '0) begin
+      if (final_cycle) begin
         dout   <= sum + term;
         dvalid <= 1'b1;
       end

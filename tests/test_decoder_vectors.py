@@ -18,8 +18,9 @@ def read_vectors():
     for line in (CASES / generator().FILE_NAME).read_text().splitlines():
         if line.startswith("#") or not line.strip():
             continue
-        cycles, word, label, bits = line.split()
-        rows.append((int(cycles), int(word), label, bits))
+        cycles, chop, word, label, bits = line.split()
+        assert chop in ("0", "1")
+        rows.append((int(cycles), chop == "1", int(word), label, bits))
     return rows
 
 
@@ -34,7 +35,8 @@ def test_first_line_says_generated():
 
 
 # KNOWN ANSWERS
-# The edge streams' words follow from D = sum over j of (N - j + 1) d[j] by hand.
+# The edge streams' words follow by hand from D = sum over j of (N - j + 1) d[j], and
+# chopped from D1 - D2 with the weights M - j + 1 of each half of M = N / 2.
 
 def full_scale(cycles):
     return cycles * (cycles + 3) // 2
@@ -49,20 +51,42 @@ KNOWN = {
     "last_only": lambda cycles: 4 - full_scale(cycles),
 }
 
+CHOPPED_KNOWN = {
+    "ones": lambda cycles: 0,
+    "zeros": lambda cycles: 0,
+    "ones_then_zeros": lambda cycles: 2 * full_scale(cycles // 2),
+    "zeros_then_ones": lambda cycles: -2 * full_scale(cycles // 2),
+    "alternating_10": lambda cycles: 0,
+    "first_only": lambda cycles: 2 * (cycles // 2 + 1),
+    "second_first_only": lambda cycles: -2 * (cycles // 2 + 1),
+    "last_only": lambda cycles: -4,
+}
 
-@pytest.mark.parametrize("label", sorted(KNOWN))
-def test_edge_streams_carry_known_words(label):
-    rows = [row for row in read_vectors() if row[2] == label]
-    assert sorted(row[0] for row in rows) == [96, 256, 512, 1024]
-    for cycles, word, _, bits in rows:
-        assert len(bits) == cycles
-        assert word == KNOWN[label](cycles)
+
+@pytest.mark.parametrize("chop, known", [(False, KNOWN), (True, CHOPPED_KNOWN)])
+def test_edge_streams_carry_known_words(chop, known):
+    for label, word_of in known.items():
+        rows = [row for row in read_vectors() if row[1] == chop and row[3] == label]
+        assert sorted(row[0] for row in rows) == [96, 256, 512, 1024], label
+        for cycles, _, word, _, bits in rows:
+            assert len(bits) == cycles
+            assert word == word_of(cycles), (label, cycles)
+
+
+def test_chopped_edge_streams_are_what_their_labels_say():
+    for cycles, chop, _, label, bits in read_vectors():
+        half = cycles // 2
+        if chop and label == "ones_then_zeros":
+            assert bits == "1" * half + "0" * half
+        if chop and label == "second_first_only":
+            assert bits == "0" * half + "1" + "0" * (half - 1)
 
 
 def test_loop_streams_start_with_their_forced_decision():
-    rows = [row for row in read_vectors() if row[2].startswith("loop:")]
+    rows = [row for row in read_vectors() if row[3].startswith("loop:")]
     assert len(rows) == 4 * 14
-    for cycles, word, label, bits in rows:
+    for cycles, chop, word, label, bits in rows:
+        assert not chop
         assert bits[0] == ("1" if label.endswith("first=+1") else "0")
         x = float(label.split(":")[1].removeprefix("x="))
         # the ideal loop's residue is a few steps of the N (N + 1) / 2 full scale
@@ -70,12 +94,41 @@ def test_loop_streams_start_with_their_forced_decision():
         assert word / steps == pytest.approx(x, abs=7.0 / steps)
 
 
+def test_chopped_loop_streams_decode_x_without_the_offset():
+    rows = [row for row in read_vectors() if row[3].startswith("chop:")]
+    assert len(rows) == 4 * 5
+    for cycles, chop, word, label, bits in rows:
+        assert chop
+        half = cycles // 2
+        fields = dict(field.split("=") for field in label.split(":")[1:])
+        x, e = float(fields["x"]), float(fields["e"])
+        first, second = fields["first"][:2], fields["first"][2:]
+        assert bits[0] == ("1" if first == "+1" else "0")
+        assert bits[half] == ("1" if second == "+1" else "0")
+        # x = (D1 - D2) / (M (M + 1)), each half's residue at most 4.75 steps of M (M + 1) / 2
+        steps = half * (half + 1)
+        assert word / steps == pytest.approx(x, abs=9.5 / steps)
+        if x != 0.0:
+            assert abs(word / steps - x) < abs(x) / 4  # neither a factor of 2 nor a turned sign
+        assert abs(word / steps - x) < abs(e) / 4  # the offset cancelled
+
+
 def test_words_fit_21_bits():
-    for cycles, word, _, bits in read_vectors():
+    for cycles, chop, word, _, bits in read_vectors():
         assert set(bits) <= {"0", "1"}
-        assert abs(word) <= full_scale(cycles) < 2 ** 20
+        limit = 2 * full_scale(cycles // 2) if chop else full_scale(cycles)
+        assert abs(word) <= limit < 2 ** 20
 
 
 def test_neighbours_differ_in_length():
     lengths = [row[0] for row in read_vectors()]
     assert all(first != second for first, second in zip(lengths, lengths[1:]))
+
+
+def test_both_modes_follow_each_other_at_every_length():
+    rows = read_vectors()
+    for cycles in (96, 256, 512, 1024):
+        assert any(row[0] == cycles and row[1] for row in rows)
+        assert any(row[0] == cycles and not row[1] for row in rows)
+    pairs = {(first[1], second[1]) for first, second in zip(rows, rows[1:])}
+    assert {(False, True), (True, False)} <= pairs
