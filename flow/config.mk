@@ -24,15 +24,17 @@ export SETUP_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT    = 100
 
 # FLOORPLAN
-# 543 cells and 7,670 um2 after synthesis: a core about 145 um square, inside the platform's 17.5 um ring margin.
+# 511 cells and 7,430 um2 after synthesis: a core about 145 um square, inside the platform's 17.5 um ring margin.
 export CORE_UTILIZATION  = 35
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY     = 0.60
 
 # CLOCK TREE
-# Liberty's fanout limit of 8 binds the tree's leaves; the root gets buffers every 100 um.
+# Liberty's fanout limit of 8 binds the tree's leaves. Buffers every 50 um put a level of
+# buffers between the root and the leaves: at 100 um the H-tree's 60 sinks gave one root
+# buffer 16 leaf buffers, a fanout violation.
 export CTS_CLUSTER_SIZE  = 8
-export CTS_BUF_DISTANCE  = 100
+export CTS_BUF_DISTANCE  = 50
 
 # ROUTING
 # Tracks on the cells' grid (0.48 um sites, 3.78 um rows); global routing holds back 30% of each layer, not 5%.

@@ -12,14 +12,14 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PAD INPUTS
-# START, LEN and RSTN come from pads and are held for whole cycles: the bench moves them no
-# earlier than CLK's rise at the pins, since CLK comes through a pad of the same kind, and
+# START, LEN, CHOP and RSTN come from pads and are held for whole cycles: the bench moves them
+# no earlier than CLK's rise at the pins, since CLK comes through a pad of the same kind, and
 # they have settled within a tenth of the period.
-set pad_inputs [get_ports {start len[*] rstn}]
+set pad_inputs [get_ports {start len[*] chop rstn}]
 set_input_delay -clock clk -min 0.0 $pad_inputs
 set_input_delay -clock clk -max 500.0 $pad_inputs
 # The input pad's p2c edge into 24 to 100 fF is 0.1 to 0.3 ns in the slow IO Liberty.
-set_input_transition 0.4 [get_ports {clk start len[*] rstn}]
+set_input_transition 0.4 [get_ports {clk start len[*] chop rstn}]
 
 # BIT STREAM
 # BS changes only after p2d falls, at least about 20 ns after CLK's rise, and holds until at
@@ -31,10 +31,11 @@ set_input_delay -clock clk -max 500.0 [get_ports bs]
 set_input_transition 1.0 [get_ports bs]
 
 # OUTPUTS INTO THE ANALOG
-# int_rst, busy and done drive sg13g2_buf_1 (2.1 fF at A) over up to 100 um of wire
+# int_rst, busy, done and inv drive sg13g2_buf_1 (2.1 fF at A) over up to 100 um of wire
 # (0.17 fF/um): 20 fF. The analog takes them level-sensitive in the same cycle, so they must
 # settle before p1 starts, about 20 ns after CLK's rise: 15 ns leaves the buffer's delay.
-set analog_outputs [get_ports {int_rst busy done}]
+# inv passes a latch in qc_exc that opens only once p2d has fallen, later still.
+set analog_outputs [get_ports {int_rst busy done inv}]
 set_load 0.020 $analog_outputs
 set_output_delay -clock clk -max [expr {$clk_period - 15.0}] $analog_outputs
 set_output_delay -clock clk -min 0.0 $analog_outputs
