@@ -7,6 +7,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -20,11 +21,13 @@ ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
 PHASE_S = 2.4e-6          # p1 and p2
 CDS_S = 2.45e-6           # auto-zero sample to transfer sample
+PERIOD_S = 5e-6           # one clock cycle
 CP1_PF = 5.0
 CP2_PF = 5.0
 RX_OHM = 10e9
 OTA2_GAMMA = 2.0 / 3.0    # OTA2's excess noise factor, not simulated
 LENGTHS = (96, 256, 512, 1024)
+CHOPPED_LENGTHS = (96, 256, 512, 1024)
 CX_GRID_PF = tuple(round(1.90 + 0.01 * step, 2) for step in range(21))
 TRIALS = 16               # noise sequences at each Cx
 DIES = (1, 2, 3)          # mismatch seeds
@@ -37,6 +40,21 @@ CMP_SPAN_MV = 40.0        # OUT2 - REF2 swept from +span to -span
 CMP_STEP_MV = 4.0
 MAX_STEP_NS = (50, 20, 10)  # a comparator run stopped by "timestep too small" is rerun at the next
 STROBE_US = 0.5
+NGSPICE_AT_ONCE = 2
+
+# ALLAN DEVIATION OF THE DECODED OUTPUT
+ALLAN_CYCLES = 1024
+ALLAN_CONVERSIONS = 4096  # consecutive conversions of one element
+ALLAN_CX_PF = 2.031
+# Averaging lengths up to a sixteenth of the record, where the overlapping estimate of a white
+# record still lies within about 15 % (one sigma) of its true value.
+ALLAN_TAUS = tuple(2 ** k for k in range(9))
+# The corner: where the deviation has risen to sqrt(2) times the white line through tau = 1,
+# so that the excess variance equals the white variance there.
+ALLAN_CORNER_RATIO = math.sqrt(2.0)
+# The noise series is drawn by one inverse FFT at least this many clock cycles long, so that a
+# single short conversion still carries flicker from below its own length's frequency.
+SERIES_MIN_CYCLES = 4096
 
 # CAPACITOR GROUPS: (cell, the two plates) of the kit's cap_cmim instances
 CAPACITORS = {
@@ -51,7 +69,7 @@ CAPACITORS = {
 
 # ERROR SOURCES, each of which can be switched off alone
 SOURCES = ("az_ktc", "plate_ktc", "ota1_noise", "int2_ktc", "ota2_noise", "gain_leak", "settling",
-           "cmp_offset", "mismatch", "rx_leak", "vg_leakage")
+           "cmp_offset", "mismatch", "rx_leak", "vg_leakage", "ota1_offset")
 
 
 @dataclass(frozen=True)
@@ -69,10 +87,14 @@ class Parameters:
     cmp_offset_v: float       # OUT2 - REF2 at which the decision flips
     ota1_cin_pf: float        # qc_int1's capacitance at VG besides Cint1 and Cref: OTA1's inputs, switches, wiring
     capacitors: dict = field(default_factory=dict)  # pF, CAPACITORS' names
+    vos_v: float = 0.0        # OTA1's residual offset after auto-zero, VG in transfer against its AZ level
+    # OTA1's input noise spectrum from .noise (Hz, V/rtHz); without it OTA1's noise is white from cycle to cycle
+    ota1_noise_hz: tuple = ()
+    ota1_noise_v: tuple = ()
 
     def __post_init__(self):
         for name in ("vdd", "temp", "gain_db", "tau_s", "trip_v", "vg_leak_a", "ota1_cds_v2", "vn_white",
-                     "flicker_corner_hz", "cmp_offset_v", "ota1_cin_pf"):
+                     "flicker_corner_hz", "cmp_offset_v", "ota1_cin_pf", "vos_v"):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError(f"model parameter {name} = {value!r} is not a finite number")
@@ -85,6 +107,12 @@ class Parameters:
         for name, value in self.capacitors.items():
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ValueError(f"capacitor {name} = {value!r} pF is not a positive number")
+        if self.ota1_noise_hz or self.ota1_noise_v:
+            check_spectrum(self.ota1_noise_hz, self.ota1_noise_v)
+
+    @property
+    def noise_bandwidth_hz(self):
+        return noise_bandwidth(1.0 / (2.0 * math.pi * self.tau_s))
 
     def coff(self, base):
         c = self.capacitors
@@ -117,25 +145,101 @@ def noise_bandwidth(closed_loop_hz):
     return math.pi / 2.0 * closed_loop_hz
 
 
-def cds_variance(frequency_hz, spectrum_v, bandwidth_hz, delay_s=CDS_S):
-    """Input noise variance (V^2) after the CDS, from a spectrum in V/rtHz integrated up to `bandwidth_hz`.
-
-    The spectrum is interpolated on log axes; below its first point and above its last it is
-    held flat. The integrand oscillates with period 1/T, so the grid is a fraction of that.
-    """
+def check_spectrum(frequency_hz, spectrum_v):
+    """The spectrum as two arrays; unmatched, unsorted, non-finite or non-positive points raise ValueError."""
     frequency_hz = np.asarray(frequency_hz, dtype=float)
     spectrum_v = np.asarray(spectrum_v, dtype=float)
     if frequency_hz.ndim != 1 or frequency_hz.shape != spectrum_v.shape or len(frequency_hz) < 2:
         raise ValueError("the noise spectrum needs matching frequency and density vectors")
-    if not (np.all(np.isfinite(spectrum_v)) and np.all(spectrum_v > 0) and np.all(np.diff(frequency_hz) > 0)):
+    if not (np.all(np.isfinite(spectrum_v)) and np.all(spectrum_v > 0) and np.all(np.isfinite(frequency_hz))
+            and frequency_hz[0] > 0 and np.all(np.diff(frequency_hz) > 0)):
         raise ValueError("the noise spectrum has a non-positive, non-finite or unsorted point")
+    return frequency_hz, spectrum_v
+
+
+def cds_variance(frequency_hz, spectrum_v, bandwidth_hz, delay_s=CDS_S, low_hz=0.0):
+    """Input noise variance (V^2) after the CDS, from a spectrum in V/rtHz integrated from `low_hz` up to `bandwidth_hz`.
+
+    The spectrum is interpolated on log axes; below its first point and above its last it is
+    held flat. The integrand oscillates with period 1/T, so the grid is a fraction of that.
+    """
+    frequency_hz, spectrum_v = check_spectrum(frequency_hz, spectrum_v)
     if not bandwidth_hz > 0:
         raise ValueError(f"noise bandwidth must be positive, got {bandwidth_hz!r}")
-    points = max(64, math.ceil(bandwidth_hz * delay_s * 64))
-    step = bandwidth_hz / points
-    grid = (np.arange(points) + 0.5) * step
+    if not 0.0 <= low_hz < bandwidth_hz:
+        raise ValueError(f"the band {low_hz!r} to {bandwidth_hz!r} Hz is empty")
+    points = max(64, math.ceil((bandwidth_hz - low_hz) * delay_s * 64))
+    step = (bandwidth_hz - low_hz) / points
+    grid = low_hz + (np.arange(points) + 0.5) * step
     density = np.exp(np.interp(np.log(grid), np.log(frequency_hz), np.log(spectrum_v ** 2)))
     return float(np.sum(density * cds_transfer(grid, delay_s)) * step)
+
+
+def spectrum_power(frequency_hz, spectrum_v, grid_hz):
+    """Power density (V^2/Hz) at `grid_hz`: log-log between the points, flat above the last, and below
+    the first along the first decade's slope (flicker goes on falling as 1/f^a, 0 <= a <= 2)."""
+    frequency_hz, spectrum_v = check_spectrum(frequency_hz, spectrum_v)
+    log_f, log_p = np.log(frequency_hz), np.log(spectrum_v ** 2)
+    grid_hz = np.asarray(grid_hz, dtype=float)
+    power = np.exp(np.interp(np.log(grid_hz), log_f, log_p))
+    decade = min(np.searchsorted(frequency_hz, 10.0 * frequency_hz[0]), len(frequency_hz) - 1)
+    slope = np.clip(-(log_p[decade] - log_p[0]) / (log_f[decade] - log_f[0]), 0.0, 2.0)
+    below = grid_hz < frequency_hz[0]
+    power[below] = spectrum_v[0] ** 2 * (frequency_hz[0] / grid_hz[below]) ** slope
+    return power
+
+
+def series_length(cycles, minimum=SERIES_MIN_CYCLES):
+    """The smallest 2^a 3^b 5^c at or above max(cycles, minimum), a fast inverse FFT."""
+    target = max(int(cycles), int(minimum))
+    best = 1 << max(target - 1, 1).bit_length()
+    power5 = 1
+    while power5 < best:
+        power35 = power5
+        while power35 < best:
+            length = power35
+            while length < target:
+                length *= 2
+            best = min(best, length)
+            power35 *= 3
+        power5 *= 5
+    return best
+
+
+def series_band_hz(bandwidth_hz, period_s=PERIOD_S):
+    """The top of the band that one sample a clock cycle carries: half the clock rate, or the noise bandwidth below it."""
+    return min(bandwidth_hz, 0.5 / period_s)
+
+
+def cds_series(frequency_hz, spectrum_v, bandwidth_hz, cycles, rng, period_s=PERIOD_S, delay_s=CDS_S):
+    """OTA1's noise after the auto-zero, v(t) - v(t - T), at `cycles` consecutive transfer instants one clock
+    period apart, as one Gaussian series drawn by an inverse FFT from the spectrum below series_band_hz.
+
+    Each frequency bin carries both samples of a cycle, the auto-zero's T = 2.45 us before the
+    transfer's, through the factor 1 - exp(-j 2 pi f T), so the flicker that the auto-zero leaves
+    correlates from cycle to cycle over the whole series. The noise above the band is not in it:
+    cds_white_variance gives its variance, which enters each cycle independently.
+    """
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 1:
+        raise ValueError(f"a noise series needs a positive number of cycles, got {cycles!r}")
+    length = series_length(cycles)
+    step = 1.0 / (length * period_s)
+    grid = np.arange(1, length // 2) * step
+    grid = grid[grid < series_band_hz(bandwidth_hz, period_s)]
+    # irfft's bin j of amplitude L sqrt(S df) / 2 (a + j b) gives each sample a variance S df
+    amplitude = length * np.sqrt(spectrum_power(frequency_hz, spectrum_v, grid) * step) / 2.0
+    amplitude = amplitude * (1.0 - np.exp(-2j * np.pi * grid * delay_s))
+    bins = np.zeros(length // 2 + 1, dtype=complex)
+    bins[1:1 + len(grid)] = amplitude * (rng.standard_normal(len(grid)) + 1j * rng.standard_normal(len(grid)))
+    return np.fft.irfft(bins, length)[:cycles]
+
+
+def cds_white_variance(frequency_hz, spectrum_v, bandwidth_hz, period_s=PERIOD_S, delay_s=CDS_S):
+    """Variance (V^2) after the CDS of the noise above series_band_hz, which cds_series leaves out."""
+    top = series_band_hz(bandwidth_hz, period_s)
+    if top >= bandwidth_hz:
+        return 0.0
+    return cds_variance(frequency_hz, spectrum_v, bandwidth_hz, delay_s, low_hz=top)
 
 
 def white_and_corner(frequency_hz, spectrum_v, bandwidth_hz):
@@ -183,7 +287,14 @@ def cmp_threshold(offset_v, vdd, cint2_pf, cref2_pf):
 
 @dataclass(frozen=True)
 class Terms:
-    """Per-conversion coefficients of the difference equations, in units of VDD Cref (U1) and VDD Cref2 (U2)."""
+    """Per-conversion coefficients of the difference equations, in units of VDD Cref (U1) and VDD Cref2 (U2).
+
+    `x` is the input with the plates in their own sense, `x_inverted` with INV (a chopped
+    conversion's second half): the element's and the baseline's charge turns, the offset terms
+    do not. `sigma1` is U1's noise that is independent from cycle to cycle; `ota1_scale` takes
+    OTA1's correlated series (volts at VG) into U1, C_VG / (VDD Cref), and `ota1_spectrum` is
+    (Hz, V/rtHz, noise bandwidth) or None.
+    """
     x: np.ndarray
     settled: float
     keep: np.ndarray
@@ -191,6 +302,26 @@ class Terms:
     threshold: float
     sigma1: np.ndarray
     sigma2: float
+    x_inverted: np.ndarray = None
+    ota1_scale: np.ndarray = 0.0
+    ota1_spectrum: tuple = None
+
+
+def offset_pf(cx_pf, coff_pf, params, sources, c_vg_pf):
+    """The charge into Cint1 each cycle that does not follow the plates' sense, as capacitance (pF):
+    the leakage into VG over p2 and OTA1's residual offset on C_VG."""
+    extra_pf = np.zeros_like(np.asarray(cx_pf, dtype=float))
+    if "vg_leakage" in sources:
+        extra_pf = extra_pf + leak_charge(params.vg_leak_a) / params.vdd * 1e12
+    if "ota1_offset" in sources:
+        extra_pf = extra_pf + c_vg_pf * params.vos_v / params.vdd
+    return extra_pf
+
+
+def rx_leak_pf(params, inverted=False):
+    """Rx's charge over p2 as capacitance (pF): CXD sits at VDD in p2, or at VSS with INV."""
+    plate_v = 0.0 if inverted else params.vdd
+    return leak_charge((plate_v - params.trip_v) / RX_OHM) / params.vdd * 1e12
 
 
 def terms(cx_pf, base, params, sources=SOURCES):
@@ -206,12 +337,10 @@ def terms(cx_pf, base, params, sources=SOURCES):
     g = c["cs2"] * cref / (cint1 * c["cref2"])
     c_vg_pf = c_vg(cx_pf, coff, cref, p.ota1_cin_pf)
 
-    extra_pf = 0.0
-    if "rx_leak" in sources:
-        extra_pf += leak_charge((p.vdd - p.trip_v) / RX_OHM) / p.vdd * 1e12
-    if "vg_leakage" in sources:
-        extra_pf += leak_charge(p.vg_leak_a) / p.vdd * 1e12
-    x = (cx_pf + extra_pf - coff) / cref
+    offset = offset_pf(cx_pf, coff, p, sources, c_vg_pf)
+    rx, rx_inverted = (rx_leak_pf(p), rx_leak_pf(p, inverted=True)) if "rx_leak" in sources else (0.0, 0.0)
+    x = (cx_pf - coff + offset + rx) / cref
+    x_inverted = (coff - cx_pf + offset + rx_inverted) / cref
 
     keep = 1.0 - leak_lambda(c_vg_pf, p.gain_db, cint1) if "gain_leak" in sources else np.ones_like(cx_pf)
     settled = 1.0 - settling_error(p.tau_s) if "settling" in sources else 1.0
@@ -222,8 +351,15 @@ def terms(cx_pf, base, params, sources=SOURCES):
         variance1 = variance1 + ktc_charge_variance(c_vg_pf * 1e-12, p.temp)
     if "plate_ktc" in sources:
         variance1 = variance1 + ktc_charge_variance((cx_pf + coff + cref) * 1e-12, p.temp)
+    ota1_scale, spectrum = np.zeros_like(cx_pf), None
     if "ota1_noise" in sources:
-        variance1 = variance1 + (c_vg_pf * 1e-12) ** 2 * p.ota1_cds_v2
+        if p.ota1_noise_hz:
+            # the series carries OTA1's noise below half the clock rate; the rest is independent
+            spectrum = (np.asarray(p.ota1_noise_hz), np.asarray(p.ota1_noise_v), p.noise_bandwidth_hz)
+            ota1_scale = c_vg_pf * 1e-12 / (p.vdd * cref * 1e-12)
+            variance1 = variance1 + (c_vg_pf * 1e-12) ** 2 * cds_white_variance(*spectrum)
+        else:
+            variance1 = variance1 + (c_vg_pf * 1e-12) ** 2 * p.ota1_cds_v2
     variance2 = 0.0
     # Cs2 samples OUT1 in both phases; OTA2's white noise, sampled twice, by the same formula.
     if "int2_ktc" in sources:
@@ -232,30 +368,82 @@ def terms(cx_pf, base, params, sources=SOURCES):
         variance2 += 2.0 * ktc_charge_variance((c["cs2"] + c["cref2"]) * 1e-12, p.temp, OTA2_GAMMA)
     sigma1 = np.sqrt(variance1) / (p.vdd * cref * 1e-12)
     sigma2 = math.sqrt(variance2) / (p.vdd * c["cref2"] * 1e-12)
-    return Terms(x, settled, keep, g, threshold, sigma1, sigma2)
+    return Terms(x, settled, keep, g, threshold, sigma1, sigma2, x_inverted, ota1_scale, spectrum)
 
 
-def run_loop(t, cycles, rng):
-    """Bits of one conversion for each element in `t`, both integrators reset before the first cycle:
+def busy_cycles(cycles, chop=False):
+    """Clock periods of one conversion and the positions of its busy cycles among them.
+
+    A conversion starts with its reset cycle; a chopped one has a second reset cycle between
+    its halves, so it spans N + 2 periods against N + 1.
+    """
+    if chop:
+        half = cycles // 2
+        return cycles + 2, np.concatenate([np.arange(1, half + 1), np.arange(half + 2, cycles + 2)])
+    return cycles + 1, np.arange(1, cycles + 1)
+
+
+def ota1_noise_series(t, shape, cycles, chop, rng):
+    """OTA1's correlated noise in units of VDD Cref for conversions of `shape`, run back to back in
+    C order, each cycle at its own place in one series; zeros where there is no spectrum."""
+    if t.ota1_spectrum is None:
+        return np.zeros(shape + (cycles,))
+    periods, busy = busy_cycles(cycles, chop)
+    count = int(np.prod(shape, dtype=int))
+    series = cds_series(*t.ota1_spectrum, count * periods, rng)
+    places = (np.arange(count) * periods)[:, None] + busy[None, :]
+    return series[places].reshape(shape + (cycles,)) * np.asarray(t.ota1_scale)[..., None]
+
+
+def run_half(t, x, noise1, noise2):
+    """One incremental conversion from reset over the last axis of the noise:
 
         d[k]    = +1 if U2[k] > threshold else -1
         U1[k+1] = (1 - lambda) U1[k] + (1 - eps) (x - d[k]) + n1[k]
         U2[k+1] = U2[k] + g U1[k+1] - d[k] + n2[k]
+
+    returns the bits and U2 after the last cycle.
     """
-    if cycles < 1:
-        raise ValueError(f"cycles must be positive, got {cycles}")
-    shape = np.shape(t.x)
+    shape, cycles = noise1.shape[:-1], noise1.shape[-1]
     u1 = np.zeros(shape)
     u2 = np.zeros(shape)
     bits = np.empty(shape + (cycles,), dtype=np.int8)
-    noise1 = rng.standard_normal(shape + (cycles,)) * np.asarray(t.sigma1)[..., None]
-    noise2 = rng.standard_normal(shape + (cycles,)) * t.sigma2
     for k in range(cycles):
         decision = np.where(u2 > t.threshold, 1.0, -1.0)
-        u1 = t.keep * u1 + t.settled * (t.x - decision) + noise1[..., k]
+        u1 = t.keep * u1 + t.settled * (x - decision) + noise1[..., k]
         u2 = u2 + t.g * u1 - decision + noise2[..., k]
         bits[..., k] = decision > 0
-    return bits
+    return bits, u2
+
+
+def loop_states(t, cycles, rng, chop=False):
+    """Bits of one conversion for each element in `t` and U2 at the end of each half (one unchopped).
+
+    Conversions of an array run back to back in C order for OTA1's correlated noise. A chopped
+    conversion is two incremental conversions of N / 2 cycles, each from its own reset, the
+    second with the input inverted; its bits are the first half's, then the second's.
+    """
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 1:
+        raise ValueError(f"cycles must be a positive whole number, got {cycles!r}")
+    if chop and cycles % 2:
+        raise ValueError(f"a chopped conversion needs an even number of cycles, got {cycles}")
+    shape = np.shape(t.x)
+    noise1 = rng.standard_normal(shape + (cycles,)) * np.asarray(t.sigma1)[..., None]
+    noise2 = rng.standard_normal(shape + (cycles,)) * t.sigma2
+    noise1 = noise1 + ota1_noise_series(t, shape, cycles, chop, rng)
+    if not chop:
+        bits, u2 = run_half(t, t.x, noise1, noise2)
+        return bits, u2[..., None]
+    half = cycles // 2
+    inverted = -np.asarray(t.x) if t.x_inverted is None else t.x_inverted
+    first, u2_first = run_half(t, t.x, noise1[..., :half], noise2[..., :half])
+    second, u2_second = run_half(t, inverted, noise1[..., half:], noise2[..., half:])
+    return np.concatenate([first, second], axis=-1), np.stack([u2_first, u2_second], axis=-1)
+
+
+def run_loop(t, cycles, rng, chop=False):
+    """Bits of one conversion for each element in `t` (loop_states without the end states)."""
+    return loop_states(t, cycles, rng, chop)[0]
 
 
 def decode_bits(bits):
@@ -265,19 +453,66 @@ def decode_bits(bits):
     return (2.0 * bits - 1.0) @ weights / (cycles * (cycles + 1) / 2.0)
 
 
-def convert(cx_pf, base, cycles, params, seed, sources=SOURCES):
-    """One model conversion: the comparator's bits as a string, first cycle first."""
-    if cycles not in decoder.LENGTHS:
-        raise ValueError(f"conversion length must be one of {decoder.LENGTHS}, got {cycles!r}")
+def decode_chopped_bits(bits):
+    """x = (D1 - D2) / (M (M + 1)) of each chopped conversion along the last axis, g = 1."""
+    cycles = bits.shape[-1]
+    if cycles % 2:
+        raise ValueError(f"a chopped conversion has an even number of bits, got {cycles}")
+    half = cycles // 2
+    weights = half - np.arange(half) + 1.0
+    decisions = 2.0 * bits - 1.0
+    return (decisions[..., :half] - decisions[..., half:]) @ weights / (half * (half + 1.0))
+
+
+def decode_conversion(bits, cycles, chop=False):
+    """x of one conversion's bitstream; a chopped one's halves each take an M-cycle conversion's weights."""
+    if not chop:
+        return decoder.decode(bits, cycles)
+    if cycles not in CHOPPED_LENGTHS:
+        raise ValueError(f"chopped conversion length must be one of {CHOPPED_LENGTHS}, got {cycles!r}")
+    decisions = np.array(decoder.decisions(bits, cycles), dtype=float)
+    return float(decode_chopped_bits((decisions + 1.0) / 2.0))
+
+
+def residue_free(bits, cycles, u2_ends, chop=False):
+    """x with the quantisation residue taken back in from U2 at the end of each half, g = 1:
+
+        decode + U2 / (N (N + 1) / 2), or (D1 + U2a - D2 - U2b) / (M (M + 1)) chopped
+    """
+    ends = [float(value) for value in u2_ends]
+    if len(ends) != (2 if chop else 1) or not all(math.isfinite(value) for value in ends):
+        raise ValueError(f"a {'chopped' if chop else 'plain'} conversion's end states are not {u2_ends!r}")
+    if not chop:
+        return decode_conversion(bits, cycles) + ends[0] / (cycles * (cycles + 1) / 2.0)
+    half = cycles // 2
+    return decode_conversion(bits, cycles, chop=True) + (ends[0] - ends[1]) / (half * (half + 1.0))
+
+
+def convert_states(cx_pf, base, cycles, params, seed, sources=SOURCES, chop=False):
+    """One model conversion: the comparator's bits as a string, first cycle first, and U2 after the
+    last cycle of each half, in units of VDD Cref2 as OUT2 - REF2 at the last strobe of the half.
+
+    Chopped, the N bits are the first half's N / 2, then the second's; the half-way reset
+    cycle's decision is not among them, and the end states are (first half, second half).
+    """
+    lengths = CHOPPED_LENGTHS if chop else decoder.LENGTHS
+    if cycles not in lengths:
+        raise ValueError(f"{'chopped ' if chop else ''}conversion length must be one of {lengths}, got {cycles!r}")
     t = terms(np.array([cx_pf]), base, params, sources)
-    bits = run_loop(t, cycles, np.random.default_rng(seed))[0]
-    return "".join("1" if bit else "0" for bit in bits)
+    bits, ends = loop_states(t, cycles, np.random.default_rng(seed), chop)
+    return "".join("1" if bit else "0" for bit in bits[0]), tuple(float(value) for value in ends[0])
+
+
+def convert(cx_pf, base, cycles, params, seed, sources=SOURCES, chop=False):
+    """One model conversion: the comparator's bits as a string, first cycle first (see convert_states)."""
+    return convert_states(cx_pf, base, cycles, params, seed, sources, chop)[0]
 
 
 # TRIM AND RESOLUTION
 
 def trim_die(tester, seed):
-    """querycap.trim's two steps on the model's own conversions at the tester's conditions."""
+    """querycap.trim's steps on the model's own conversions at the tester's conditions: the probes,
+    the two 96-cycle points, and one chopped 96-cycle point for the chopped offset with the gain shared."""
     points = {}
     for code in trim.probe_codes():
         for index, c in enumerate((trim.C_LO_PF, trim.C_HI_PF)):
@@ -288,16 +523,20 @@ def trim_die(tester, seed):
     for index, c in enumerate((trim.C_LO_PF, trim.C_HI_PF)):
         bits = convert(c, base, trim.TRIM_CYCLES, tester, seed * 100 + 10 + index)
         fit_points.append((c, decoder.decode(bits, trim.TRIM_CYCLES)))
-    return trim.fit(base, fit_points)
+    coefficients = trim.fit(base, fit_points)
+    bits = convert(trim.CHOPPED_TRIM_PF, base, trim.TRIM_CYCLES, tester, seed * 100 + 20, chop=True)
+    x = decode_conversion(bits, trim.TRIM_CYCLES, chop=True)
+    return trim.fit_chopped(coefficients, [(trim.CHOPPED_TRIM_PF, x)])
 
 
-def grid_conversions(coefficients, corner, cycles, seed, sources=SOURCES, trials=TRIALS):
+def grid_conversions(coefficients, corner, cycles, seed, sources=SOURCES, trials=TRIALS, chop=False):
     """Every Cx of the grid converted `trials` times with fixed noise seeds and decoded with the
-    die's coefficients: (Cx, decoded Cx) in pF, one row a Cx, one column a trial."""
+    die's coefficients of the mode: (Cx, decoded Cx) in pF, one row a Cx, one column a trial."""
     cx = np.repeat(np.array(CX_GRID_PF)[:, None], trials, axis=1)
     t = terms(cx, coefficients.base, corner, sources)
-    decoded = coefficients.capacitance(decode_bits(run_loop(t, cycles, np.random.default_rng(seed))))
-    return cx, decoded
+    bits = run_loop(t, cycles, np.random.default_rng(seed), chop)
+    x = decode_chopped_bits(bits) if chop else decode_bits(bits)
+    return cx, coefficients.capacitance(x, chopped=chop)
 
 
 def resolution_of(cx, decoded):
@@ -327,9 +566,93 @@ def trim_error_of(cx, decoded):
     return float(np.max(np.abs(np.mean(decoded - cx, axis=1))) * 1e3)
 
 
-def resolution_af(coefficients, corner, cycles, seed, sources=SOURCES, trials=TRIALS):
+def resolution_af(coefficients, corner, cycles, seed, sources=SOURCES, trials=TRIALS, chop=False):
     """Rms of the trimmed conversions of the grid about their best straight line against Cx, in aF."""
-    return resolution_of(*grid_conversions(coefficients, corner, cycles, seed, sources, trials))
+    return resolution_of(*grid_conversions(coefficients, corner, cycles, seed, sources, trials, chop))
+
+
+def residues(cycles, chop=False, points=2001, span=0.55):
+    """The largest and the rms |x - decoded x| of the ideal loop (g = 1, no noise) over x within +-span,
+    in units of Cref."""
+    xs = np.linspace(-span, span, points)
+    t = Terms(x=xs, settled=1.0, keep=np.ones_like(xs), g=1.0, threshold=0.0, sigma1=np.zeros_like(xs), sigma2=0.0)
+    bits = run_loop(t, cycles, np.random.default_rng(0), chop)
+    error = xs - (decode_chopped_bits(bits) if chop else decode_bits(bits))
+    return float(np.max(np.abs(error))), float(np.sqrt(np.mean(error ** 2)))
+
+
+# ALLAN DEVIATION
+
+def allan_deviation(values, taus):
+    """Overlapping Allan deviation of a record at each averaging length in `taus` (samples):
+
+        sigma^2(m) = 1/2 mean over i of (ybar[i+m] - ybar[i])^2, ybar[i] the mean of y[i] .. y[i+m-1]
+
+    A white record gives sigma(1) / sqrt(m); a steady drift of r a sample gives r m / sqrt(2).
+    """
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 2:
+        raise ValueError("the Allan deviation needs a record of at least two values")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("the record holds a value that is not finite")
+    sums = np.concatenate([[0.0], np.cumsum(values - np.mean(values))])
+    result = []
+    for tau in taus:
+        if isinstance(tau, bool) or not isinstance(tau, (int, np.integer)) or tau < 1 or 2 * tau > len(values):
+            raise ValueError(f"averaging length {tau!r} does not fit twice into a record of {len(values)}")
+        means = (sums[tau:] - sums[:-tau]) / tau
+        result.append(math.sqrt(0.5 * np.mean((means[tau:] - means[:-tau]) ** 2)))
+    return np.array(result)
+
+
+def allan_corner(taus, deviations, ratio=ALLAN_CORNER_RATIO):
+    """The shortest averaging length at which the deviation has risen to `ratio` times the white line
+    sigma(tau_0) sqrt(tau_0 / tau) through the first, or None when it never does within the record."""
+    taus = np.asarray(taus, dtype=float)
+    deviations = np.asarray(deviations, dtype=float)
+    if taus.ndim != 1 or taus.shape != deviations.shape or len(taus) < 2:
+        raise ValueError("the corner needs matching averaging lengths and deviations, at least two")
+    if not (np.all(np.isfinite(deviations)) and np.all(deviations > 0) and np.all(taus > 0)
+            and np.all(np.diff(taus) > 0)):
+        raise ValueError("the deviations must be positive and the averaging lengths rising")
+    white = deviations[0] * np.sqrt(taus[0] / taus)
+    above = np.flatnonzero(deviations >= ratio * white)
+    return float(taus[above[0]]) if len(above) else None
+
+
+def corner_frequency_hz(tau, conversion_s):
+    """The output's flicker corner for a corner of the Allan deviation at `tau` conversions.
+
+    A record of white density h0 and flicker h1 / f has sigma^2 = h0 / (2 tau) + 2 ln2 h1, whose
+    two terms meet at tau = 1 / (4 ln2 fc), with fc = h1 / h0 the corner of its spectrum.
+    """
+    return 1.0 / (4.0 * math.log(2.0) * tau * conversion_s)
+
+
+def allan_record(coefficients, corner, cycles, conversions, seed, chop=False, cx_pf=ALLAN_CX_PF, sources=SOURCES):
+    """Decoded Cx (pF) of `conversions` back-to-back conversions of one element on the trimmed die."""
+    t = terms(np.full(conversions, cx_pf), coefficients.base, corner, sources)
+    bits = run_loop(t, cycles, np.random.default_rng(seed), chop)
+    return coefficients.capacitance(decode_chopped_bits(bits) if chop else decode_bits(bits), chopped=chop)
+
+
+def allan_figures(coefficients, corner, seed, chop=False, cycles=ALLAN_CYCLES, conversions=ALLAN_CONVERSIONS,
+                  taus=ALLAN_TAUS):
+    """Allan deviations (aF) at `taus` conversions, the corner's averaging length and frequency, and whether
+    the record shows one; without one the corner lies beyond the longest tau, below the frequency given."""
+    record = allan_record(coefficients, corner, cycles, conversions, seed, chop)
+    deviations = allan_deviation(record, taus) * 1e6
+    periods, _ = busy_cycles(cycles, chop)
+    corner_tau = allan_corner(taus, deviations)
+    found = corner_tau is not None
+    tau = corner_tau if found else float(taus[-1])
+    return {
+        "deviations": dict(zip(taus, deviations)),
+        "corner_tau": tau,
+        "corner_hz": corner_frequency_hz(tau, periods * PERIOD_S),
+        "found": found,
+        "rate_hz": 1.0 / (periods * PERIOD_S),
+    }
 
 
 def nominal_capacitors(capacitors):
@@ -341,6 +664,10 @@ def nominal_capacitors(capacitors):
 
 
 # BLOCK SIMULATIONS
+
+# The bench's threads start ngspice runs side by side; no more than this many at once.
+NGSPICE_SLOTS = threading.BoundedSemaphore(NGSPICE_AT_ONCE)
+
 
 def spice_run(folder, name, texts, header_text):
     """Run a deck on one thread in its own folder and return its log.
@@ -355,7 +682,7 @@ def spice_run(folder, name, texts, header_text):
     texts = [texts] if isinstance(texts, str) else list(texts)
     for attempt, text in enumerate(texts):
         (folder / "run.sp").write_text(text)
-        with open(folder / "run.log", "w") as log:
+        with NGSPICE_SLOTS, open(folder / "run.log", "w") as log:
             status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         output = (folder / "run.log").read_text(errors="replace")
         if status.returncode == 0:
@@ -390,6 +717,15 @@ def figures(output, names):
             raise SimulationError(f"{name} = {value} is not finite")
         found[name] = value
     return found
+
+
+def read_vos(output):
+    """vos_mV of int1_offset's first run, at the header's conditions; its second run, at the tester's
+    (vos_trim_mV), is not read here, since block_parameters runs each condition with its own header."""
+    first, marker, _ = output.partition("vos_trim_mV")
+    if not marker:
+        raise SimulationError("int1_offset did not reach its run at the tester's conditions")
+    return figures(first, ["vos_mV"])["vos_mV"]
 
 
 def read_noise(path):
@@ -612,20 +948,25 @@ def measure_dies(folder, header_text, netlist_path, conditions, seeds):
 
 
 def measure_ota1(folder, header_text, netlist_path, conditions):
-    """OTA1's gain, trip point, leakage into VG, transfer bandwidth, input capacitance and input noise spectrum."""
+    """OTA1's gain, trip point, leakage into VG, transfer bandwidth, input capacitance, residual offset
+    after auto-zero and input noise spectrum."""
     header = corner_header(header_text, conditions)
     tag = f"{conditions.vdd:g}V_{conditions.temp:g}C"
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         ac_job = pool.submit(spice_run, folder, f"ota1_ac_{tag}",
                              with_includes((ROOT / "bench/ota1_ac.sp").read_text(), netlist_path), header)
         noise_job = pool.submit(spice_run, folder, f"ota1_noise_{tag}",
                                 with_includes((ROOT / "bench/ota1_noise.sp").read_text(), netlist_path), header)
+        offset_job = pool.submit(spice_run, folder, f"int1_offset_{tag}",
+                                 with_includes((ROOT / "bench/int1_offset.sp").read_text(), netlist_path), header)
         cin_job = pool.submit(measure_ota1_cin, folder, header_text, netlist_path, conditions)
         _, ac_output = ac_job.result()
         noise_folder, _ = noise_job.result()
+        _, offset_output = offset_job.result()
         cin_pf = cin_job.result()
     values = figures(ac_output, ["gain_dB", "trip_V", "vg_leak_nA", "fu_xfer5_MHz"])
     values["ota1_cin_pF"] = cin_pf
+    values["vos_mV"] = read_vos(offset_output)
     frequency, spectrum = read_noise(noise_folder / "noise1.raw")
     return values, frequency, spectrum
 
@@ -635,6 +976,7 @@ def block_parameters(folder, header_text, netlist_path, conditions, die=None, di
 
     `die` is a mismatch seed, or None for the nominal die that the transistor benches simulate.
     `dies` passes measure_dies' results in, so that one die's runs serve two conditions.
+    OTA1's figures, its residual offset and its noise come from the nominal die.
     """
     values, frequency, spectrum = measure_ota1(folder, header_text, netlist_path, conditions)
     if dies is None:
@@ -648,7 +990,8 @@ def block_parameters(folder, header_text, netlist_path, conditions, die=None, di
         trip_v=values["trip_V"], vg_leak_a=values["vg_leak_nA"] * 1e-9,
         ota1_cds_v2=cds_variance(frequency, spectrum, bandwidth), vn_white=vn_white,
         flicker_corner_hz=corner, cmp_offset_v=cmp_offset, ota1_cin_pf=values["ota1_cin_pF"],
-        capacitors=capacitors)
+        capacitors=capacitors, vos_v=values["vos_mV"] * 1e-3,
+        ota1_noise_hz=tuple(float(f) for f in frequency), ota1_noise_v=tuple(float(v) for v in spectrum))
 
 
 # THE BENCH
@@ -677,32 +1020,57 @@ def model_bench(folder, header_text, netlist_path, corner_conditions, tester_con
     corner_nominal = block_parameters(folder, header_text, netlist_path, corner_conditions, DIES[0], dies)
     tester_nominal = corner_nominal if tester_conditions == corner_conditions else \
         block_parameters(folder, header_text, netlist_path, tester_conditions, DIES[0], dies)
-    reports = []
+    reports = {}
     for die in DIES:
         capacitors, offset = dies[die]
         corner = replace(corner_nominal, cmp_offset_v=offset, capacitors=capacitors)
         coefficients = trim_die(replace(tester_nominal, cmp_offset_v=offset, capacitors=capacitors), die)
         lengths, trim_errors = {}, {}
-        for cycles in LENGTHS:
-            # one set of conversions a length gives both figures
-            cx, decoded = grid_conversions(coefficients, corner, cycles, die * 1000 + cycles)
-            lengths[cycles] = resolution_of(cx, decoded)
-            trim_errors[cycles] = trim_error_of(cx, decoded)
-        reports.append((die, corner, coefficients, lengths, trim_errors))
+        for chop in (False, True):
+            for cycles in LENGTHS:
+                # one set of conversions a length and mode gives both figures
+                cx, decoded = grid_conversions(coefficients, corner, cycles, die * 1000 + cycles + chop, chop=chop)
+                lengths[chop, cycles] = resolution_of(cx, decoded)
+                trim_errors[chop, cycles] = trim_error_of(cx, decoded)
+        reports[die] = (corner, coefficients, lengths, trim_errors)
 
-    worst = worst_die({report[0]: report[3][1024] for report in reports})
-    die, corner, coefficients, lengths, _ = next(report for report in reports if report[0] == worst)
+    worst = worst_die({die: report[2][False, 1024] for die, report in reports.items()})
+    worst_chop = worst_die({die: report[2][True, 1024] for die, report in reports.items()})
+    corner, coefficients, lengths, _ = reports[worst]
     c_vg_pf = c_vg(2.0, corner.coff(coefficients.base), corner.capacitors["cref"], corner.ota1_cin_pf)
-    result = {"resolution_aF": lengths[1024]}
-    result.update({f"resolution_{cycles}_aF": value for cycles, value in lengths.items()})
-    result["enob"] = math.log2(200e3 / lengths[1024])
-    result["worst_die_seed"] = die
-    for other_die, _, _, other, _ in reports:
-        result[f"resolution_seed{other_die}_aF"] = other[1024]
+    result = {"resolution_aF": lengths[False, 1024]}
+    result.update({f"resolution_{cycles}_aF": lengths[False, cycles] for cycles in LENGTHS})
+    result["enob"] = math.log2(200e3 / lengths[False, 1024])
+    result["worst_die_seed"] = worst
+    for die, report in reports.items():
+        result[f"resolution_seed{die}_aF"] = report[2][False, 1024]
     # Each die's 96-cycle coefficients at every length, worst of the dies: the trials above.
     for cycles in LENGTHS:
-        result[f"trim_err_{cycles}_fF"] = max(report[4][cycles] for report in reports)
-    result.update({f"share_{name}_pct": value for name, value in shares(coefficients, corner, die * 1000 + 1024).items()})
+        result[f"trim_err_{cycles}_fF"] = max(report[3][False, cycles] for report in reports.values())
+    result.update({f"resolution_chop_{cycles}_aF": reports[worst_chop][2][True, cycles] for cycles in LENGTHS})
+    result["worst_die_chop_seed"] = worst_chop
+    for cycles in LENGTHS:
+        result[f"trim_err_chop_{cycles}_fF"] = max(report[3][True, cycles] for report in reports.values())
+    for chop, label in ((False, ""), (True, "chop_")):
+        largest, rms = residues(trim.TRIM_CYCLES, chop)
+        result[f"residue_{label}96_fF"] = largest * corner.capacitors["cref"] * 1e3
+        result[f"residue_rms_{label}96_fF"] = rms * corner.capacitors["cref"] * 1e3
+    result.update({f"share_{name}_pct": value for name, value in shares(coefficients, corner, worst * 1000 + 1024).items()})
+
+    # Allan deviation of one element's consecutive conversions on the worst die, both modes
+    for chop, label in ((False, ""), (True, "chop_")):
+        allan = allan_figures(coefficients, corner, worst * 1000 + 7 + chop, chop)
+        for tau, deviation in allan["deviations"].items():
+            result[f"adev_{label}{ALLAN_CYCLES}_tau{tau}_aF"] = deviation
+        result[f"adev_{label}{ALLAN_CYCLES}_corner_found"] = int(allan["found"])
+        result[f"adev_{label}{ALLAN_CYCLES}_corner_tau"] = allan["corner_tau"]
+        result[f"adev_{label}{ALLAN_CYCLES}_corner_Hz"] = allan["corner_hz"]
+        result[f"conversion_rate_{label}{ALLAN_CYCLES}_Hz"] = allan["rate_hz"]
+    result["adev_conversions"] = ALLAN_CONVERSIONS
+    result["adev_cx_pF"] = ALLAN_CX_PF
+
+    independent_v2 = cds_white_variance(np.asarray(corner.ota1_noise_hz), np.asarray(corner.ota1_noise_v),
+                                        corner.noise_bandwidth_hz)
     result.update({
         "gain_dB": corner.gain_db,
         "lambda": leak_lambda(c_vg_pf, corner.gain_db, corner.capacitors["cint1"]),
@@ -714,12 +1082,21 @@ def model_bench(folder, header_text, netlist_path, corner_conditions, tester_con
         "vn_white_nV": corner.vn_white * 1e9,
         "flicker_corner_kHz": corner.flicker_corner_hz / 1e3,
         "ota1_cds_uV": math.sqrt(corner.ota1_cds_v2) * 1e6,
+        "ota1_cds_series_uV": math.sqrt(max(corner.ota1_cds_v2 - independent_v2, 0.0)) * 1e6,
+        "ota1_cds_independent_uV": math.sqrt(independent_v2) * 1e6,
         "vg_leak_nA": corner.vg_leak_a * 1e9,
-        "rx_leak_aF": leak_charge((corner.vdd - corner.trip_v) / RX_OHM) / corner.vdd * 1e18,
+        "vg_leak_trim_nA": tester_nominal.vg_leak_a * 1e9,
+        "vos_mV": corner.vos_v * 1e3,
+        "vos_trim_mV": tester_nominal.vos_v * 1e3,
+        "vos_drift_mV": (corner.vos_v - tester_nominal.vos_v) * 1e3,
+        "vos_aF": c_vg_pf * corner.vos_v / corner.vdd * 1e6,
+        "rx_leak_aF": rx_leak_pf(corner) * 1e6,
+        "rx_leak_chop_aF": (rx_leak_pf(corner) - rx_leak_pf(corner, inverted=True)) / 2.0 * 1e6,
         "vg_leak_aF": leak_charge(corner.vg_leak_a) / corner.vdd * 1e18,
         "base": coefficients.base,
         "trim_gain_pF": coefficients.gain,
         "trim_offset_pF": coefficients.offset,
+        "trim_chopped_offset_pF": coefficients.chopped_offset,
     })
     offsets = [abs(dies[seed][1]) for seed in DIES]
     result["cmp_offset_max_mV"] = max(offsets) * 1e3
@@ -758,6 +1135,11 @@ def main(argv=None):
           f"{TRIALS} noise sequences each, worst of {len(DIES)} mismatch seeds.")
     print(f"trim_err_N_fF: the largest error of the mean of those {TRIALS} conversions at one Cx, N cycles "
           f"long, decoded with the die's 96-cycle trim coefficients, worst of the {len(DIES)} dies.")
+    print("_chop_: the same in chopped mode, two halves of N/2 cycles each from reset, decoded with the die's "
+          "chopped offset from one chopped 96-cycle point and the shared gain.")
+    print(f"adev_*: overlapping Allan deviation of {ALLAN_CONVERSIONS} consecutive {ALLAN_CYCLES}-cycle conversions "
+          f"of {ALLAN_CX_PF} pF on the worst die, averaged over tau conversions; corner_found = 0 means that the "
+          "deviation falls as 1/sqrt(tau) up to the longest tau, so the output's flicker corner lies below corner_Hz.")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
