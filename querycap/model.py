@@ -1032,6 +1032,13 @@ def model_bench(folder, header_text, netlist_path, corner_conditions, tester_con
                 cx, decoded = grid_conversions(coefficients, corner, cycles, die * 1000 + cycles + chop, chop=chop)
                 lengths[chop, cycles] = resolution_of(cx, decoded)
                 trim_errors[chop, cycles] = trim_error_of(cx, decoded)
+        # the chopped offset carries its one conversion's residue into every length
+        bits, ends = convert_states(trim.CHOPPED_TRIM_PF, coefficients.base, trim.TRIM_CYCLES,
+                                    replace(tester_nominal, cmp_offset_v=offset, capacitors=capacitors),
+                                    die * 100 + 20, chop=True)
+        residue = (decode_conversion(bits, trim.TRIM_CYCLES, chop=True)
+                   - residue_free(bits, trim.TRIM_CYCLES, ends, chop=True)) * coefficients.gain
+        trim_errors["chopped_residue"] = residue
         reports[die] = (corner, coefficients, lengths, trim_errors)
 
     worst = worst_die({die: report[2][False, 1024] for die, report in reports.items()})
@@ -1051,6 +1058,13 @@ def model_bench(folder, header_text, netlist_path, corner_conditions, tester_con
     result["worst_die_chop_seed"] = worst_chop
     for cycles in LENGTHS:
         result[f"trim_err_chop_{cycles}_fF"] = max(report[3][True, cycles] for report in reports.values())
+    result["trim_chop_residue_fF"] = max((report[3]["chopped_residue"] for report in reports.values()), key=abs) * 1e3
+
+    # What the unchopped trim leaves of the offset terms and chopping removes, at 2.00 pF on the worst die
+    coff = corner.coff(coefficients.base)
+    for name, sources in (("vg_leak", ("vg_leakage",)), ("vos", ("ota1_offset",)), ("offset", SOURCES)):
+        drift = offset_pf(2.0, coff, corner, sources, c_vg_pf) - offset_pf(2.0, coff, tester_nominal, sources, c_vg_pf)
+        result[f"{name}_drift_fF"] = float(drift) * 1e3
     for chop, label in ((False, ""), (True, "chop_")):
         largest, rms = residues(trim.TRIM_CYCLES, chop)
         result[f"residue_{label}96_fF"] = largest * corner.capacitors["cref"] * 1e3
