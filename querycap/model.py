@@ -1087,7 +1087,9 @@ def model_bench(folder, header_text, netlist_path, corner_conditions, tester_con
                                         corner.noise_bandwidth_hz)
     result.update({
         "gain_dB": corner.gain_db,
+        "gain_trim_dB": tester_nominal.gain_db,
         "lambda": leak_lambda(c_vg_pf, corner.gain_db, corner.capacitors["cint1"]),
+        "lambda_trim": leak_lambda(c_vg_pf, tester_nominal.gain_db, corner.capacitors["cint1"]),
         "ota1_cin_pF": corner.ota1_cin_pf,
         "c_vg_pF": c_vg_pf,
         "tau_ns": corner.tau_s * 1e9,
