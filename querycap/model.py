@@ -465,27 +465,18 @@ def decode_chopped_bits(bits):
 
 
 def decode_conversion(bits, cycles, chop=False):
-    """x of one conversion's bitstream; a chopped one's halves each take an M-cycle conversion's weights."""
-    if not chop:
-        return decoder.decode(bits, cycles)
-    if cycles not in CHOPPED_LENGTHS:
-        raise ValueError(f"chopped conversion length must be one of {CHOPPED_LENGTHS}, got {cycles!r}")
-    decisions = np.array(decoder.decisions(bits, cycles), dtype=float)
-    return float(decode_chopped_bits((decisions + 1.0) / 2.0))
+    """x of one conversion's bitstream, by querycap.decoder."""
+    return decoder.decode_chopped(bits, cycles) if chop else decoder.decode(bits, cycles)
 
 
 def residue_free(bits, cycles, u2_ends, chop=False):
-    """x with the quantisation residue taken back in from U2 at the end of each half, g = 1:
-
-        decode + U2 / (N (N + 1) / 2), or (D1 + U2a - D2 - U2b) / (M (M + 1)) chopped
-    """
-    ends = [float(value) for value in u2_ends]
-    if len(ends) != (2 if chop else 1) or not all(math.isfinite(value) for value in ends):
-        raise ValueError(f"a {'chopped' if chop else 'plain'} conversion's end states are not {u2_ends!r}")
-    if not chop:
-        return decode_conversion(bits, cycles) + ends[0] / (cycles * (cycles + 1) / 2.0)
-    half = cycles // 2
-    return decode_conversion(bits, cycles, chop=True) + (ends[0] - ends[1]) / (half * (half + 1.0))
+    """x with the quantisation residue taken back in from U2 at the end of each half, by querycap.decoder."""
+    if chop:
+        return decoder.residue_free_chopped(bits, cycles, u2_ends)
+    ends = tuple(u2_ends)
+    if len(ends) != 1:
+        raise ValueError(f"a plain conversion has one end state, not {u2_ends!r}")
+    return decoder.residue_free(bits, cycles, ends[0])
 
 
 def convert_states(cx_pf, base, cycles, params, seed, sources=SOURCES, chop=False):
