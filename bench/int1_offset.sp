@@ -44,7 +44,7 @@ xfilt filt filtr vdd 0 sg13g2_buf_1
 rone one vdd 1k
 rzero zero 0 1k
 xint vg out1 out1 p1 p1b p2 p2b p1d p1db p2d p2db zero zero rst nbf pb vdd 0 qc_int1
-xexc cxd vg zero one one one one zero one zero zero one vdd 0 qc_exc
+xexc cxd vg zero one one one one zero zero one zero zero one vdd 0 qc_exc
 cx cxd vg 2p
 rx cxd vg 10g
 cp1 cxd 0 5p

@@ -14,7 +14,7 @@ xbias ibias pb nbf one vdd 0 qc_bias
 rone one vdd 1k
 rzero zero 0 1k
 xint vg oa out1 one zero zero one one zero zero one zero one zero nbf pb vdd 0 qc_int1
-xexc cxd vg zero one one one one zero one zero zero one vdd 0 qc_exc
+xexc cxd vg zero one one one one zero zero one zero zero one vdd 0 qc_exc
 cx cxd vg 2p
 rx cxd vg 10g
 cp1 cxd 0 5p
@@ -31,7 +31,10 @@ xbias ibias pb nbf one vdd 0 qc_bias
 rone one vdd 1k
 rzero zero 0 1k
 xint vg oa out1 zero one one zero zero one one zero zero one zero nbf pb vdd 0 qc_int1
-xexc cxd vg zero one one one one zero zero one one zero vdd 0 qc_exc
+* The excitation holds its transfer-phase plates (element high, baseline low) with INV and
+* p1d high: with p2d high its sense latch would be closed, and an operating point can leave a
+* closed latch undecided, with every plate driver half on.
+xexc cxd vg zero one one one one zero one one zero zero one vdd 0 qc_exc
 cx cxd vg 2p
 rx cxd vg 10g
 cp1 cxd 0 5p
