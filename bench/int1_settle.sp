@@ -1,4 +1,4 @@
-int1_settle: first integrator's full-scale transfer step against its final value
+int1_settle: first integrator's full-scale transfer step in both senses against its final value
 
 * SUPPLY
 * The supply ramps up in 1 us from zero, so no operating point is solved with the clock
@@ -7,79 +7,173 @@ int1_settle: first integrator's full-scale transfer step against its final value
 * gate filter capacitor have settled, as in the macro before a conversion.
 Vdd vdd 0 pwl(0 0 1u {vdd})
 
+* RUN PARAMETERS
+* period: the clock period, 5 us, then 10 us for the final value on the same fixture.
+* sense: 0 for INV low with bs low, 1 for INV high with bs high.
+.param period=5u
+.param sense=0
+
 * FIXTURE
 * Clock generator, bias, excitation at BASE = 30 and the element: Cx = 2.03 pF against
-* Coff = 2.00 pF with bs held at 0 puts 0.28 pC into Cint1 each cycle, so the second
-* cycle's transfer steps OUT1 about 185 mV from its auto-zero level: the largest step
-* within the state's +-0.2 V. Cx is a cap_cmim here, so that the charge, a ratio of MIM
-* capacitors, gives the same step at every cap corner. 0.5 pF stands for Cs2 into OTA2's
-* virtual ground.
-* filt rises with the end of the reset cycle, as the sequencer's busy does in the macro.
-.subckt settle_fixture clk rst filt out1 vdd
+* Coff = 2.00 pF with bs held at 0 puts VDD (Cx - Coff + Cref) = VDD x 0.23 pF into Cint1
+* each cycle, so the second cycle's transfer steps OUT1 about 185 mV down from its auto-zero
+* level: the largest step within the state's +-0.2 V. With INV high the element and the
+* baseline step the other way, and bs held at 1 turns Cref's charge with them, so the same
+* element gives -VDD x 0.23 pF a cycle and OUT1 steps up by as much. A negative step of that
+* size needs bs = 1 in the loop too, since |Cx - Coff| stays below Cref. Cx is a cap_cmim
+* here, so that the charge, a ratio of MIM capacitors, gives the same step at every cap
+* corner. 0.5 pF stands for Cs2 into OTA2's virtual ground.
 ibias vdd ibias 1u
 xbias ibias pb nbf filt vdd 0 qc_bias
 xclk clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd 0 qc_clkgen
 rone one vdd 1k
 rzero zero 0 1k
-xint vg out1 out1 p1 p1b p2 p2b p1d p1db p2d p2db zero one rst nbf pb vdd 0 qc_int1
-xexc cxd vg zero one one one one zero p1d p1db p2d p2db vdd 0 qc_exc
+xint vg out1 out1 p1 p1b p2 p2b p1d p1db p2d p2db bs bsb rst nbf pb vdd 0 qc_int1
+xexc cxd vg zero one one one one zero inv p1d p1db p2d p2db vdd 0 qc_exc
 xcx vg cxd cap_cmim w=36.735e-6 l=36.735e-6 m=1
 rx cxd vg 10g
 cp1 cxd 0 5p
 cp2 vg 0 5p
 xcs2 out1 0 cap_cmim w=18.2e-6 l=18.2e-6 m=1
 cstrobe strobe 0 20f
-.ends
 
-* 200 KHZ COPY
-* Reset for the first cycle; both clocks, the reset and filt come through 1 kOhm with 10 ns edges.
-vclka clksa 0 pulse(0 {vdd} 11u 10n 10n 2.49u 5u)
-rclka clksa clka 1k
-vrsta rstsa 0 pwl(0 0 11.005u 0 11.015u {vdd} 16.005u {vdd} 16.015u 0)
-xrsta rsta rstsa vdd 0 sg13g2_buf_1
-vfilta filtsa 0 pwl(0 0 16.005u 0 16.015u {vdd})
-rfilta filtsa filtra 1k
-xfilta filta filtra vdd 0 sg13g2_buf_1
-xa clka rsta filta out1a vdd settle_fixture
+* SENSE, STATIC THROUGH A RUN
+vinv invs 0 {sense*vdd}
+rinv invs inv 1k
+vbs bss 0 {sense*vdd}
+rbs bss bs 1k
+vbsb bsbs 0 {(1-sense)*vdd}
+rbsb bsbs bsb 1k
 
-* FINAL VALUE: THE SAME SEQUENCE WITH PHASES TWICE AS LONG
-vclkb clksb 0 pulse(0 {vdd} 11u 10n 10n 4.99u 10u)
-rclkb clksb clkb 1k
-vrstb rstsb 0 pwl(0 0 11.005u 0 11.015u {vdd} 21.005u {vdd} 21.015u 0)
-xrstb rstb rstsb vdd 0 sg13g2_buf_1
-vfiltb filtsb 0 pwl(0 0 21.005u 0 21.015u {vdd})
-rfiltb filtsb filtrb 1k
-xfiltb filtb filtrb vdd 0 sg13g2_buf_1
-xb clkb rstb filtb out1b vdd settle_fixture
+* CLOCK, RESET AND FILTER
+* Reset for the first cycle; the clock, the reset and filt come through 1 kOhm with 10 ns
+* edges. filt rises with the end of the reset cycle, as the sequencer's busy does in the macro.
+vclk clks 0 pulse(0 {vdd} 11u 10n 10n {period/2-10e-9} {period})
+rclk clks clk 1k
+vrst rsts 0 pwl(0 0 11.005u 0 11.015u {vdd} {11.005e-6+period} {vdd} {11.015e-6+period} 0)
+xrst rst rsts vdd 0 sg13g2_buf_1
+vfilt filts 0 pwl(0 0 {11.005e-6+period} 0 {11.015e-6+period} {vdd})
+rfilt filts filtr 1k
+xfilt filt filtr vdd 0 sg13g2_buf_1
 
-.save v(out1a) v(out1b) v(xa.vg)
-.tran 20n 41.1u 0 200n uic
+.save v(out1) v(vg) v(vdd)
 
-* second cycle: p1 ends near 23.5 us, p2 near 26 us (41 us in the slow copy)
-.meas tran vaz find v(out1a) at=23.49u
-.meas tran va find v(out1a) at=25.99u
-.meas tran vb find v(out1b) at=40.99u
-.meas tran step_mV param='(va-vaz)*1e3'
-.meas tran err_mV param='abs(va-vb)*1e3'
+.control
+* Four runs of the one fixture: each sense at 200 kHz, then with the phases twice as long
+* for its final value. A run keeps its mismatch draw across alterparam and reset, so each
+* final value is the same die's. Every run's auto-zero level (vaz, vazs, vaz_inv1,
+* vazs_inv1) is printed: it moves with the draw by millivolts, so levels that agree within
+* az_spread_mV show that the draw was kept. Values that outlive a run are kept in
+* variables, since each run's vectors stay in its own plot.
 
-* The step against its charge: two transfers of VDD (Cx - Coff + Cref) into Cint1, all four
-* MIM, so 2 x 0.23 pF / 3 pF of VDD at every corner. A switch on the wrong phase leaves no
-* step, or a railed one, and the settling figure above would then say nothing.
-.meas tran step_ratio param='-(va-vaz)/(2*vdd*0.23/3.0)'
-
-* VG AND OUT1 AT THE PLATE EDGES OF THE SECOND CYCLE
-* p2d rises near 23.55 us, p1d near 26.1 us; VG is read just before each edge
-.meas tran vg_p2 find v(xa.vg) at=23.5u
-.meas tran vg_p2_min min v(xa.vg) from=23.5u to=24.5u
-.meas tran vg_p2_max max v(xa.vg) from=23.5u to=24.5u
-.meas tran vg_p1 find v(xa.vg) at=26.0u
-.meas tran vg_p1_min min v(xa.vg) from=26.0u to=27.0u
-.meas tran vg_p1_max max v(xa.vg) from=26.0u to=27.0u
-.meas tran out1_max max v(out1a) from=23.5u to=24.5u
-.meas tran vg_p2_dip_mV param='(vg_p2-vg_p2_min)*1e3'
-.meas tran vg_p2_rise_mV param='(vg_p2_max-vg_p2)*1e3'
-.meas tran vg_p1_dip_mV param='(vg_p1-vg_p1_min)*1e3'
-.meas tran vg_p1_rise_mV param='(vg_p1_max-vg_p1)*1e3'
+* 200 KHZ, INV LOW
+* second cycle: p1 ends near 23.5 us, p2 near 26 us; p2d rises near 23.55 us, p1d near 26.1 us
+tran 20n 27.1u 0 200n uic
+let full = 2 * v(vdd)[length(v(vdd)) - 1] * 0.23 / 3.0
+meas tran vaz find v(out1) at=23.49u
+meas tran va find v(out1) at=25.99u
+meas tran vg_p2 find v(vg) at=23.5u
+meas tran vg_p2_min min v(vg) from=23.5u to=24.5u
+meas tran vg_p2_max max v(vg) from=23.5u to=24.5u
+meas tran vg_p1 find v(vg) at=26.0u
+meas tran vg_p1_min min v(vg) from=26.0u to=27.0u
+meas tran vg_p1_max max v(vg) from=26.0u to=27.0u
+meas tran out1_max max v(out1) from=23.5u to=24.5u
+let step = (va - vaz) * 1e3
+let ratio = -(va - vaz) / full
+let p2dip = (vg_p2 - vg_p2_min) * 1e3
+let p2rise = (vg_p2_max - vg_p2) * 1e3
+let p1dip = (vg_p1 - vg_p1_min) * 1e3
+let p1rise = (vg_p1_max - vg_p1) * 1e3
 * OUT1 steps down here, so its rise above the auto-zero level is the overshoot
-.meas tran out1_over_mV param='(out1_max-vaz)*1e3'
+let over = (out1_max - vaz) * 1e3
+echo "step_mV = $&step"
+echo "step_ratio_inv0 = $&ratio"
+echo "vg_p2_dip_mV = $&p2dip"
+echo "vg_p2_rise_mV = $&p2rise"
+echo "vg_p1_dip_mV = $&p1dip"
+echo "vg_p1_rise_mV = $&p1rise"
+echo "out1_over_mV = $&over"
+set vaz0 = "$&vaz"
+set va0 = "$&va"
+set ratio0 = "$&ratio"
+
+* FINAL VALUE, INV LOW: the same sequence with phases twice as long
+* second cycle: p1 ends near 36 us, p2 near 41 us
+alterparam period = 10u
+reset
+tran 20n 41.1u 0 200n uic
+meas tran vazs find v(out1) at=35.99u
+meas tran vb find v(out1) at=40.99u
+let err = abs($va0 - vb) * 1e3
+echo "err_inv0_mV = $&err"
+set vazs0 = "$&vazs"
+set err0 = "$&err"
+
+* 200 KHZ, INV HIGH
+alterparam period = 5u
+alterparam sense = 1
+reset
+tran 20n 27.1u 0 200n uic
+let full = 2 * v(vdd)[length(v(vdd)) - 1] * 0.23 / 3.0
+meas tran vaz_inv1 find v(out1) at=23.49u
+meas tran va_inv1 find v(out1) at=25.99u
+meas tran vg_p2_inv1 find v(vg) at=23.5u
+meas tran vg_p2_min_inv1 min v(vg) from=23.5u to=24.5u
+meas tran vg_p2_max_inv1 max v(vg) from=23.5u to=24.5u
+meas tran vg_p1_inv1 find v(vg) at=26.0u
+meas tran vg_p1_min_inv1 min v(vg) from=26.0u to=27.0u
+meas tran vg_p1_max_inv1 max v(vg) from=26.0u to=27.0u
+meas tran out1_min_inv1 min v(out1) from=23.5u to=24.5u
+let step = (va_inv1 - vaz_inv1) * 1e3
+let ratio = (va_inv1 - vaz_inv1) / full
+let p2dip = (vg_p2_inv1 - vg_p2_min_inv1) * 1e3
+let p2rise = (vg_p2_max_inv1 - vg_p2_inv1) * 1e3
+let p1dip = (vg_p1_inv1 - vg_p1_min_inv1) * 1e3
+let p1rise = (vg_p1_max_inv1 - vg_p1_inv1) * 1e3
+* OUT1 steps up here, so its dip below the auto-zero level is the overshoot
+let over = (vaz_inv1 - out1_min_inv1) * 1e3
+echo "step_inv1_mV = $&step"
+echo "step_ratio_inv1 = $&ratio"
+echo "vg_p2_dip_inv1_mV = $&p2dip"
+echo "vg_p2_rise_inv1_mV = $&p2rise"
+echo "vg_p1_dip_inv1_mV = $&p1dip"
+echo "vg_p1_rise_inv1_mV = $&p1rise"
+echo "out1_over_inv1_mV = $&over"
+set vaz1 = "$&vaz_inv1"
+set va1 = "$&va_inv1"
+set ratio1 = "$&ratio"
+
+* FINAL VALUE, INV HIGH
+alterparam period = 10u
+reset
+tran 20n 41.1u 0 200n uic
+meas tran vazs_inv1 find v(out1) at=35.99u
+meas tran vb_inv1 find v(out1) at=40.99u
+let err = abs($va1 - vb_inv1) * 1e3
+echo "err_inv1_mV = $&err"
+
+* FIGURES OF THE ROWS
+* The settling error is the worse sense's, and the step ratio the one further from 1.
+if err < $err0
+  let err = $err0
+end
+let ratio = $ratio0
+if abs($ratio1 - 1) > abs($ratio0 - 1)
+  let ratio = $ratio1
+end
+echo "err_mV = $&err"
+echo "step_ratio = $&ratio"
+
+* AUTO-ZERO LEVELS OF THE FOUR RUNS
+let spread = abs(vazs_inv1 - $vaz0)
+if abs($vazs0 - $vaz0) > spread
+  let spread = abs($vazs0 - $vaz0)
+end
+if abs($vaz1 - $vaz0) > spread
+  let spread = abs($vaz1 - $vaz0)
+end
+let spread = spread * 1e3
+echo "az_spread_mV = $&spread"
+.endc
 .end
