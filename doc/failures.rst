@@ -358,6 +358,14 @@ Logic
   and ``make logic-bench`` exits non-zero only when a bench does not compile, stops early or
   prints no single count. The same copy then read 76 failures against logic_bench.
 
+- **CHOP's flip-flops took the clock tree one level deeper and broke fanout.** The first
+  ``make flow`` with chopped mode (2026-12-22) reported one max-fanout violation: the clock
+  root buffer drove 16 leaf buffers against the Liberty limit of 8. Cause: the held CHOP, the
+  held LEN and INV took the tree from 56 to 60 sinks, TritonCTS's H-tree went to 16 regions of
+  4, and at 100 um between buffers it put none on the intermediate branches. Fix:
+  ``CTS_BUF_DISTANCE`` of 50 um; the root drives 4 buffers of 4 leaves each, no violation,
+  0.123 ns of slack.
+
 Layout
 ------
 

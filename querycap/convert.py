@@ -359,7 +359,8 @@ def model_test_points(folder, header_text, netlist_path, tester, corner, chopped
     seed = MODEL_SEED * 100
     free = trim.fit(coefficients.base, [(c, free_x(c, tester_params, seed + index))
                                         for index, c in enumerate((trim.C_LO_PF, trim.C_HI_PF))])
-    free = trim.fit_chopped(free, [(trim.CHOPPED_TRIM_PF, free_x(trim.CHOPPED_TRIM_PF, tester_params, seed + 2, True))])
+    free = trim.fit_chopped(free, [(c, free_x(c, tester_params, seed + 2 + index, True))
+                                   for index, c in enumerate(trim.CHOPPED_TRIM_PF)])
     chopped = {cx: free.capacitance(free_x(cx, corner_params, seed + 10 + index, True), chopped=True)
                for index, cx in enumerate(chopped_points)}
     return coefficients, decoded, chopped
@@ -383,12 +384,12 @@ def probe_die(folder, header_text, netlist_path, tester, report=None):
 
 def trim_conversions(base, tester, chopped=False):
     """Step 2 of the trim: 96-cycle conversions of C_lo and C_hi at the chosen code, at the tester's
-    conditions, and with `chopped` the chopped conversion of the chopped mode's trim point."""
+    conditions, and with `chopped` the chopped conversions of the chopped mode's trim points."""
     conversions = [Conversion(f"trim_{int(round(c * 100))}", c, base, trim.TRIM_CYCLES, tester)
                    for c in (trim.C_LO_PF, trim.C_HI_PF)]
     if chopped:
-        conversions.append(Conversion(f"trim_chop_{int(round(trim.CHOPPED_TRIM_PF * 100))}", trim.CHOPPED_TRIM_PF,
-                                      base, trim.TRIM_CYCLES, tester, chopped=True))
+        conversions += [Conversion(f"trim_chop_{int(round(c * 100))}", c, base, trim.TRIM_CYCLES, tester, chopped=True)
+                        for c in trim.CHOPPED_TRIM_PF]
     return conversions
 
 
@@ -419,7 +420,8 @@ def convert_bench(folder, header_text, netlist_path, tester, corner, compare_mod
     trim.write_coefficients(Path(folder) / "trim.json", coefficients)
 
     figures = {"mim_scale": mim, "base": base, "trim_gain_pF": coefficients.gain,
-               "trim_offset_pF": coefficients.offset, "trim_chopped_offset_pF": coefficients.chopped_offset}
+               "trim_offset_pF": coefficients.offset, "trim_chopped_gain_pF": coefficients.chopped_gain,
+               "trim_chopped_offset_pF": coefficients.chopped_offset}
     errors, chopped_errors = [], []
     for result in probe_results + results:
         c = result.conversion

@@ -11,6 +11,7 @@ from pathlib import Path
 RANGE_FF = 200.0          # Cx from 1.9 to 2.1 pF
 PERIOD_US = 5.0           # 200 kHz
 RESET_CYCLES = 1          # the integrators' reset cycle ahead of the N busy cycles
+CHOPPED_RESET_CYCLES = 2  # and a chopped conversion's half-way reset
 
 
 def _positive(name, value):
@@ -24,10 +25,11 @@ def enob(resolution_af, range_ff=RANGE_FF):
     return math.log2(_positive("range", range_ff) * 1e3 / _positive("resolution", resolution_af))
 
 
-def energy_nj(idd_ua, vdd, cycles, period_us=PERIOD_US):
-    """Supply energy of one conversion, its reset cycle included: VDD IDD (N + 1) T."""
-    cycles = _positive("cycles", cycles)
-    return _positive("IDD", idd_ua) * _positive("VDD", vdd) * (cycles + RESET_CYCLES) * period_us * 1e-3
+def energy_nj(idd_ua, vdd, cycles, period_us=PERIOD_US, chopped=False):
+    """Supply energy of one conversion, its reset cycles included: VDD IDD (N + 1) T, or
+    VDD IDD (N + 2) T chopped."""
+    cycles = _positive("cycles", cycles) + (CHOPPED_RESET_CYCLES if chopped else RESET_CYCLES)
+    return _positive("IDD", idd_ua) * _positive("VDD", vdd) * cycles * period_us * 1e-3
 
 
 def step_energy_pj(energy, bits):
@@ -141,13 +143,33 @@ def energy_table(model_figures, convert_figures, vdd):
 
 def trim_error_table(model_figures):
     """The model's largest mean error over the element's range with each die's 96-cycle trim
-    coefficients, at each length and corner (fF)."""
+    coefficients, at each length and corner, unchopped and chopped (fF)."""
     lines = []
     for cycles in LENGTHS:
-        name = f"trim_err_{cycles}_fF"
-        lines.append([cycles] + [f"{_positive(f'{name} at {corner}', model_figures[corner][name]):.3g}"
-                                 for corner in CORNERS])
-    return _table(["Cycles"] + [f"{corner} (fF)" for corner in CORNERS], lines)
+        line = [cycles]
+        for mode in ("", "chop_"):
+            name = f"trim_err_{mode}{cycles}_fF"
+            line += [f"{_positive(f'{name} at {corner}', model_figures[corner][name]):.3g}" for corner in CORNERS]
+        lines.append(line)
+    return _table(["Cycles"] + [f"{corner} (fF)" for corner in CORNERS]
+                  + [f"{corner} chopped (fF)" for corner in CORNERS], lines)
+
+
+def chopped_table(convert_figures):
+    """The transistors' errors after the die's trim at 2.08 pF, unchopped and chopped, decoded
+    and residue-free, at each corner (fF)."""
+    names = [("err_208_fF", "unchopped"), ("chop_err_208_fF", "chopped"),
+             ("free_err_208_fF", "unchopped, residue-free"), ("free_chop_err_208_fF", "chopped, residue-free")]
+    lines = []
+    for name, label in names:
+        line = [label]
+        for corner in CORNERS:
+            value = convert_figures[corner][name]
+            if not math.isfinite(value):
+                raise ValueError(f"{name} at {corner} is not a number")
+            line.append(f"{value:+.3f}")
+        lines.append(line)
+    return _table(["Error at 2.08 pF"] + [f"{corner} (fF)" for corner in CORNERS], lines)
 
 
 def render(root, run, run_name):
@@ -174,9 +196,14 @@ def render(root, run, run_name):
         "",
         ".. table:: Accuracy of the 96-cycle trim at each conversion length: the largest error of the mean"
         " decoded Cx over 21 elements from 1.90 to 2.10 pF, 16 conversions each, with each die's 96-cycle"
-        " coefficients, worst of three mismatch seeds (model)",
+        " coefficients, worst of three mismatch seeds, unchopped and chopped (model)",
         "",
         _indent(trim_error_table(model_figures)),
+        "",
+        ".. table:: Error of the 2.08 pF test point after the die's trim, 96 cycles, unchopped and chopped,"
+        " decoded as a tester reads it and residue-free (transistors, qc_int1 extracted)",
+        "",
+        _indent(chopped_table(convert_figures)),
         "",
     ]
     return "\n".join(text)

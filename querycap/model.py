@@ -503,7 +503,7 @@ def convert(cx_pf, base, cycles, params, seed, sources=SOURCES, chop=False):
 
 def trim_die(tester, seed):
     """querycap.trim's steps on the model's own conversions at the tester's conditions: the probes,
-    the two 96-cycle points, and one chopped 96-cycle point for the chopped offset with the gain shared."""
+    the two 96-cycle points, and the chopped mode's two 96-cycle points for its own gain and offset."""
     points = {}
     for code in trim.probe_codes():
         for index, c in enumerate((trim.C_LO_PF, trim.C_HI_PF)):
@@ -515,9 +515,11 @@ def trim_die(tester, seed):
         bits = convert(c, base, trim.TRIM_CYCLES, tester, seed * 100 + 10 + index)
         fit_points.append((c, decoder.decode(bits, trim.TRIM_CYCLES)))
     coefficients = trim.fit(base, fit_points)
-    bits = convert(trim.CHOPPED_TRIM_PF, base, trim.TRIM_CYCLES, tester, seed * 100 + 20, chop=True)
-    x = decode_conversion(bits, trim.TRIM_CYCLES, chop=True)
-    return trim.fit_chopped(coefficients, [(trim.CHOPPED_TRIM_PF, x)])
+    chopped_points = []
+    for index, c in enumerate(trim.CHOPPED_TRIM_PF):
+        bits = convert(c, base, trim.TRIM_CYCLES, tester, seed * 100 + 20 + index, chop=True)
+        chopped_points.append((c, decode_conversion(bits, trim.TRIM_CYCLES, chop=True)))
+    return trim.fit_chopped(coefficients, chopped_points)
 
 
 def grid_conversions(coefficients, corner, cycles, seed, sources=SOURCES, trials=TRIALS, chop=False):
@@ -1023,13 +1025,15 @@ def model_bench(folder, header_text, netlist_path, corner_conditions, tester_con
                 cx, decoded = grid_conversions(coefficients, corner, cycles, die * 1000 + cycles + chop, chop=chop)
                 lengths[chop, cycles] = resolution_of(cx, decoded)
                 trim_errors[chop, cycles] = trim_error_of(cx, decoded)
-        # the chopped offset carries its one conversion's residue into every length
-        bits, ends = convert_states(trim.CHOPPED_TRIM_PF, coefficients.base, trim.TRIM_CYCLES,
-                                    replace(tester_nominal, cmp_offset_v=offset, capacitors=capacitors),
-                                    die * 100 + 20, chop=True)
-        residue = (decode_conversion(bits, trim.TRIM_CYCLES, chop=True)
-                   - residue_free(bits, trim.TRIM_CYCLES, ends, chop=True)) * coefficients.gain
-        trim_errors["chopped_residue"] = residue
+        # the chopped trim points carry their own conversions' residues into every length
+        residues = []
+        for index, c in enumerate(trim.CHOPPED_TRIM_PF):
+            bits, ends = convert_states(c, coefficients.base, trim.TRIM_CYCLES,
+                                        replace(tester_nominal, cmp_offset_v=offset, capacitors=capacitors),
+                                        die * 100 + 20 + index, chop=True)
+            residues.append((decode_conversion(bits, trim.TRIM_CYCLES, chop=True)
+                             - residue_free(bits, trim.TRIM_CYCLES, ends, chop=True)) * coefficients.gain)
+        trim_errors["chopped_residue"] = max(residues, key=abs)
         reports[die] = (corner, coefficients, lengths, trim_errors)
 
     worst = worst_die({die: report[2][False, 1024] for die, report in reports.items()})

@@ -16,7 +16,10 @@ C_LO_PF = 1.90
 C_HI_PF = 2.10
 PROBE_CYCLES = 32
 TRIM_CYCLES = 96
-CHOPPED_TRIM_PF = C_LO_PF   # the chopped mode's one trim point
+# The chopped mode's trim points. One point with the gain shared left 0.25 fF at the 2.08 pF
+# chopped test point at tt on residue-free values, against 0.02 fF unchopped: the chopped mode's
+# gain differs by about 0.13 %, so it takes both points and a gain of its own.
+CHOPPED_TRIM_PF = (C_LO_PF, C_HI_PF)
 USABLE_X = 0.75           # the loop's usable range of |x|
 
 

@@ -20,6 +20,8 @@ def test_energy_counts_the_reset_cycle():
     # 96 cycles: 13 x 1.2 x 97 x 5e-3 = 7.566 nJ
     assert datasheet.energy_nj(13.0, 1.2, 96) == pytest.approx(7.566)
     assert datasheet.energy_nj(10.0, 1.0, 96) < datasheet.energy_nj(10.0, 1.0, 256)
+    # chopped: two reset cycles, 13 x 1.2 x 98 x 5e-3 = 7.644 nJ
+    assert datasheet.energy_nj(13.0, 1.2, 96, chopped=True) == pytest.approx(7.644)
 
 
 def test_energy_per_step():
@@ -77,19 +79,41 @@ def test_energy_table_at_each_length():
 
 def test_trim_error_table_at_each_length_and_corner():
     model = {corner: {f"trim_err_{n}_fF": 0.01 * n / 96 for n in datasheet.LENGTHS} for corner in datasheet.CORNERS}
+    for corner in datasheet.CORNERS:
+        model[corner].update({f"trim_err_chop_{n}_fF": 0.5 + n / 1024 for n in datasheet.LENGTHS})
     model["ff_hot"]["trim_err_512_fF"] = 0.55
+    model["tt"]["trim_err_chop_96_fF"] = 0.325
     table = datasheet.trim_error_table(model)
-    # rows by length, columns tt, ss_cold, ff_hot: 256 cycles reads 0.01 x 256 / 96 = 0.0267
+    # rows by length, columns tt, ss_cold, ff_hot unchopped, then chopped: 256 cycles reads 0.0267, 0.75
     rows = {line.split()[0]: line.split()[1:] for line in table.splitlines() if line[:1].isdigit()}
-    assert rows["256"] == ["0.0267", "0.0267", "0.0267"]
-    assert rows["512"] == ["0.0533", "0.0533", "0.55"]
+    assert rows["256"] == ["0.0267", "0.0267", "0.0267", "0.75", "0.75", "0.75"]
+    assert rows["512"] == ["0.0533", "0.0533", "0.55", "1", "1", "1"]
+    assert rows["96"][3:] == ["0.325", "0.594", "0.594"]
     assert list(rows) == ["96", "256", "512", "1024"]
     del model["ss_cold"]["trim_err_1024_fF"]
     with pytest.raises(KeyError):
         datasheet.trim_error_table(model)
-    model["ss_cold"]["trim_err_1024_fF"] = math.nan
+    model["ss_cold"]["trim_err_1024_fF"] = 0.1
+    model["ss_cold"]["trim_err_chop_1024_fF"] = math.nan
     with pytest.raises(ValueError):
         datasheet.trim_error_table(model)
+
+
+def test_chopped_table_side_by_side():
+    figures = {corner: {"err_208_fF": 0.6, "chop_err_208_fF": -0.25, "free_err_208_fF": 0.55,
+                        "free_chop_err_208_fF": -0.05} for corner in datasheet.CORNERS}
+    figures["ss_cold"]["chop_err_208_fF"] = 1.234
+    table = datasheet.chopped_table(figures)
+    rows = {line.split("  ")[0]: line.split()[-3:] for line in table.splitlines() if line[:1].isalpha()}
+    assert rows["unchopped"] == ["+0.600", "+0.600", "+0.600"]
+    assert rows["chopped"] == ["-0.250", "+1.234", "-0.250"]
+    assert rows["chopped, residue-free"] == ["-0.050", "-0.050", "-0.050"]
+    del figures["tt"]["free_chop_err_208_fF"]
+    with pytest.raises(KeyError):
+        datasheet.chopped_table(figures)
+    figures["tt"]["free_chop_err_208_fF"] = math.nan
+    with pytest.raises(ValueError):
+        datasheet.chopped_table(figures)
 
 
 def test_corners_read_from_the_limits_file():

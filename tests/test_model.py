@@ -525,7 +525,7 @@ def test_trim_die_sets_the_chopped_offset_without_the_offset_terms():
     assert coefficients.gain == pytest.approx(0.2 / (1 + model.leak_lambda(9.7, 60.0, 3.0)), rel=0.01)
     assert coefficients.offset == pytest.approx(2.0 - 0.12e-3 - 5.0e-3, abs=0.4e-3)
     assert coefficients.chopped_offset == pytest.approx(2.0 - 0.12e-3, abs=0.8e-3)
-    assert coefficients.chopped_gain is None
+    assert coefficients.chopped_gain == pytest.approx(coefficients.gain, rel=0.01)
 
 
 def test_chopped_grid_needs_the_chopped_offset():

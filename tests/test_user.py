@@ -161,14 +161,15 @@ def test_trim_writes_coefficients_and_identity(tmp_path, simulated, capsys):
     assert calls[0] == "probes"
     tester = convert.Conditions(1.2, 27.0)
     assert [(c.cx_pf, c.base, c.cycles, c.conditions, c.chopped) for c in calls[1:]] == [
-        (1.9, 27, 96, tester, False), (2.1, 27, 96, tester, False), (1.9, 27, 96, tester, True)]
+        (1.9, 27, 96, tester, False), (2.1, 27, 96, tester, False), (1.9, 27, 96, tester, True),
+        (2.1, 27, 96, tester, True)]
     record = json.loads(path.read_text())
     assert record["base"] == 27
     assert record["gain_pF"] == pytest.approx(0.206, rel=1e-12)
     assert record["offset_pF"] == pytest.approx(2.003, rel=1e-12)
-    # the chopped conversion of C_lo decodes as C_lo here: the chopped offset sits 0.206 x 0.5 above it
-    assert record["chopped_offset_pF"] == pytest.approx(1.9 + 0.103, rel=1e-12)
-    assert "chopped_gain_pF" not in record
+    # the chopped conversions decode as the unchopped ones here, so the chopped line is the same
+    assert record["chopped_offset_pF"] == pytest.approx(2.003, rel=1e-12)
+    assert record["chopped_gain_pF"] == pytest.approx(0.206, rel=1e-12)
     assert record["netlists"] == json.loads(GOOD.read_text())["netlists"]
     assert record["die"] == {"process": "tt", "res": "typ", "cap": "typ", "hbt": "typ", "seed": ""}
     assert "dout_diff = 0" in capsys.readouterr().out
