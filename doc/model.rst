@@ -133,9 +133,11 @@ they scatter about x by sigma sqrt(sum of m^2, m = 1 .. N) / (N (N + 1) / 2), or
 sigma sqrt(2 sum of m^2, m = 1 .. M) / (M (M + 1)) chopped, which a test checks to 12 % over 300
 conversions.
 
-The trim's chopped offset comes from one chopped 96-cycle conversion of 1.90 pF at the tester's
-conditions with the gain shared (``trim.fit_chopped``). ``model.trim_die`` takes it on the
-model's own conversion.
+The trim's chopped gain and offset come from chopped 96-cycle conversions of 1.90 and 2.10 pF at
+the tester's conditions (``trim.fit_chopped``). ``model.trim_die`` takes them on the model's own
+conversions. A first version took the offset from 1.90 pF alone with the unchopped gain shared;
+on the transistors that left 0.25 fF at the 2.08 pF chopped test point at tt on residue-free
+values, where the gain alone can be at fault, so the chopped mode has a gain of its own.
 
 Trim and resolution
 -------------------
@@ -152,8 +154,8 @@ The same conversions, decoded with each die's 96-cycle coefficients of the mode,
 accuracy at every length. ``trim_err_N_fF`` and ``trim_err_chop_N_fF`` are the largest error of
 the mean of the 16 conversions at one Cx over the 21 elements, worst of the three dies. They hold
 the trim's own noise and residue and, away from the tester's conditions, the drift of OTA1's gain,
-leakage and offset. ``trim_chop_residue_fF`` is the part of the chopped offset that is its one
-conversion's quantisation residue, the largest of the three dies. ``offset_drift_fF`` is what the
+leakage and offset. ``trim_chop_residue_fF`` is the larger quantisation residue of the two chopped trim
+conversions, the largest of the three dies. ``offset_drift_fF`` is what the
 unchopped trim leaves of e at 2.00 pF on the worst die, and what chopping removes
 (``vg_leak_drift_fF`` and ``vos_drift_fF`` are its two parts).
 

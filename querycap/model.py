@@ -1147,7 +1147,7 @@ def main(argv=None):
     print(f"trim_err_N_fF: the largest error of the mean of those {TRIALS} conversions at one Cx, N cycles "
           f"long, decoded with the die's 96-cycle trim coefficients, worst of the {len(DIES)} dies.")
     print("_chop_: the same in chopped mode, two halves of N/2 cycles each from reset, decoded with the die's "
-          "chopped offset from one chopped 96-cycle point and the shared gain.")
+          "chopped gain and offset from chopped 96-cycle conversions of C_lo and C_hi.")
     print(f"adev_*: overlapping Allan deviation of {ALLAN_CONVERSIONS} consecutive {ALLAN_CYCLES}-cycle conversions "
           f"of {ALLAN_CX_PF} pF on the worst die, averaged over tau conversions; corner_found = 0 means that the "
           "deviation falls as 1/sqrt(tau) up to the longest tau, so the output's flicker corner lies below corner_Hz.")

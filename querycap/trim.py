@@ -1,5 +1,5 @@
 """Production trim: baseline code from the MIM scale that 32-cycle probes estimate, gain and offset from two
-96-cycle points, and the chopped mode's offset from one chopped 96-cycle point."""
+96-cycle points, and the chopped mode's own gain and offset from two chopped 96-cycle points."""
 
 import json
 import math
