@@ -65,12 +65,15 @@ rvg63 vg63 vg63_m 1k
 vq63 vg63_m ref 0
 
 * STATIC DRIVERS FOR RON
-* Pull-up held on (p2d high), 2 uA drawn out of cxd; pull-down held on (p1d high), 2 uA pushed in.
-rup1 up_p1d 0 1k
-rup2 up_p1db vdd 1k
-rup3 up_p2d vdd 1k
-rup4 up_p2db 0 1k
-xup cxd_up vg_up b00 b00 b00 b00 b00 b00 inv0 up_p1d up_p1db up_p2d up_p2db vdd 0 qc_exc
+* Pull-up held on, 2 uA drawn out of cxd; pull-down held on (p1d high), 2 uA pushed in.
+* The pull-up is held on by INV with p1d high rather than by p2d: with p2d high the sense
+* latch is closed, and an operating point can leave a closed latch undecided.
+rup1 up_p1d vdd 1k
+rup2 up_p1db 0 1k
+rup3 up_p2d 0 1k
+rup4 up_p2db vdd 1k
+rupinv up_inv vdd 1k
+xup cxd_up vg_up b00 b00 b00 b00 b00 b00 up_inv up_p1d up_p1db up_p2d up_p2db vdd 0 qc_exc
 iup cxd_up 0 2u
 rvgup vg_up ref 1k
 rdn1 dn_p1d vdd 1k

@@ -519,7 +519,7 @@ T {SENSE LATCH} -700 800 0 0 0.4 0.4 {}
 T {INV reaches the plates only while p2d is low: it changes in a p2, and a plate that took
 the new sense within a p2 would put a wrong charge into Cint1. inv_store is driven by the
 input gate while p2d is low and by the keeper while it is high, so it never floats.
-Minimum devices: the latch drives four selection gates, a few fF.} -700 840 0 0 0.25 0.25 {}
+Minimum devices: the latch drives the eight gates of the phase selection, a few fF.} -700 840 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -640 970 0 0 {name=MNLIN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -581,238 +581,127 @@ T {keeper, closed while p2d is high} 140 1030 0 0 0.25 0.25 {}
 T {PHASE SELECTION} -700 1220 0 0 0.4 0.4 {}
 T {raise: the phase in which the element's plate rises and the baseline falls (p2d, or p1d with INV).
 lower: the phase in which the element's plate falls and the baseline rises (p1d, or p2d with INV).
-Each is one AOI22 or OAI22 on the clock generator's true and barred phases, so CXD's drivers and
-the baseline's come out of the same selection with the same added delay, and the binary bits keep
-their one NAND as before. INV changes only in the gap after p2d falls, where both phases are low:
-the AOI22s then see p1d = p2d = 0 and the OAI22s p1db = p2db = 1, so no output moves while the
-selects cross. Minimum devices: raiseb and lower each drive one CXD gate and six NAND inputs (about 10 fF),
-raise and lowerb one gate of the fixed group; a stack of two 0.15 um devices switches that in
-about a ns at ss_cold, against plate edges of tens of ns.} -700 1260 0 0 0.25 0.25 {}
-T {raiseb = NOT(inv_held p1d + inv_heldb p2d)} -700 1490 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -640 1550 0 0 {name=MPRB1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+Each is a transmission-gate multiplexer on the clock generator's phases, so CXD's drivers and the
+baseline's come out of the same selection with the same small added delay, and the binary bits keep
+their one NAND as before. INV changes only in the gap after p2d falls, where both inputs of every
+multiplexer are equal (p1d = p2d = 0, p1db = p2db = 1), so no output moves while the selects cross.
+Gates with stacks were not used: a stack node behind a select held off floats between clock edges,
+and at ss_cold such nodes made the simulator's matrix fill in four times over.
+Minimum devices: raiseb and lower each carry one CXD gate and six NAND inputs, raise and lowerb
+one gate of the fixed group.} -700 1260 0 0 0.25 0.25 {}
+T {raise = INV ? p1d : p2d} -700 1490 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -640 1550 0 0 {name=MNRAH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} -620 1580 0 1 {name=l433 lab=stack_raiseb_p}
-C {lab_pin.sym} -620 1520 0 1 {name=l434 lab=vdd}
+C {lab_pin.sym} -620 1520 0 1 {name=l433 lab=raise}
+C {lab_pin.sym} -620 1580 0 1 {name=l434 lab=p1d}
 C {lab_pin.sym} -660 1550 0 0 {name=l435 lab=inv_held}
-C {lab_pin.sym} -620 1550 0 1 {name=l436 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -440 1550 0 0 {name=MPRB2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} -620 1550 0 1 {name=l436 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 1550 0 0 {name=MPRAH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} -420 1580 0 1 {name=l437 lab=stack_raiseb_p}
-C {lab_pin.sym} -420 1520 0 1 {name=l438 lab=vdd}
-C {lab_pin.sym} -460 1550 0 0 {name=l439 lab=p1d}
+C {lab_pin.sym} -420 1580 0 1 {name=l437 lab=raise}
+C {lab_pin.sym} -420 1520 0 1 {name=l438 lab=p1d}
+C {lab_pin.sym} -460 1550 0 0 {name=l439 lab=inv_heldb}
 C {lab_pin.sym} -420 1550 0 1 {name=l440 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -640 1660 0 0 {name=MPRB3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -640 1660 0 0 {name=MNRAC l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} -620 1690 0 1 {name=l441 lab=raiseb}
-C {lab_pin.sym} -620 1630 0 1 {name=l442 lab=stack_raiseb_p}
+C {lab_pin.sym} -620 1630 0 1 {name=l441 lab=raise}
+C {lab_pin.sym} -620 1690 0 1 {name=l442 lab=p2d}
 C {lab_pin.sym} -660 1660 0 0 {name=l443 lab=inv_heldb}
-C {lab_pin.sym} -620 1660 0 1 {name=l444 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -440 1660 0 0 {name=MPRB4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} -620 1660 0 1 {name=l444 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 1660 0 0 {name=MPRAC l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} -420 1690 0 1 {name=l445 lab=raiseb}
-C {lab_pin.sym} -420 1630 0 1 {name=l446 lab=stack_raiseb_p}
-C {lab_pin.sym} -460 1660 0 0 {name=l447 lab=p2d}
+C {lab_pin.sym} -420 1690 0 1 {name=l445 lab=raise}
+C {lab_pin.sym} -420 1630 0 1 {name=l446 lab=p2d}
+C {lab_pin.sym} -460 1660 0 0 {name=l447 lab=inv_held}
 C {lab_pin.sym} -420 1660 0 1 {name=l448 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -640 1770 0 0 {name=MNRB1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {raiseb = INV ? p1db : p2db} -140 1490 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 1550 0 0 {name=MNRBH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} -620 1740 0 1 {name=l449 lab=raiseb}
-C {lab_pin.sym} -620 1800 0 1 {name=l450 lab=stack_raiseb_a}
-C {lab_pin.sym} -660 1770 0 0 {name=l451 lab=p1d}
-C {lab_pin.sym} -620 1770 0 1 {name=l452 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -640 1880 0 0 {name=MNRB2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} -60 1520 0 1 {name=l449 lab=raiseb}
+C {lab_pin.sym} -60 1580 0 1 {name=l450 lab=p1db}
+C {lab_pin.sym} -100 1550 0 0 {name=l451 lab=inv_held}
+C {lab_pin.sym} -60 1550 0 1 {name=l452 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 1550 0 0 {name=MPRBH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} -620 1850 0 1 {name=l453 lab=stack_raiseb_a}
-C {lab_pin.sym} -620 1910 0 1 {name=l454 lab=vss}
-C {lab_pin.sym} -660 1880 0 0 {name=l455 lab=inv_held}
-C {lab_pin.sym} -620 1880 0 1 {name=l456 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -440 1770 0 0 {name=MNRB3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 140 1580 0 1 {name=l453 lab=raiseb}
+C {lab_pin.sym} 140 1520 0 1 {name=l454 lab=p1db}
+C {lab_pin.sym} 100 1550 0 0 {name=l455 lab=inv_heldb}
+C {lab_pin.sym} 140 1550 0 1 {name=l456 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 1660 0 0 {name=MNRBC l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} -420 1740 0 1 {name=l457 lab=raiseb}
-C {lab_pin.sym} -420 1800 0 1 {name=l458 lab=stack_raiseb_b}
-C {lab_pin.sym} -460 1770 0 0 {name=l459 lab=p2d}
-C {lab_pin.sym} -420 1770 0 1 {name=l460 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -440 1880 0 0 {name=MNRB4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} -60 1630 0 1 {name=l457 lab=raiseb}
+C {lab_pin.sym} -60 1690 0 1 {name=l458 lab=p2db}
+C {lab_pin.sym} -100 1660 0 0 {name=l459 lab=inv_heldb}
+C {lab_pin.sym} -60 1660 0 1 {name=l460 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 1660 0 0 {name=MPRBC l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} -420 1850 0 1 {name=l461 lab=stack_raiseb_b}
-C {lab_pin.sym} -420 1910 0 1 {name=l462 lab=vss}
-C {lab_pin.sym} -460 1880 0 0 {name=l463 lab=inv_heldb}
-C {lab_pin.sym} -420 1880 0 1 {name=l464 lab=vss}
-T {lower = NOT((inv_heldb + p2db)(inv_held + p1db))} -140 1490 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -80 1550 0 0 {name=MPLO1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 140 1690 0 1 {name=l461 lab=raiseb}
+C {lab_pin.sym} 140 1630 0 1 {name=l462 lab=p2db}
+C {lab_pin.sym} 100 1660 0 0 {name=l463 lab=inv_held}
+C {lab_pin.sym} 140 1660 0 1 {name=l464 lab=vdd}
+T {lower = INV ? p2d : p1d} 420 1490 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1550 0 0 {name=MNLOH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} -60 1580 0 1 {name=l465 lab=stack_lower_a}
-C {lab_pin.sym} -60 1520 0 1 {name=l466 lab=vdd}
-C {lab_pin.sym} -100 1550 0 0 {name=l467 lab=inv_heldb}
-C {lab_pin.sym} -60 1550 0 1 {name=l468 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -80 1660 0 0 {name=MPLO2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 500 1520 0 1 {name=l465 lab=lower}
+C {lab_pin.sym} 500 1580 0 1 {name=l466 lab=p2d}
+C {lab_pin.sym} 460 1550 0 0 {name=l467 lab=inv_held}
+C {lab_pin.sym} 500 1550 0 1 {name=l468 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 1550 0 0 {name=MPLOH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} -60 1690 0 1 {name=l469 lab=lower}
-C {lab_pin.sym} -60 1630 0 1 {name=l470 lab=stack_lower_a}
-C {lab_pin.sym} -100 1660 0 0 {name=l471 lab=p2db}
-C {lab_pin.sym} -60 1660 0 1 {name=l472 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 1550 0 0 {name=MPLO3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 700 1580 0 1 {name=l469 lab=lower}
+C {lab_pin.sym} 700 1520 0 1 {name=l470 lab=p2d}
+C {lab_pin.sym} 660 1550 0 0 {name=l471 lab=inv_heldb}
+C {lab_pin.sym} 700 1550 0 1 {name=l472 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1660 0 0 {name=MNLOC l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 140 1580 0 1 {name=l473 lab=stack_lower_b}
-C {lab_pin.sym} 140 1520 0 1 {name=l474 lab=vdd}
-C {lab_pin.sym} 100 1550 0 0 {name=l475 lab=inv_held}
-C {lab_pin.sym} 140 1550 0 1 {name=l476 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 1660 0 0 {name=MPLO4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 500 1630 0 1 {name=l473 lab=lower}
+C {lab_pin.sym} 500 1690 0 1 {name=l474 lab=p1d}
+C {lab_pin.sym} 460 1660 0 0 {name=l475 lab=inv_heldb}
+C {lab_pin.sym} 500 1660 0 1 {name=l476 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 1660 0 0 {name=MPLOC l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 140 1690 0 1 {name=l477 lab=lower}
-C {lab_pin.sym} 140 1630 0 1 {name=l478 lab=stack_lower_b}
-C {lab_pin.sym} 100 1660 0 0 {name=l479 lab=p1db}
-C {lab_pin.sym} 140 1660 0 1 {name=l480 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -80 1770 0 0 {name=MNLO1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 700 1690 0 1 {name=l477 lab=lower}
+C {lab_pin.sym} 700 1630 0 1 {name=l478 lab=p1d}
+C {lab_pin.sym} 660 1660 0 0 {name=l479 lab=inv_held}
+C {lab_pin.sym} 700 1660 0 1 {name=l480 lab=vdd}
+T {lowerb = INV ? p2db : p1db} 980 1490 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1550 0 0 {name=MNLBH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} -60 1740 0 1 {name=l481 lab=lower}
-C {lab_pin.sym} -60 1800 0 1 {name=l482 lab=stack_lower_n}
-C {lab_pin.sym} -100 1770 0 0 {name=l483 lab=p2db}
-C {lab_pin.sym} -60 1770 0 1 {name=l484 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 1770 0 0 {name=MNLO2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1060 1520 0 1 {name=l481 lab=lowerb}
+C {lab_pin.sym} 1060 1580 0 1 {name=l482 lab=p2db}
+C {lab_pin.sym} 1020 1550 0 0 {name=l483 lab=inv_held}
+C {lab_pin.sym} 1060 1550 0 1 {name=l484 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1550 0 0 {name=MPLBH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 140 1740 0 1 {name=l485 lab=lower}
-C {lab_pin.sym} 140 1800 0 1 {name=l486 lab=stack_lower_n}
-C {lab_pin.sym} 100 1770 0 0 {name=l487 lab=inv_heldb}
-C {lab_pin.sym} 140 1770 0 1 {name=l488 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -80 1880 0 0 {name=MNLO3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1260 1580 0 1 {name=l485 lab=lowerb}
+C {lab_pin.sym} 1260 1520 0 1 {name=l486 lab=p2db}
+C {lab_pin.sym} 1220 1550 0 0 {name=l487 lab=inv_heldb}
+C {lab_pin.sym} 1260 1550 0 1 {name=l488 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1660 0 0 {name=MNLBC l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} -60 1850 0 1 {name=l489 lab=stack_lower_n}
-C {lab_pin.sym} -60 1910 0 1 {name=l490 lab=vss}
-C {lab_pin.sym} -100 1880 0 0 {name=l491 lab=p1db}
-C {lab_pin.sym} -60 1880 0 1 {name=l492 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 1880 0 0 {name=MNLO4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1060 1630 0 1 {name=l489 lab=lowerb}
+C {lab_pin.sym} 1060 1690 0 1 {name=l490 lab=p1db}
+C {lab_pin.sym} 1020 1660 0 0 {name=l491 lab=inv_heldb}
+C {lab_pin.sym} 1060 1660 0 1 {name=l492 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1660 0 0 {name=MPLBC l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 140 1850 0 1 {name=l493 lab=stack_lower_n}
-C {lab_pin.sym} 140 1910 0 1 {name=l494 lab=vss}
-C {lab_pin.sym} 100 1880 0 0 {name=l495 lab=inv_held}
-C {lab_pin.sym} 140 1880 0 1 {name=l496 lab=vss}
-T {raise = NOT((inv_heldb + p1db)(inv_held + p2db))} 420 1490 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1550 0 0 {name=MPRA1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 500 1580 0 1 {name=l497 lab=stack_raise_a}
-C {lab_pin.sym} 500 1520 0 1 {name=l498 lab=vdd}
-C {lab_pin.sym} 460 1550 0 0 {name=l499 lab=inv_heldb}
-C {lab_pin.sym} 500 1550 0 1 {name=l500 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1660 0 0 {name=MPRA2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 500 1690 0 1 {name=l501 lab=raise}
-C {lab_pin.sym} 500 1630 0 1 {name=l502 lab=stack_raise_a}
-C {lab_pin.sym} 460 1660 0 0 {name=l503 lab=p1db}
-C {lab_pin.sym} 500 1660 0 1 {name=l504 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 1550 0 0 {name=MPRA3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 700 1580 0 1 {name=l505 lab=stack_raise_b}
-C {lab_pin.sym} 700 1520 0 1 {name=l506 lab=vdd}
-C {lab_pin.sym} 660 1550 0 0 {name=l507 lab=inv_held}
-C {lab_pin.sym} 700 1550 0 1 {name=l508 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 1660 0 0 {name=MPRA4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 700 1690 0 1 {name=l509 lab=raise}
-C {lab_pin.sym} 700 1630 0 1 {name=l510 lab=stack_raise_b}
-C {lab_pin.sym} 660 1660 0 0 {name=l511 lab=p2db}
-C {lab_pin.sym} 700 1660 0 1 {name=l512 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1770 0 0 {name=MNRA1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 500 1740 0 1 {name=l513 lab=raise}
-C {lab_pin.sym} 500 1800 0 1 {name=l514 lab=stack_raise_n}
-C {lab_pin.sym} 460 1770 0 0 {name=l515 lab=p1db}
-C {lab_pin.sym} 500 1770 0 1 {name=l516 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 1770 0 0 {name=MNRA2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 700 1740 0 1 {name=l517 lab=raise}
-C {lab_pin.sym} 700 1800 0 1 {name=l518 lab=stack_raise_n}
-C {lab_pin.sym} 660 1770 0 0 {name=l519 lab=inv_heldb}
-C {lab_pin.sym} 700 1770 0 1 {name=l520 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1880 0 0 {name=MNRA3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 500 1850 0 1 {name=l521 lab=stack_raise_n}
-C {lab_pin.sym} 500 1910 0 1 {name=l522 lab=vss}
-C {lab_pin.sym} 460 1880 0 0 {name=l523 lab=p2db}
-C {lab_pin.sym} 500 1880 0 1 {name=l524 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 1880 0 0 {name=MNRA4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 700 1850 0 1 {name=l525 lab=stack_raise_n}
-C {lab_pin.sym} 700 1910 0 1 {name=l526 lab=vss}
-C {lab_pin.sym} 660 1880 0 0 {name=l527 lab=inv_held}
-C {lab_pin.sym} 700 1880 0 1 {name=l528 lab=vss}
-T {lowerb = NOT(inv_held p2d + inv_heldb p1d)} 980 1490 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1550 0 0 {name=MPLB1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1060 1580 0 1 {name=l529 lab=stack_lowerb_p}
-C {lab_pin.sym} 1060 1520 0 1 {name=l530 lab=vdd}
-C {lab_pin.sym} 1020 1550 0 0 {name=l531 lab=inv_held}
-C {lab_pin.sym} 1060 1550 0 1 {name=l532 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1550 0 0 {name=MPLB2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1260 1580 0 1 {name=l533 lab=stack_lowerb_p}
-C {lab_pin.sym} 1260 1520 0 1 {name=l534 lab=vdd}
-C {lab_pin.sym} 1220 1550 0 0 {name=l535 lab=p2d}
-C {lab_pin.sym} 1260 1550 0 1 {name=l536 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1660 0 0 {name=MPLB3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1060 1690 0 1 {name=l537 lab=lowerb}
-C {lab_pin.sym} 1060 1630 0 1 {name=l538 lab=stack_lowerb_p}
-C {lab_pin.sym} 1020 1660 0 0 {name=l539 lab=inv_heldb}
-C {lab_pin.sym} 1060 1660 0 1 {name=l540 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1660 0 0 {name=MPLB4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1260 1690 0 1 {name=l541 lab=lowerb}
-C {lab_pin.sym} 1260 1630 0 1 {name=l542 lab=stack_lowerb_p}
-C {lab_pin.sym} 1220 1660 0 0 {name=l543 lab=p1d}
-C {lab_pin.sym} 1260 1660 0 1 {name=l544 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1770 0 0 {name=MNLB1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1060 1740 0 1 {name=l545 lab=lowerb}
-C {lab_pin.sym} 1060 1800 0 1 {name=l546 lab=stack_lowerb_a}
-C {lab_pin.sym} 1020 1770 0 0 {name=l547 lab=p2d}
-C {lab_pin.sym} 1060 1770 0 1 {name=l548 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1880 0 0 {name=MNLB2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1060 1850 0 1 {name=l549 lab=stack_lowerb_a}
-C {lab_pin.sym} 1060 1910 0 1 {name=l550 lab=vss}
-C {lab_pin.sym} 1020 1880 0 0 {name=l551 lab=inv_held}
-C {lab_pin.sym} 1060 1880 0 1 {name=l552 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1770 0 0 {name=MNLB3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1260 1740 0 1 {name=l553 lab=lowerb}
-C {lab_pin.sym} 1260 1800 0 1 {name=l554 lab=stack_lowerb_b}
-C {lab_pin.sym} 1220 1770 0 0 {name=l555 lab=p1d}
-C {lab_pin.sym} 1260 1770 0 1 {name=l556 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1880 0 0 {name=MNLB4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1260 1850 0 1 {name=l557 lab=stack_lowerb_b}
-C {lab_pin.sym} 1260 1910 0 1 {name=l558 lab=vss}
-C {lab_pin.sym} 1220 1880 0 0 {name=l559 lab=inv_heldb}
-C {lab_pin.sym} 1260 1880 0 1 {name=l560 lab=vss}
+C {lab_pin.sym} 1260 1690 0 1 {name=l493 lab=lowerb}
+C {lab_pin.sym} 1260 1630 0 1 {name=l494 lab=p1db}
+C {lab_pin.sym} 1220 1660 0 0 {name=l495 lab=inv_held}
+C {lab_pin.sym} 1260 1660 0 1 {name=l496 lab=vdd}
