@@ -304,10 +304,10 @@ C {lab_pin.sym} 1220 2370 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 1220 2430 0 1 {name=l146 lab=p1xn}
 C {lab_pin.sym} 1180 2400 0 0 {name=l147 lab=g1}
 C {lab_pin.sym} 1220 2400 0 1 {name=l148 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1500 2400 0 0 {name=CQ1 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 2400 0 0 {name=CQ1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 2370 0 1 {name=l149 lab=vss}
 C {lab_pin.sym} 1500 2430 0 1 {name=l150 lab=p1xn}
-T {20 fF: see the note on squared nodes} 1440 2445 0 0 0.2 0.2 {}
+T {100 fF: see the note on squared nodes} 1440 2445 0 0 0.2 0.2 {}
 T {PHASE 2: ENABLE, DRIVERS, DELAYED COPY AND NON-OVERLAP} -40 2870 0 0 0.4 0.4 {}
 T {p2 = ckdn AND p1xn; p1xn rises only after p1d has been low for the non-overlap gap.} -40 2905 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=N2nt l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -469,10 +469,10 @@ C {lab_pin.sym} 1220 4170 0 1 {name=l231 lab=vdd}
 C {lab_pin.sym} 1220 4230 0 1 {name=l232 lab=p2xn}
 C {lab_pin.sym} 1180 4200 0 0 {name=l233 lab=g2}
 C {lab_pin.sym} 1220 4200 0 1 {name=l234 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1500 4200 0 0 {name=CQ2 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 4200 0 0 {name=CQ2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 4170 0 1 {name=l235 lab=vss}
 C {lab_pin.sym} 1500 4230 0 1 {name=l236 lab=p2xn}
-T {20 fF: see the note on squared nodes} 1440 4245 0 0 0.2 0.2 {}
+T {100 fF: see the note on squared nodes} 1440 4245 0 0 0.2 0.2 {}
 T {NOTES ON THE CAPACITORS} -40 4470 0 0 0.4 0.4 {}
 T {Every MIM has its top plate on VSS and its bottom plate on the node. The kit's model puts 55 mOhm in series with the top\nplate, and a node driven by a few uA and wired to that plate keeps no capacitance of its own: macro runs at ss_cold\nthen stopped with \"timestep too small\"; turned round, they went through.} -40 4520 0 0 0.25 0.25 {}
-T {Each node where a slow ramp is squared (stb, ckdn, p1xn, p2xn) carries 20 fF, 24 fC at VDD, more than ngspice's\ncharge tolerance (chgtol, 10 fC). With only its few fF of gates the step control did not watch it, took its whole\nedge, and the strobe or p2 after it, in one step, and Newton failed (macro runs at ss_cold, simulation only).} -40 4640 0 0 0.25 0.25 {}
+T {Each node where a slow ramp is squared (stb, ckdn, p1xn, p2xn) carries 20 fF or more, 24 fC at VDD, more than ngspice's\ncharge tolerance (chgtol, 10 fC). With only its few fF of gates the step control did not watch it, took its whole\nedge, and the strobe or p2 after it, in one step, and Newton failed (macro runs at ss_cold, simulation only).\np1xn and p2xn carry 100 fF. With 20 fF a macro run at ss_cold still stopped at p2's rise: the last accepted step\nmoved p1xn 0.13 V, 3 fC, with the enable NAND and the phase-2 burst just behind. At 100 fF such a step is 13 fC,\nand the same run went through. Positive feedback that snapped g1 through the threshold made it stop sooner.} -40 4640 0 0 0.25 0.25 {}
