@@ -23,7 +23,7 @@ C {iopin.sym} -560 -550 0 0 {name=p14 lab=vss}
 T {PLATE DRIVER OF CXD} -300 -1000 0 0 0.4 0.4 {}
 T {P on in raise, N on in lower (PHASE SELECTION below).
 P 2/0.13 and N 0.5/0.13: their edges into Cx + Cp1 = 7 pF keep pace with
-the baseline's, so VG moves under 35 mV at each plate edge (int1_settle).} -300 -960 0 0 0.25 0.25 {}
+the baseline's, so VG moves at most about 35 mV at each plate edge in either sense (int1_settle).} -300 -960 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -240 -820 0 0 {name=MPCXD l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -519,7 +519,7 @@ T {SENSE LATCH} -700 800 0 0 0.4 0.4 {}
 T {INV reaches the plates only while p2d is low: it changes in a p2, and a plate that took
 the new sense within a p2 would put a wrong charge into Cint1. inv_store is driven by the
 input gate while p2d is low and by the keeper while it is high, so it never floats.
-Minimum devices: the latch drives the eight gates of the phase selection, a few fF.} -700 840 0 0 0.25 0.25 {}
+Minimum devices: inv_held and inv_heldb each drive eight gates of the phase selection, a few fF.} -700 840 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -640 970 0 0 {name=MNLIN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -586,7 +586,7 @@ baseline's come out of the same selection with the same small added delay, and t
 their one NAND as before. INV changes only in the gap after p2d falls, where both inputs of every
 multiplexer are equal (p1d = p2d = 0, p1db = p2db = 1), so no output moves while the selects cross.
 Gates with stacks were not used: a stack node behind a select held off floats between clock edges,
-and at ss_cold such nodes made the simulator's matrix fill in four times over.
+and at ss_cold such nodes gave the simulator's matrix four times the fill-in (exc_drive).
 Minimum devices: raiseb and lower each carry one CXD gate and six NAND inputs, raise and lowerb
 one gate of the fixed group.} -700 1260 0 0 0.25 0.25 {}
 T {raise = INV ? p1d : p2d} -700 1490 0 0 0.3 0.3 {}
