@@ -25,12 +25,14 @@ CLK            input      200 kHz clock, 50 % duty cycle
 RSTN           input      asynchronous reset of the logic, active low
 START          input      starts a conversion, sampled on CLK's rising edge while idle
 LEN1, LEN0     input      conversion length: 0 = 96, 1 = 256, 2 = 512, 3 = 1024 cycles
+CHOP           input      1 converts chopped (two halves, the second inverted), sampled with START
 BASE5..BASE0   input      baseline code: Coff = 1.40 pF + BASE x 20 fF, from the trim
 CXD            output     driven plate of the element (Cp1 up to 5 pF)
 CXS            input      sensed plate of the element, the first integrator's virtual ground
                           (Cp2 up to 5 pF)
 BS             output     comparator bit of each cycle
-BUSY           output     high during the N cycles of a conversion
+BUSY           output     high during the N cycles of a conversion (N + 1 chopped, with the
+                          half-way reset)
 DONE           output     high from the end of a conversion until the next start is taken
 DOUT20..DOUT0  output     the conversion's word D, two's complement
 DVALID         output     DOUT holds a finished conversion
@@ -53,7 +55,7 @@ A conversion starts on the first rising edge of CLK with START high while the ma
 That edge begins one reset cycle, in which both integrating capacitors are shorted. BUSY then
 stays high for N cycles. On the edge that ends the last one, BUSY falls, DONE rises, and DOUT
 and DVALID take the new word. DVALID falls when the next conversion's reset cycle ends; DOUT
-holds its value until the next conversion ends. LEN is sampled with START only.
+holds its value until the next conversion ends. LEN and CHOP are sampled with START only.
 
 With d = 2 bs - 1 and d_0 the decision of the reset cycle, the word is
 
@@ -61,6 +63,27 @@ With d = 2 bs - 1 and d_0 the decision of the reset cycle, the word is
 
 and the element is Cx = offset + gain x, with the trim's coefficients. At N = 1024 |D| is at most
 525,824, inside 21 bits.
+
+Chopped mode
+------------
+
+With CHOP high a conversion of N cycles is two incremental conversions of M = N / 2 cycles, each
+from its own reset cycle, so it takes N + 2 cycles. Through the second half INV is high inside
+the macro, and the excitation drives the element's plate and the charged baseline units with the
+opposite sense on the same phases (CXD falls in p2 where it otherwise rises), while the reference
+capacitor keeps its sense. The first half balances x + e and the second -x + e, where e is every
+charge that does not follow the plates: OTA1's residual offset, the leakage into VG, the switches'
+charge injection on VG and the low-frequency noise that the auto-zero leaves. INV rises on the
+edge that starts the half-way reset cycle and reaches the plates through a latch that is open
+only while p2d is low, so the plates take the new sense inside the reset cycle. BUSY stays high
+through that cycle. The word is
+
+    DOUT = D1 - D2,    x = (D1 - D2) / (M (M + 1)),
+
+with D1 and D2 each half's sum with the weights above over M cycles, and Cx = chopped offset +
+chopped gain x. e cancels; the MIM scale of the die and the quantisation residue do not, and the
+residue of a chopped 96-cycle conversion is larger than an unchopped one's, since the two halves'
+residues add (up to about 0.6 fF against 0.14 fF, model).
 
 After VDD and IBIAS come up, the bias and both auto-zero levels settle within 4.98 us
 (``startup`` in the same CI run, schematic with qc_int1 extracted, read to one clock cycle),
@@ -80,7 +103,13 @@ the element's pins:
 #. At that code, convert both capacitances for 96 cycles and fit gain and offset so that
    Cx = offset + gain x (``querycap.trim.fit``). The result does not depend on the order of the
    two points.
-#. Store BASE, gain and offset for the die.
+#. At that code, convert both capacitances chopped for 96 cycles and fit the chopped gain and
+   offset the same way (``querycap.trim.fit_chopped``).
+#. Store BASE and both pairs of coefficients for the die.
+
+The chopped mode has a gain of its own because its slope differs from the unchopped one by about
+0.13 % (0.25 fF at 2.08 pF with the unchopped gain, residue-free values, tt; the user's flow
+note has the run).
 
 The same coefficients serve every length, because the decoder's definition has no term in 1/N.
 The model checks this at each corner. It decodes the conversions behind its resolution figure

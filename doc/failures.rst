@@ -345,6 +345,50 @@ Benches and netlists
   drifted only -3.6 uV a cycle. Fix: none taken; the sign-off keeps reltol 1e-4, gear and
   XSPICE's trtol of 1, and the saving comes from the circuit.
 
+Chopped mode
+------------
+
+Figures here come from single-bench runs (``signoff sim``) made on 2026-12-22 while chopping was
+added, qc_int1 extracted and the other cells schematics, on an 8-core machine shared with other
+runs.
+
+- **Stack gates in qc_exc's phase selection slowed exc_drive at ss_cold.** The first phase
+  selection (AOI22 and OAI22 gates that swap p1d and p2d with INV) cost about seven times as
+  much per iteration at ss_cold. Cause: a stack node behind a select held off floats between
+  clock edges at -40 C, and the matrix took 117,501 fill-ins against 28,808 with those nodes
+  tied. Fix: transmission-gate multiplexers, which have no internal node and half the devices;
+  INV changes only in the gap where both inputs of each multiplexer are equal, so none glitches.
+- **A closed sense latch was undecided at an operating point.** With p2d held high in ota1_ac's
+  transfer fixture the new latch in qc_exc sat at 0.57 V with the plate drivers half on, and
+  OTA1's transfer unity-gain frequency read 2.53 MHz against 2.22 MHz. A nodeset did not help.
+  Fix: DC benches hold the plates with INV and p1d high, so the latch is open and driven.
+- **The stop at p2's rise at ss_cold (260.057 us).** The stopped test point's deck
+  (test_200, BASE 21, 200 ns largest step, circuits of 9132721) stopped at the same instant:
+  g1 fell through the squaring inverter's threshold while p1xn rose ever faster, its last step
+  0.13 V, about 3 fC on 20 fF, below ngspice's charge tolerance of 10 fC. An NMOS from g1 to p1d
+  gated by p1xn, to snap g1 through the threshold, moved the stop to 82.6 us, at p1's rise. Fix:
+  100 fF on p1xn and p2xn (13 fC for the same step, which the step control watches); the decks of
+  the 1.92, 2.00 and 2.08 pF test points at ss_cold then ran all 96 cycles without a stop. The
+  gaps grew from 44.4 / 60.1 / 40.9 to 48.6 / 68.8 / 43.1 ns at tt / ss_cold / ff_hot
+  (clkgen_timing), and the strobe's lead and the excursion beyond the rails did not move. The
+  stop was found on whole-macro decks, not in a smaller set of blocks, and the capacitors serve
+  the simulator's step control as much as the circuit.
+- **One chopped trim point with the unchopped gain left 0.25 fF at 2.08 pF.** The first chopped
+  trim took only the offset, from a chopped conversion of 1.90 pF, and shared the unchopped gain.
+  At tt (convert, circuits of 87491d4) the residue-free error of the chopped 2.08 pF test point
+  read +0.254 fF against +0.019 fF unchopped. Cause: the chopped and unchopped slopes differ by
+  0.13 % (residue-free x from 1.90 to 2.08 pF spans 0.826596 chopped against 0.825517), which no
+  offset can take out. Fix: a second chopped trim point at 2.10 pF and a chopped gain of its own.
+- **Chopped errors after the trim are larger than unchopped ones in the model.** The model bench
+  with one chopped trim point (commit d22f88b) read 0.33 / 0.53 / 1.01 fF chopped against 0.11 /
+  0.19 / 0.60 fF unchopped at 96 cycles (tt / ss_cold / ff_hot). Cause: a chopped 96-cycle trim
+  conversion carries its quantisation residue (0.24 to 0.48 fF there) into every chopped reading,
+  and the 0.6 fF at ff_hot is OTA1's gain drift (58.0 dB at the tester against 51.6 dB), which
+  chopping cannot remove. Not mended: the trim takes its chopped points at 96 cycles, as the
+  tester's time and CI's allow; a longer chopped trim point, or its residue-free value, brought
+  the chopped errors at 1024 cycles within about 0.1 fF of the unchopped in a check apart from the
+  bench (Model of errors and noise, Results).
+
 Logic
 -----
 
