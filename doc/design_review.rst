@@ -397,3 +397,95 @@ lengths. The cases below are the ones that this landing closes or leaves open.
      - None needed: it is the MIM baseline moving 10 % against the bench's ideal element, which
        the trim's choice of BASE absorbs on a die; the bench's comment says so.
      - ``exc_drive`` at the crossings.
+
+Review of the fourth landing: chopping
+--------------------------------------
+
+A review of the simulation-cost landing read the reworked clock generator, comparator and bias,
+the benches and the pending list, tried the user's flow, and read the plan's chopping with one
+reviewer. Each case below is covered by the run named; "the CI run" is the clean-clone CI run on
+80a2e23 that the README's Results section names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR40
+     - Chopping as first planned adds nine 96-cycle conversions to CI, about 100 core-minutes at
+       6.8 s a cycle, on top of 242 against a budget of 160.
+     - serious
+     - In CI only the chopped trim conversions and one chopped test point (2.08 pF) at each
+       corner; 1.92 and 2.00 pF chopped run outside CI (``make chopped-points``). The chopped trim
+       took a second point (DR36's check below), so CI adds three chopped conversions a corner.
+     - convert's ``cpu_core_min`` and ``cycles`` in the CI run; the README's CI section.
+   * - DR41
+     - Checks finer than a quantisation residue cannot pass or fail on the circuit: one flipped
+       decision moves a 96-cycle decoded value by up to about 0.2 fF (0.4 fF a half chopped).
+     - serious
+     - convert prints each conversion's residue-free x (``xfree_*``) from U2 at the end of each
+       half (OUT2 - REF2 just before the edge that fires the half's last strobe, in units of
+       VDD Cref2), and U1 beside it; the chopped model agreement and the choice of a second
+       chopped trim point use them. The specification's rows judge the decoded value.
+     - ``tests/test_decoder.py`` and ``tests/test_convert.py`` (x to 1e-12 on the ideal loop's own
+       end states); ``model_agreement_chopped`` in the CI run.
+   * - DR42
+     - A row on the chopped flicker corner could not fail: one output a conversion shows no
+       spectrum above half the conversion rate, and the auto-zero already takes OTA1's flicker
+       down by (2 pi f 2.45 us)^2.
+     - serious
+     - No such row. The model draws OTA1's noise as one seeded series through the auto-zero and
+       prints the Allan deviation of 4096 consecutive 1024-cycle conversions in both modes; the
+       datasheet states where the corner lies.
+     - The model bench at every corner (``adev_*``); ``tests/test_model.py`` (the record finds a
+       corner where there is one).
+   * - DR43
+     - A larger Cint1 for OTA1's gain at ss, 1.08 V, 105 C halves g unless Cs2 follows.
+     - serious
+     - Not changed here: no change to Cint1 or Cs2 was made, and the case stays listed with that
+       crossing (``crossing_ss_hot_low_gain``) until it is taken up, before qc_int2 is drawn.
+     - ``ota1_ac`` at the crossing; the pending list.
+   * - DR44
+     - A drawn top level simulated with the flow's gates as transistors costs about ten times a
+       cycle.
+     - serious
+     - Not reached here (the top is not drawn); the logic stays in d_cosim in every bench.
+     - The top's own configuration, when it is drawn.
+   * - DR45
+     - INV changed outside the half-way reset cycle, or within a p2, starts the second half from
+       a state that is not reset or applies the new sense within a transfer; with INV the plate's
+       edge kicks VG the other way.
+     - minor
+     - The sequencer raises INV with the half-way int_rst and drops it with DONE; qc_exc takes it
+       through a latch open only while p2d is low, into transmission-gate multiplexers that swap
+       p1d and p2d for the element and the baseline alike. int1_settle steps in both senses and
+       judges the worse.
+     - The logic bench (INV's edges, BUSY through the half-way reset); ``exc_drive``'s
+       ``inv_hold_mV``; ``int1_settle``'s ``err_inv1_mV`` at every corner in the CI run.
+   * - DR46
+     - int1_settle took its final value from a second fixture, which in a mismatch sample is
+       another die.
+     - serious
+     - One fixture: after the 200 kHz transient, alterparam lengthens the phases and a second
+       transient gives the final value with the sample's own mismatch.
+     - ``int1_settle`` with four samples at tt (0.30 to 0.31 mV; within each sample the four runs'
+       auto-zero levels agree to 0.039 mV).
+   * - DR47
+     - At ss_cold a test point's conversion stopped at p2's rise and restarted from t = 0.
+     - serious
+     - 100 fF on the clock generator's squared enables p1xn and p2xn, so that their last step
+       before the phase-2 burst holds more charge than the step control's tolerance (Design
+       failures, Chopped mode).
+     - The stopped decks of the three test points at ss_cold (no stop); convert's ``reruns`` in
+       the CI run.
+   * - DR36 (check)
+     - The chopped offset with the gain shared, where the two modes' slopes differ.
+     - serious
+     - The residue-free values at tt showed 0.25 fF at the 2.08 pF chopped point with the shared
+       gain, against the plan's 0.1 fF, so the chopped trim takes 2.10 pF too and a gain of its
+       own.
+     - ``free_chop_err_208_fF`` in the CI run; ``tests/test_trim.py``.

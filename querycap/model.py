@@ -1026,14 +1026,14 @@ def model_bench(folder, header_text, netlist_path, corner_conditions, tester_con
                 lengths[chop, cycles] = resolution_of(cx, decoded)
                 trim_errors[chop, cycles] = trim_error_of(cx, decoded)
         # the chopped trim points carry their own conversions' residues into every length
-        residues = []
+        trim_residues = []
         for index, c in enumerate(trim.CHOPPED_TRIM_PF):
             bits, ends = convert_states(c, coefficients.base, trim.TRIM_CYCLES,
                                         replace(tester_nominal, cmp_offset_v=offset, capacitors=capacitors),
                                         die * 100 + 20 + index, chop=True)
-            residues.append((decode_conversion(bits, trim.TRIM_CYCLES, chop=True)
+            trim_residues.append((decode_conversion(bits, trim.TRIM_CYCLES, chop=True)
                              - residue_free(bits, trim.TRIM_CYCLES, ends, chop=True)) * coefficients.gain)
-        trim_errors["chopped_residue"] = max(residues, key=abs)
+        trim_errors["chopped_residue"] = max(trim_residues, key=abs)
         reports[die] = (corner, coefficients, lengths, trim_errors)
 
     worst = worst_die({die: report[2][False, 1024] for die, report in reports.items()})
