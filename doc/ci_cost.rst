@@ -17,6 +17,8 @@ Commit        Core-minutes         convert, s a    Change
 5c344c3       656                  about 20        qc_int1 extracted, model, flow and decoder in CI
 33249ed       242                  6.8             clock generator reworked; most of the saving is not
                                                    the rework's (below)
+80a2e23       429                  8.1             chopped mode: four chopped conversions a corner; run
+                                                   beside runs at nice 19, ended SIGNOFF FAIL (README)
 ============  ===================  ==============  ======================================================
 
 The run on 33249ed (8 cores, 2026-12-22 00:21 to 01:03, nothing else of weight running) counted
