@@ -61,3 +61,15 @@ Before any simulation, either command stops with an error on a missing, truncate
 coefficient file, one made on other netlists or another die, a length other than those four, a
 CHOP other than 0 or 1, an element outside 1.9 to 2.1 pF, Cp above 5 pF or Rx below 10 GOhm, and
 ``CHOP=1`` on a file without the chopped coefficients (``tests/test_user.py``).
+
+Last run
+--------
+
+In a clean clone of the commit that mended the model bench (the circuits of 80a2e23) with an empty
+HOME, 2026-12-22, 09:35 to
+10:05, on 8 cores beside nothing of weight: ``make trim`` took 17.0 minutes and 58.3 core-minutes
+(BASE 30, MIM scale 1.0008, gain 0.21808 pF, offset 2.0015 pF, chopped trim points at
+x = -0.46599 and 0.45238, ``dout_diff`` 0, no rerun); then ``make measure CX=2.031 CHOP=1`` took
+12.6 minutes and 12.6 core-minutes and read 2.03093 pF, an error of -0.07 fF, with x = 0.1352
+(residue-free 0.13644), 13.13 uA and ``dout_diff`` 0 (transistors, qc_int1 extracted, the other
+cells schematic).
