@@ -632,10 +632,18 @@ def allan_record(coefficients, corner, cycles, conversions, seed, chop=False, cx
 def allan_figures(coefficients, corner, seed, chop=False, cycles=ALLAN_CYCLES, conversions=ALLAN_CONVERSIONS,
                   taus=ALLAN_TAUS):
     """Allan deviations (aF) at `taus` conversions, the corner's averaging length and frequency, and whether
-    the record shows one; without one the corner lies beyond the longest tau, below the frequency given."""
+    the record shows one; without one the corner lies beyond the longest tau, below the frequency given.
+
+    A record in which some averaging length shows no deviation at all (every conversion decoded the
+    same code, as on a die whose loop has lost its gain) has no white line to measure a corner
+    against: its corner is None and `constant` says why.
+    """
     record = allan_record(coefficients, corner, cycles, conversions, seed, chop)
     deviations = allan_deviation(record, taus) * 1e6
     periods, _ = busy_cycles(cycles, chop)
+    if not np.all(deviations > 0):
+        return {"deviations": dict(zip(taus, deviations)), "constant": True, "corner_tau": None,
+                "corner_hz": None, "found": None, "rate_hz": 1.0 / (periods * PERIOD_S)}
     corner_tau = allan_corner(taus, deviations)
     found = corner_tau is not None
     tau = corner_tau if found else float(taus[-1])
@@ -644,6 +652,7 @@ def allan_figures(coefficients, corner, seed, chop=False, cycles=ALLAN_CYCLES, c
         "corner_tau": tau,
         "corner_hz": corner_frequency_hz(tau, periods * PERIOD_S),
         "found": found,
+        "constant": False,
         "rate_hz": 1.0 / (periods * PERIOD_S),
     }
 
@@ -1071,9 +1080,12 @@ def model_bench(folder, header_text, netlist_path, corner_conditions, tester_con
         allan = allan_figures(coefficients, corner, worst * 1000 + 7 + chop, chop)
         for tau, deviation in allan["deviations"].items():
             result[f"adev_{label}{ALLAN_CYCLES}_tau{tau}_aF"] = deviation
-        result[f"adev_{label}{ALLAN_CYCLES}_corner_found"] = int(allan["found"])
-        result[f"adev_{label}{ALLAN_CYCLES}_corner_tau"] = allan["corner_tau"]
-        result[f"adev_{label}{ALLAN_CYCLES}_corner_Hz"] = allan["corner_hz"]
+        # A constant record states no corner: its figures are left out and the flag says so.
+        result[f"adev_{label}{ALLAN_CYCLES}_constant"] = int(allan["constant"])
+        if not allan["constant"]:
+            result[f"adev_{label}{ALLAN_CYCLES}_corner_found"] = int(allan["found"])
+            result[f"adev_{label}{ALLAN_CYCLES}_corner_tau"] = allan["corner_tau"]
+            result[f"adev_{label}{ALLAN_CYCLES}_corner_Hz"] = allan["corner_hz"]
         result[f"conversion_rate_{label}{ALLAN_CYCLES}_Hz"] = allan["rate_hz"]
     result["adev_conversions"] = ALLAN_CONVERSIONS
     result["adev_cx_pF"] = ALLAN_CX_PF
@@ -1150,7 +1162,8 @@ def main(argv=None):
           "chopped gain and offset from chopped 96-cycle conversions of C_lo and C_hi.")
     print(f"adev_*: overlapping Allan deviation of {ALLAN_CONVERSIONS} consecutive {ALLAN_CYCLES}-cycle conversions "
           f"of {ALLAN_CX_PF} pF on the worst die, averaged over tau conversions; corner_found = 0 means that the "
-          "deviation falls as 1/sqrt(tau) up to the longest tau, so the output's flicker corner lies below corner_Hz.")
+          "deviation falls as 1/sqrt(tau) up to the longest tau, so the output's flicker corner lies below corner_Hz; "
+          "constant = 1 means that every conversion of the record decoded the same code, so it states no corner.")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -733,6 +733,23 @@ def test_allan_record_of_the_model_loop():
         assert figures["corner_hz"] == pytest.approx(1 / (4 * math.log(2) * 128 * periods * 5e-6))
 
 
+def test_a_constant_allan_record_states_no_corner(monkeypatch):
+    # a die whose loop has lost its gain decodes one code every conversion: no deviation, no corner,
+    # and the record says so instead of failing the whole bench
+    monkeypatch.setattr(model, "allan_record", lambda *args, **kwargs: np.full(512, 2.121))
+    p = parameters(temp=-40.0)
+    coefficients = trim.Coefficients(28, 0.73, 2.12, chopped_offset=2.15)
+    figures = model.allan_figures(coefficients, p, seed=3, cycles=256, conversions=512, taus=(1, 2, 4))
+    assert figures["constant"] and figures["corner_tau"] is None and figures["found"] is None
+    assert list(figures["deviations"].values()) == [0.0, 0.0, 0.0]
+    assert figures["rate_hz"] == pytest.approx(1 / (257 * 5e-6))
+    # a moving record keeps its corner
+    monkeypatch.setattr(model, "allan_record",
+                        lambda *args, **kwargs: np.random.default_rng(2).standard_normal(512) * 1e-6 + 2.0)
+    figures = model.allan_figures(coefficients, p, seed=3, cycles=256, conversions=512, taus=(1, 2, 4))
+    assert not figures["constant"] and figures["corner_tau"] is not None
+
+
 def test_chopping_removes_a_slow_offset_from_the_decoded_output():
     # e drifting by 1 fF over the record: unchopped the output follows it, chopped it does not
     conversions, cycles = 256, 1024
