@@ -113,7 +113,7 @@ measure: all
 # CROSSINGS OF THE SPECIFICATION'S RANGES (outside CI)
 # Each block's shortest bench at the five crossings, and four mismatch seeds for the offset;
 # doc/crossings.rst is written from the runs.
-CROSSING_BENCHES := ota1_ac ota1_noise int1_settle int1_offset int2_ac cmp_decide clkgen_timing exc_drive startup
+CROSSING_BENCHES := ota1_ac ota1_noise int1_settle int1_offset int2_ac cmp_decide clkgen_timing exc_drive exc_inv startup
 CROSSING_CORNERS := ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs
 
 crossings: all

@@ -1,53 +1,7 @@
 qc_exc plate drive, on-resistance and baseline charge
 
-* PHASES
-* Kit inverters give p1d, p1db, p2d and p2db real edges: p1d high 0 to 2.45 us, p2d high 2.50 to 4.95 us, 5 us period.
-vp1d  p1d_in  0 pulse(0 {vdd} 2.445u 10n 10n 2.54u 5u)
-vp1db p1db_in 0 pulse({vdd} 0 2.445u 10n 10n 2.54u 5u)
-vp2d  p2d_in  0 pulse({vdd} 0 2.495u 10n 10n 2.44u 5u)
-vp2db p2db_in 0 pulse(0 {vdd} 2.495u 10n 10n 2.44u 5u)
-xi1d  p1d  p1d_in  vdd 0 sg13g2_inv_1
-xi1db p1db p1db_in vdd 0 sg13g2_inv_1
-xi2d  p2d  p2d_in  vdd 0 sg13g2_inv_1
-xi2db p2db p2db_in vdd 0 sg13g2_inv_1
-
-* SUPPLIES
-vdd vdd 0 {vdd}
-vidd vdd vdd_dut 0
-vvg ref 0 0.6
-
-* BASE CODES THROUGH 1 KOHM
-rb30_5 b30_5 0 1k
-rb30_4 b30_4 vdd 1k
-rb30_3 b30_3 vdd 1k
-rb30_2 b30_2 vdd 1k
-rb30_1 b30_1 vdd 1k
-rb30_0 b30_0 0 1k
-rb00 b00 0 1k
-rb63 b63 vdd 1k
-rinv0 inv0 0 1k
-
-* ELEMENT, BASE = 30
-* vgx stands in for the first integrator's virtual ground: 0.6 V through 1 kOhm.
-* The element is an ideal 2 pF against a MIM baseline of about 2.0 pF, so cnet_fF follows the
-* cap corner: the baseline moves 10 % (about 200 fF) between wcs and bcs while the element does
-* not, and cnet_fF changes sign. On a die the trim's choice of BASE takes that out.
-xdut cxd vgx b30_5 b30_4 b30_3 b30_2 b30_1 b30_0 inv0 p1d p1db p2d p2db vdd_dut 0 qc_exc
-cx cxd vgx 2p
-cp1 cxd 0 5p
-rvgx vgx vgx_m 1k
-vqx vgx_m ref 0
-
-* THE SAME ELEMENT AND BASE WITH INV
-* INV rises in the first p2 while p2d is high, as the sequencer raises it, so the latch
-* holds it until p2d falls; the second cycle runs in the inverted sense.
-vinv inv_s 0 pwl(0 0 3.7u 0 3.71u {vdd})
-rinv inv_s inv1 1k
-xdutinv cxdi vgxi b30_5 b30_4 b30_3 b30_2 b30_1 b30_0 inv1 p1d p1db p2d p2db vdd 0 qc_exc
-cxi cxdi vgxi 2p
-cp1i cxdi 0 5p
-rvgxi vgxi vgxi_m 1k
-vqxi vgxi_m ref 0
+* Phases, supplies, base codes and the element at BASE = 30 (xdut), shared with exc_inv.
+.include $ROOT/bench/exc_fixture.inc
 
 * BASELINE ALONE AT BASE = 0, 30, 63
 * No Cx here, so the charge into each virtual ground is Coff x vdd alone.
@@ -84,7 +38,7 @@ xdn cxd_dn vg_dn b00 b00 b00 b00 b00 b00 inv0 dn_p1d dn_p1db dn_p2d dn_p2db vdd 
 idn vdd cxd_dn 2u
 rvgdn vg_dn ref 1k
 
-.save v(p2d) v(cxd) v(cxdi) v(cxd_up) v(cxd_dn) i(vidd) i(vqx) i(vqxi) i(vq00) i(vq30) i(vq63)
+.save v(p2d) v(cxd) v(cxd_up) v(cxd_dn) i(vidd) i(vqx) i(vq00) i(vq30) i(vq63)
 .tran 2n 15u
 
 * SETTLING OF CXD, SECOND CYCLE
@@ -108,19 +62,6 @@ rvgdn vg_dn ref 1k
 .meas tran coff63_pF param='-q63/vdd*1e12'
 .meas tran coff_pF param='coff30_pF'
 .meas tran lsb_fF param='(coff63_pF-coff0_pF)/63*1e3'
-
-* INVERTED SENSE
-* Both the element and the baseline invert, so the two net charges are equal and opposite
-* whatever the cap corner; their sum is held against the element's own charge.
-.meas tran qxi integ i(vqxi) from=7.475u to=9.975u
-.meas tran qnet_inv0_fC param='qx*1e15'
-.meas tran qnet_inv1_fC param='qxi*1e15'
-.meas tran inv_asym_pct param='100*abs(qx+qxi)/(vdd*2e-12)'
-
-* CXD held through the rest of the p2 in which INV rose, until p2d falls
-.meas tran cxdi_raised find v(cxdi) at=3.69u
-.meas tran cxdi_held min v(cxdi) from=3.69u to=4.94u
-.meas tran inv_hold_mV param='(cxdi_raised-cxdi_held)*1e3'
 
 * SUPPLY CURRENT, TWO CYCLES
 .meas tran idd avg i(vidd) from=5u to=15u

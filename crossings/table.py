@@ -9,9 +9,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-UNITS = ("_db", "_deg", "_nv", "_mv", "_uv", "_ns", "_us", "_ua", "_na", "_kohm", "_v", "_ff", "_mhz", "_ok", "_ratio")
+UNITS = ("_db", "_deg", "_nv", "_mv", "_uv", "_ns", "_us", "_ua", "_na", "_kohm", "_v", "_ff", "_fc", "_mhz", "_ok",
+         "_ratio", "_pct")
 BENCHES = ("ota1_ac", "ota1_noise", "int1_settle", "int1_offset", "int2_ac", "cmp_decide", "clkgen_timing",
-           "exc_drive", "startup")
+           "exc_drive", "exc_inv", "startup")
 CORNERS = ("ss_hot_low", "ff_hot_low", "ff_cold_high", "ss_cold_bcs", "ff_hot_wcs")
 
 

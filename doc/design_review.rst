@@ -210,8 +210,8 @@ extracted qc_int1 and the other cells' schematics.
      - The settling row passed a dead integrator: with a switch on the wrong phase OUT1 has no
        step, or runs to the rail, and still sits within 1 mV of its own final value.
      - serious
-     - int1_settle prints the step against its capacitor ratio, held by its own row
-       (int1_step, 0.9 to 1.1).
+     - int1_settle's 200 kHz runs in a deck of their own, int1_step, print the step against its
+       capacitor ratio, held by its own row (int1_step, 0.9 to 1.1).
      - int1_step at every corner; the planted fault ``tests/faults/cxd_gate_on_p2d.patch``.
    * - DR19
      - Macro runs stopped with "timestep too small" at the comparator's strobe, in most runs
@@ -464,7 +464,7 @@ reviewer. Each case below is covered by the run named; "the CI run" is the clean
        through a latch open only while p2d is low, into transmission-gate multiplexers that swap
        p1d and p2d for the element and the baseline alike. int1_settle steps in both senses and
        judges the worse.
-     - The logic bench (INV's edges, BUSY through the half-way reset); ``exc_drive``'s
+     - The logic bench (INV's edges, BUSY through the half-way reset); ``exc_inv``'s
        ``inv_hold_mV``; ``int1_settle``'s ``err_inv1_mV`` at every corner in the CI run.
    * - DR46
      - int1_settle took its final value from a second fixture, which in a mismatch sample is

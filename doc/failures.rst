@@ -389,6 +389,35 @@ runs.
   the chopped errors at 1024 cycles within about 0.1 fF of the unchopped in a check apart from the
   bench (Model of errors and noise, Results).
 
+- **The planted faults could not be judged at ss_cold.** In the post-stop CI run on 39941ca the
+  sign-off's fault check caught only the logic fault. Three causes, each reproduced with
+  ``signoff sim ... --corner ss_cold`` on a patched copy (2026-12-22):
+
+  - the OTA1 triode fault: the model bench exited with "the deviations must be positive". OTA1's
+    gain there is 9.0 dB, and every conversion of the 4096-conversion Allan record decoded the
+    same code, so the deviation was zero at every averaging length and the corner search refused
+    it. That stopped the whole bench, and resolution had no value. Fix: a constant record states
+    no corner (``adev_1024_constant = 1``) and the bench goes on. The same copy then read
+    resolution 105.75 aF against the 20 aF row (model).
+  - the baseline left on the raw phases: exc_drive stopped with "timestep too small" at 4.95 us,
+    node p1d. Its seven copies of qc_exc make a matrix of 3,133 equations, and factoring it took
+    166 of the 211 s that its unpatched deck took to 4.96 us. Fix: the inverted copy and its
+    reference run in a deck of their own, exc_inv, with the row's figure. The patched copy then
+    read 219.2 % against the 1 % row, and the unpatched deck 0.023 % in 27 s of analysis.
+  - the plate driver's gate on raise: int1_settle stopped in its fourth run (INV high, 10 us
+    period) at 36.07 us, node ibias, and the stop voided the step ratio of the first and third
+    runs too. Fix: those two runs also form a deck of their own, int1_step, with the step row's
+    figure. The patched copy then read -3.98 at ss_cold against 0.9 to 1.1.
+
+  Not mended: the stop itself. The fourth run alone stops at the same instant in 17 s of
+  analysis. The mechanism is the one of the 260.057 us stop above: g1 ramps through the
+  squaring inverter's threshold and p1xn rises 0.22 V in the last step, about 21 fC on its
+  100 fF. The same deck with a largest step of 199 ns or 201 ns in place of 200 ns, or with
+  reltol 0.99e-4, runs through. So do the deck with an ideal resistor in place of qc_bias's
+  rhigh filter resistor and the deck without the 2 pF on ibias. A stop that a 0.5 % change of
+  a tolerance removes is a property of one trajectory; these changes show where the trouble
+  lies, but none of them is a fix.
+
 Logic
 -----
 

@@ -35,10 +35,13 @@ fault check caught all three of the macro's configuration and the layout fault o
 
 Two faults came with chopped mode. ``tests/faults/exc_baseline_not_inverted.patch`` leaves the
 baseline's drivers on the raw clock phases, so only the element's plate inverts with INV, and
-must fail exc_inv_symmetry (199.9 % on a patched copy at tt, signoff sim, 2026-12-22).
-``cxd_gate_on_p2d.patch`` now puts the PMOS's gate on raise in place of raiseb, the same slip on
-qc_exc's selected phases; at ss_cold its patched copy stops in int1_settle, which the pending list
-records.
+must fail exc_inv_symmetry (199.9 % on a patched copy at tt in exc_drive, and 219.2 % at ss_cold
+in exc_inv; signoff sim, 2026-12-22). ``cxd_gate_on_p2d.patch`` now puts the PMOS's gate on raise
+in place of raiseb, the same slip on qc_exc's selected phases (step ratio -3.98 at ss_cold on a
+patched copy, int1_step). Both rows have decks of their own, exc_inv and int1_step: at ss_cold
+the patched copies stopped with "timestep too small" in exc_drive's seven-copy deck and in
+int1_settle's fourth run, and a stop voids every figure of its deck (Design failures, Chopped
+mode).
 
 Crossings
 ---------
