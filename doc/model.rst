@@ -296,5 +296,11 @@ Planted fault
 ``tests/faults/ota1_triode_gate_on_vp.patch`` ties the gate of OTA1's P-side triode device to
 its drain. The model bench on a patched copy read 99.2 aF at tt (gain 19.8 dB, lambda 33 %, on
 commit c9a7b7a), and 98.3 aF at ss_cold (9.1 dB) and 89.7 aF at ff_hot (21.1 dB) on commit
-a1b5cdf, so the resolution row fails at every corner. Slips that only raise the OTA's noise
-density do not move the figure (Design failures, Benches and netlists).
+a1b5cdf, so the resolution row fails at every corner. With chopped mode the bench's Allan
+record at ss_cold, where the gain is 9.0 dB, decoded the same code in all 4096 conversions; the
+bench stopped on that record until a constant record was let state no corner
+(``adev_1024_constant = 1``), and then read 105.75 aF at ss_cold on a patched copy of 8274260
+(2026-12-22, Design failures, Chopped mode). On such a die the 96-cycle figure reads 0 aF: every
+conversion of the grid decodes one code, so nothing scatters about the best line, while the
+trim error at 96 cycles reads 228 fF. Slips that only raise the OTA's noise density do not move
+the figure (Design failures, Benches and netlists).
