@@ -136,9 +136,10 @@ supply: all
 	cat build/supply.log
 
 # DATASHEET TABLES AND PLOTS FROM A SIGN-OFF RUN (outside CI; the plots need matplotlib)
-# make datasheet RUN=build/signoff/querycap RUN_NAME="the clean-clone CI run on ..."
+# make datasheet RUN=build/signoff/querycap RUN_NAME="the clean-clone CI run on ..." [SUPPLY_NAME="the make supply run of ..."]
 datasheet:
-	$(PYTHON) -m querycap.datasheet $(RUN) --name "$(RUN_NAME)"
+	$(PYTHON) -m querycap.datasheet $(RUN) --name "$(RUN_NAME)" \
+	  $(if $(SUPPLY_NAME),--supply build/extra/supply/spec/supply/tt/command.log --supply-name "$(SUPPLY_NAME)")
 	$(PYTHON) -m querycap.plots $(RUN)
 
 clean:

@@ -39,11 +39,16 @@ xcs2 out1 0 cap_cmim w=18.2e-6 l=18.2e-6 m=1
 cstrobe strobe 0 20f
 
 * SENSE, STATIC THROUGH A RUN
-vinv invs 0 {sense*vdd}
+* Each level ramps up with the supply, as the logic's would; held at its final value from t = 0,
+* the high one stood up to 0.7 V above the rising VDD. With the levels held, the nominal runs at
+* ss_cold_bcs stopped with "timestep too small" at 0.36 us on node ibias (make crossings,
+* 2026-12-22); with them ramped they run through, while two mismatch samples there still stop
+* (Design failures, Chopped mode).
+vinv invs 0 pwl(0 0 1u {sense*vdd})
 rinv invs inv 1k
-vbs bss 0 {sense*vdd}
+vbs bss 0 pwl(0 0 1u {sense*vdd})
 rbs bss bs 1k
-vbsb bsbs 0 {(1-sense)*vdd}
+vbsb bsbs 0 pwl(0 0 1u {(1-sense)*vdd})
 rbsb bsbs bsb 1k
 
 * CLOCK, RESET AND FILTER

@@ -42,9 +42,9 @@ echo "vg_p2_rise_mV = $&p2rise"
 echo "vg_p1_dip_mV = $&p1dip"
 echo "vg_p1_rise_mV = $&p1rise"
 echo "out1_over_mV = $&over"
-set vaz0 = "$&vaz"
-set va0 = "$&va"
-set ratio0 = "$&ratio"
+set vaz0 = "($&vaz)"
+set va0 = "($&va)"
+set ratio0 = "($&ratio)"
 
 * FINAL VALUE, INV LOW: the same sequence with phases twice as long
 * second cycle: p1 ends near 36 us, p2 near 41 us
@@ -55,8 +55,8 @@ meas tran vazs find v(out1) at=35.99u
 meas tran vb find v(out1) at=40.99u
 let err = abs($va0 - vb) * 1e3
 echo "err_inv0_mV = $&err"
-set vazs0 = "$&vazs"
-set err0 = "$&err"
+set vazs0 = "($&vazs)"
+set err0 = "($&err)"
 
 * 200 KHZ, INV HIGH
 alterparam period = 5u
@@ -88,9 +88,9 @@ echo "vg_p2_rise_inv1_mV = $&p2rise"
 echo "vg_p1_dip_inv1_mV = $&p1dip"
 echo "vg_p1_rise_inv1_mV = $&p1rise"
 echo "out1_over_inv1_mV = $&over"
-set vaz1 = "$&vaz_inv1"
-set va1 = "$&va_inv1"
-set ratio1 = "$&ratio"
+set vaz1 = "($&vaz_inv1)"
+set va1 = "($&va_inv1)"
+set ratio1 = "($&ratio)"
 
 * FINAL VALUE, INV HIGH
 alterparam period = 10u
@@ -102,26 +102,25 @@ let err = abs($va1 - vb_inv1) * 1e3
 echo "err_inv1_mV = $&err"
 
 * FIGURES OF THE ROWS
-* The settling error is the worse sense's, and the step ratio the one further from 1.
-if err < $err0
-  let err = $err0
-end
-let ratio = $ratio0
-if abs($ratio1 - 1) > abs($ratio0 - 1)
-  let ratio = $ratio1
-end
-echo "err_mV = $&err"
-echo "step_ratio = $&ratio"
+* The settling error is the worse sense's, and the step ratio the one further from 1, from all
+* four runs or none. A value kept across a run is set in parentheses, so that a run that gave
+* none leaves "()", which no expression takes, and the row gets no value rather than one
+* sense's alone.
+let e0 = $err0
+let e1 = err
+let worse_err = (e0 + e1 + abs(e1 - e0)) / 2
+let r0 = $ratio0
+let r1 = $ratio1
+let worse_ratio = r0 + (r1 - r0) * (abs(r1 - 1) gt abs(r0 - 1))
+echo "err_mV = $&worse_err"
+echo "step_ratio = $&worse_ratio"
 
-* AUTO-ZERO LEVELS OF THE FOUR RUNS
-let spread = abs(vazs_inv1 - $vaz0)
-if abs($vazs0 - $vaz0) > spread
-  let spread = abs($vazs0 - $vaz0)
-end
-if abs($vaz1 - $vaz0) > spread
-  let spread = abs($vaz1 - $vaz0)
-end
-let spread = spread * 1e3
+* AUTO-ZERO LEVELS OF THE FOUR RUNS: the largest distance from the first
+let d1 = abs($vazs0 - $vaz0)
+let d2 = abs($vaz1 - $vaz0)
+let d3 = abs(vazs_inv1 - $vaz0)
+let d12 = (d1 + d2 + abs(d1 - d2)) / 2
+let spread = (d12 + d3 + abs(d12 - d3)) / 2 * 1e3
 echo "az_spread_mV = $&spread"
 .endc
 .end

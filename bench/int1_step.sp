@@ -17,7 +17,7 @@ meas tran vaz find v(out1) at=23.49u
 meas tran va find v(out1) at=25.99u
 let ratio = -(va - vaz) / full
 echo "step_ratio_inv0 = $&ratio"
-set ratio0 = "$&ratio"
+set ratio0 = "($&ratio)"
 
 * 200 KHZ, INV HIGH: OUT1 steps up by as much
 alterparam sense = 1
@@ -29,10 +29,12 @@ meas tran va_inv1 find v(out1) at=25.99u
 let ratio = (va_inv1 - vaz_inv1) / full
 echo "step_ratio_inv1 = $&ratio"
 
-* FIGURE OF THE ROW: the step ratio further from 1
-if abs(ratio - 1) < abs($ratio0 - 1)
-  let ratio = $ratio0
-end
-echo "step_ratio = $&ratio"
+* FIGURE OF THE ROW: the step ratio further from 1, from both runs or none. A value kept
+* across a run is set in parentheses, so that a run that gave none leaves "()", which no
+* expression takes, and the row gets no value rather than one sense's alone.
+let r0 = $ratio0
+let r1 = ratio
+let worse = r0 + (r1 - r0) * (abs(r1 - 1) gt abs(r0 - 1))
+echo "step_ratio = $&worse"
 .endc
 .end

@@ -18,8 +18,21 @@ Commit        Core-minutes         convert, s a    Change
 33249ed       242                  6.8             clock generator reworked; most of the saving is not
                                                    the rework's (below)
 80a2e23       429                  8.1             chopped mode: four chopped conversions a corner; run
-                                                   beside runs at nice 19, ended SIGNOFF FAIL (README)
+                                                   beside runs at nice 19, ended SIGNOFF FAIL
+58f0d7b       439                  8.8             exc_inv and int1_step in decks of their own; exc_drive
+                                                   left out of the sign-off; run beside one ngspice
+                                                   run at nice 19 on another machine, SIGNOFF PASS
 ============  ===================  ==============  ======================================================
+
+The run on 58f0d7b (8 cores, 2026-12-22 16:00 to 17:04 UTC) counted 26,138 s user and 191 s
+system. convert's own counts were 126.8 / 137.0 / 130.1 core-minutes at tt / ss_cold / ff_hot,
+394 of the 439, over 861 cycles a corner (8.8 / 9.5 / 9.1 s of one core a cycle, one rerun at
+ss_cold and one at ff_hot included); the model bench counted 1.3 / 2.5 / 2.0. exc_drive, which
+no row reads since exc_inv_symmetry moved to exc_inv, no longer runs in the sign-off (it took
+about 8 core-minutes at ss_cold alone). The rate a cycle rose from 8.1 to 8.8 s at tt with no
+change in what convert simulates (only other benches' decks and comments changed), so the
+difference is the machine's or its load's; two settings are compared only on one machine in one
+run.
 
 The run on 33249ed (8 cores, 2026-12-22 00:21 to 01:03, nothing else of weight running) counted
 14,402 s user and 126 s system. Its shares:

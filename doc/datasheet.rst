@@ -138,6 +138,23 @@ The notes under the table say where each figure comes from.
 - The logic rows come from the RTL in Icarus, and the flow rows from OpenROAD's stock flow on
   the sequencer and decoder (slow and fast Liberty, 5 % derate).
 
+Flicker corner. OTA1's own flicker corner, from its .noise spectrum, lies at 32 to 89 kHz over
+the three corners. The auto-zero samples that noise 2.45 us before each transfer, and the
+difference takes its low-frequency part down by (2 pi f T)^2, about -50 dB at 195 Hz. The
+decoded output's corner is read from the Allan deviation of 4096 consecutive 1024-cycle
+conversions of one element: in both modes it still falls as 1/sqrt(tau) at 256 conversions, so
+the output's corner lies below 0.27 Hz, against a conversion rate of 195 Hz (the table "Flicker
+corners" above; model). At these lengths chopping therefore removes no noise that the auto-zero
+has left; its worth is the offset drift that it cancels (Model of errors and noise, Results).
+
+Supply current by block. Of the 13.1 uA at tt (the table "Supply current by block", one
+96-cycle conversion with each block's supply behind a source of its own; transistors), OTA1
+with its bias draws 9.0 uA, 69 %. The excitation draws 2.2 uA, of which charging the 5 pF of
+parasitic on the driven plate takes about 1.2 uA (5 pF x 1.2 V x 200 kHz), OTA2 1.5 uA, and
+the clock generator, the comparator and the logic's output buffers together under 0.5 uA. The
+current can therefore fall by little unless OTA1's does: everything else comes to 4.1 uA, and
+the plate's 1.2 uA of it is set by the element's parasitic, not by the macro.
+
 Energy per conversion is VDD times the supply current over the 2.00 pF test point times
 (N + 1) clock periods, the reset cycle included. ENOB is log2 of the 200 fF range over the rms
 resolution, and energy per step is the energy divided by 2^ENOB.
@@ -148,13 +165,19 @@ Plots
 .. figure:: resolution.png
 
    Resolution against conversion length at each corner, Cp1 = Cp2 = 5 pF (model, the model bench of
-   the clean-clone CI run on 33249ed).
+   the run that the table above names).
+
+.. figure:: allan.png
+
+   Allan deviation of consecutive 1024-cycle conversions of one element on the worst die, against
+   the averaging time, unchopped and chopped, at each corner (model, the same run).
 
 .. figure:: trim_error.png
 
    Error after the die's trim across 1.90 to 2.10 pF over 96 cycles: the model at tt over the
-   whole range, and the transistors' three test points at each corner (convert in the clean-clone
-   CI run on 33249ed; the model's curve from its block simulations at tt on the same commit).
+   whole range, and the transistors' three test points and the chopped 2.08 pF point at each
+   corner (convert in the run that the table above names; the model's curve from its block
+   simulations at tt on the same commit).
 
 .. figure:: qc_int1_layout.png
 

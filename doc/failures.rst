@@ -418,6 +418,30 @@ runs.
   a tolerance removes is a property of one trajectory; these changes show where the trouble
   lies, but none of them is a fix.
 
+- **The int1 fixture's sense levels stood above the rising supply.** ``make crossings`` on the
+  circuits of 58f0d7b (2026-12-22) gave int1_settling no value at ss_cold_bcs: int1_settle's two
+  INV-high runs stopped with "timestep too small" at 0.36 us, node ibias, during the fixture's
+  1 us supply ramp. Cause, in part: the fixture held INV, BS and BSB at their final levels from
+  t = 0, so the high one stood up to 0.7 V above VDD while VDD rose, which no logic on that
+  supply does. A copy of the third run stopped at the same instant; with the three levels
+  ramped with VDD it ran through. Fix: the levels ramp with the supply. The nominal runs at all
+  five crossings and the three sign-off corners then ran through (int1_settling 0.2975 / 0.1648 /
+  0.661 mV at tt / ss_cold / ff_hot against 0.2963 / 0.1656 / 0.6622 before; signoff sim,
+  2026-12-22). Not mended: two of the four mismatch samples at ss_cold_bcs still stop, one at
+  0.30 us on node ibias in the ramp and one at 21.1 us on node pb. Neither a ramped bias current
+  nor a largest step of 199 ns moved the first. IBIAS from a static bench supply, as convert and
+  startup feed it, let that sample run through but stopped the nominal run there at 0.30 us, and
+  a 2 us ramp let it through but stopped the sign-off's own ss_cold run at 16.1 us, node pb. These stops move with the trajectory, as the
+  ones above do, so nothing more was changed.
+- **A stopped run gave int1_settle a settling error of 258 mV.** In the same crossings run the
+  mismatch sample whose first run stopped at 21.1 us read err_inv0_mV = 258.5, and a sample whose
+  INV-low runs both stopped read err_mV = 0.0036, the INV-high error alone. Cause: the deck kept
+  each run's values in text variables; an empty one turned |va0 - vb| into |vb| and let a
+  comparison of the two senses keep one. Fix: int1_settle and int1_step keep such values in
+  parentheses, so that an empty one leaves "()", which no expression takes, and form each row's
+  figure from all of its runs or none. The same samples then printed no err_mV and no
+  step_ratio where a run they need had stopped.
+
 Logic
 -----
 

@@ -188,47 +188,46 @@ while the chopped one does not move.
 Results
 -------
 
-Figures from the model bench at commit d22f88b (``signoff sim signoff/querycap.toml model
---corner tt --out build/sim_model_run_tt``, then ``--corner ss_cold`` and ``--corner ff_hot``, one
-corner a run, 2026-12-22, 05:54 to 05:58 UTC, qc_int1 extracted, the other cells schematic). Every
-figure is the model's, with its parameters from those block simulations. C_VG is given at Cx =
-2.00 pF on the worst die's BASE.
+Figures from the model bench in the clean-clone CI run on commit 58f0d7b (``bash .ci/run`` with
+an empty HOME, 2026-12-22, 16:00 to 17:04 UTC, qc_int1 extracted, the other cells schematic). Every
+figure is the model's, with its parameters from that run's block simulations. C_VG is given at
+Cx = 2.00 pF on the worst die's BASE.
 
 ================================ ========== ========== ==========
 figure                           tt         ss_cold    ff_hot
 ================================ ========== ========== ==========
-resolution, 96 cycles            67.7 aF    63.1 aF    62.9 aF
-resolution, 256 cycles           25.2 aF    22.8 aF    25.6 aF
-resolution, 512 cycles           17.9 aF    15.9 aF    18.6 aF
-resolution, 1024 cycles          12.9 aF    11.5 aF    13.6 aF
-resolution chopped, 96 cycles    127 aF     164 aF     123 aF
-resolution chopped, 256 cycles   30.3 aF    28.8 aF    31.7 aF
-resolution chopped, 512 cycles   17.5 aF    16.5 aF    18.3 aF
-resolution chopped, 1024 cycles  12.5 aF    11.1 aF    13.3 aF
-ENOB (200 fF range)              13.92      14.08      13.84
-trim error, 96 cycles            0.109 fF   0.191 fF   0.598 fF
-trim error, 256 cycles           0.112 fF   0.173 fF   0.570 fF
-trim error, 512 cycles           0.114 fF   0.175 fF   0.571 fF
-trim error, 1024 cycles          0.113 fF   0.172 fF   0.566 fF
-trim error chopped, 96 cycles    0.325 fF   0.526 fF   1.012 fF
-trim error chopped, 256 cycles   0.211 fF   0.260 fF   0.949 fF
-trim error chopped, 512 cycles   0.206 fF   0.255 fF   0.950 fF
-trim error chopped, 1024 cycles  0.210 fF   0.256 fF   0.933 fF
-chopped trim point's residue     0.244 fF   0.259 fF   0.481 fF
-offset drift left by the trim    0          +0.023 fF  +0.113 fF
+resolution, 96 cycles            66.7 aF    63.1 aF    61.5 aF
+resolution, 256 cycles           26.1 aF    22.8 aF    25.7 aF
+resolution, 512 cycles           18 aF      15.9 aF    18.5 aF
+resolution, 1024 cycles          13 aF      11.5 aF    13.6 aF
+resolution chopped, 96 cycles    129 aF     164 aF     125 aF
+resolution chopped, 256 cycles   29.9 aF    28.8 aF    31.7 aF
+resolution chopped, 512 cycles   17.4 aF    16.5 aF    18.5 aF
+resolution chopped, 1024 cycles  12.4 aF    11.1 aF    13.1 aF
+ENOB (200 fF range)              13.91      14.08      13.84
+trim error, 96 cycles            0.103 fF   0.191 fF   0.603 fF
+trim error, 256 cycles           0.112 fF   0.173 fF   0.576 fF
+trim error, 512 cycles           0.113 fF   0.175 fF   0.573 fF
+trim error, 1024 cycles          0.111 fF   0.172 fF   0.568 fF
+trim error chopped, 96 cycles    0.411 fF   0.526 fF   0.705 fF
+trim error chopped, 256 cycles   0.219 fF   0.260 fF   0.606 fF
+trim error chopped, 512 cycles   0.237 fF   0.255 fF   0.607 fF
+trim error chopped, 1024 cycles  0.231 fF   0.254 fF   0.589 fF
+chopped trim point's residue     0.209 fF   0.259 fF   0.481 fF
+offset drift left by the trim    0          +0.024 fF  +0.114 fF
   of it, leakage into VG         0          -0.026 fF  +0.185 fF
-  of it, OTA1 offset             0          +0.050 fF  -0.072 fF
-vos at the corner                0.102 mV   0.056 mV   0.236 mV
-vos at the tester's conditions   0.102 mV   0.056 mV   0.223 mV
-vos as Cx at the corner          0.86 fF    0.52 fF    1.82 fF
+  of it, OTA1 offset             0          +0.050 fF  -0.071 fF
+vos at the corner                0.101 mV   0.056 mV   0.237 mV
+vos at the tester's conditions   0.101 mV   0.056 mV   0.223 mV
+vos as Cx at the corner          0.86 fF    0.52 fF    1.83 fF
 leakage into VG, corner          0.14 nA    0.04 nA    0.49 nA
 leakage into VG, tester          0.14 nA    0.06 nA    0.35 nA
 trim offset                      2.00082 pF 1.99745 pF 2.00432 pF
-chopped offset                   2.00184 pF 1.99795 pF 2.00688 pF
-OTA1 noise share                 63.8 %     55.9 %     61.6 %
-AZ sampling share                25.2 %     30.3 %     23.5 %
-driven plates share              10.5 %     12.5 %     9.7 %
-finite gain share                0.3 %      1.0 %      5.1 %
+chopped offset                   2.00179 pF 1.99794 pF 2.00694 pF
+OTA1 noise share                 63.9 %     55.9 %     61.4 %
+AZ sampling share                25.3 %     30.3 %     23.4 %
+driven plates share              10.6 %     12.5 %     9.7 %
+finite gain share                0.1 %      1.0 %      5.3 %
 OTA1 input capacitance           1.005 pF   0.939 pF   1.000 pF
 C_VG                             10.21 pF   10.16 pF   10.19 pF
 OTA1 gain, corner                64.3 dB    59.7 dB    51.6 dB
@@ -239,7 +238,7 @@ OTA1 flicker corner              89 kHz     32 kHz     79 kHz
 OTA1 noise after CDS             32.3 uV    24.5 uV    37.1 uV
   of it, series below 100 kHz    4.3 uV     3.3 uV     5.1 uV
 largest comparator offset        11.7 mV    12.0 mV    8.0 mV
-CPU, core-minutes                1.71       2.57       2.21
+CPU, core-minutes                1.31       2.54       2.03
 ================================ ========== ========== ==========
 
 The 1024-cycle figure meets the specification's 20 aF at every corner in both modes and misses
@@ -253,12 +252,12 @@ Allan deviation of 2.031 pF over 4096 consecutive 1024-cycle conversions (aF):
 =========== ======= ======= ======= ======= ======= ======= ======= ======= =======
 tau         1       2       4       8       16      32      64      128     256
 =========== ======= ======= ======= ======= ======= ======= ======= ======= =======
-tt          12.49   8.69    6.07    4.37    3.00    2.17    1.61    1.11    0.80
-tt chopped  12.55   8.85    6.18    4.44    3.21    2.25    1.50    1.03    0.73
+tt          12.49   8.70    6.08    4.37    3.00    2.17    1.61    1.11    0.80
+tt chopped  12.49   8.86    6.14    4.43    3.23    2.27    1.51    1.01    0.68
 ss_cold     11.12   7.73    5.40    3.88    2.67    1.93    1.43    0.99    0.72
   chopped   11.07   7.80    5.49    3.97    2.88    2.01    1.32    0.90    0.66
-ff_hot      12.83   8.92    6.23    4.48    3.08    2.23    1.66    1.15    0.83
-  chopped   12.77   8.99    6.27    4.50    3.27    2.31    1.54    1.03    0.70
+ff_hot      12.82   8.91    6.23    4.48    3.08    2.23    1.66    1.15    0.83
+  chopped   12.74   9.00    6.27    4.50    3.25    2.30    1.53    1.02    0.74
 =========== ======= ======= ======= ======= ======= ======= ======= ======= =======
 
 Both modes fall as 1/sqrt(tau) at every corner (the white line at 256 is 0.78, 0.70 and 0.80 aF)
@@ -275,7 +274,7 @@ ff_hot is OTA1's gain drift, 58.0 dB at the tester against 51.6 dB at the corner
 from 0.48 % to 1.0 %, a gain error of 0.5 % that tilts the error from about +0.5 fF at 1.90 pF to
 about -0.5 fF at 2.10 pF. Chopping cannot remove it, since the two modes share the gain. The
 chopped errors are larger than the unchopped at every corner because the chopped offset carries
-the residue of its one 96-cycle conversion, 0.24 to 0.48 fF here. A check apart from the bench
+the residue of its one 96-cycle conversion, 0.21 to 0.48 fF here. A check apart from the bench
 (the model's functions on commit e0b89ca, 2026-12-22, with block parameters simulated at the three
 corners by ``block_parameters``) took the chopped offset once from that conversion's residue-free
 value and once from a 1024-cycle chopped conversion: the chopped errors at 1024 cycles then lay
@@ -284,9 +283,9 @@ takes it shifted them by up to about 0.5 fF. The same check put the ff_hot tilt 
 the finite gain switched off, the unchopped errors at ff_hot fell to within 0.21 fF and the chopped
 ones, with the residue-free point, to within 0.19 fF.
 
-The CPU figures are the bench's own count (``cpu_core_min``) on an 8-core machine shared with
-other work (load average about 5). The same bench on commit 7a2cff4, with the same figures
-otherwise, counted 1.38 / 2.78 / 1.94 core-minutes a few minutes earlier. The chopped grid, the Allan records and the series add about
+The CPU figures are the bench's own count (``cpu_core_min``) in that CI run, on an 8-core
+machine that ran the sign-off's other benches beside it (load average about 25). The bench alone
+at commit d22f88b counted 1.71 / 2.57 / 2.21 core-minutes. The chopped grid, the Allan records and the series add about
 4 s of one core. The int1_offset runs (two transients each, 12 s of one core at tt and 17 s at
 ss_cold) add one run at tt and two at the other corners.
 

@@ -41,7 +41,8 @@ in place of raiseb, the same slip on qc_exc's selected phases (step ratio -3.98 
 patched copy, int1_step). Both rows have decks of their own, exc_inv and int1_step: at ss_cold
 the patched copies stopped with "timestep too small" in exc_drive's seven-copy deck and in
 int1_settle's fourth run, and a stop voids every figure of its deck (Design failures, Chopped
-mode).
+mode). In the clean-clone CI run on 58f0d7b (2026-12-22) the sign-off's fault check caught all
+four of the macro's configuration (145 s) and the layout fault of qc_int1's.
 
 Crossings
 ---------

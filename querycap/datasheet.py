@@ -172,7 +172,53 @@ def chopped_table(convert_figures):
     return _table(["Error at 2.08 pF"] + [f"{corner} (fF)" for corner in CORNERS], lines)
 
 
-def render(root, run, run_name):
+ALLAN_CYCLES = 1024
+
+
+def _output_corner(figures, label):
+    """Where the decoded output's flicker corner lies, from the model's Allan record of one mode."""
+    stem = f"adev_{label}{ALLAN_CYCLES}"
+    if figures[f"{stem}_constant"]:
+        return "none: every conversion decoded one code"
+    hz = _positive(f"{stem}_corner_Hz", figures[f"{stem}_corner_Hz"])
+    return f"{hz:.3g} Hz" if figures[f"{stem}_corner_found"] else f"below {hz:.3g} Hz"
+
+
+def flicker_table(model_figures):
+    """OTA1's own flicker corner and the decoded output's, unchopped and chopped, against the
+    conversion rate at 1024 cycles, at each corner (model)."""
+    lines = []
+    for corner in CORNERS:
+        figures = model_figures[corner]
+        ota1 = _positive(f"flicker_corner_kHz at {corner}", figures["flicker_corner_kHz"])
+        lines.append([corner, f"{ota1:.3g} kHz",
+                      f"{_positive('rate', figures[f'conversion_rate_{ALLAN_CYCLES}_Hz']):.3g} Hz",
+                      _output_corner(figures, ""),
+                      f"{_positive('rate', figures[f'conversion_rate_chop_{ALLAN_CYCLES}_Hz']):.3g} Hz",
+                      _output_corner(figures, "chop_")])
+    return _table(["Corner", "OTA1's own", "Rate unchopped", "Output unchopped", "Rate chopped",
+                   "Output chopped"], lines)
+
+
+SUPPLY_GROUPS = (("ota1_bias", "OTA1 with its bias"), ("ota2", "OTA2"), ("comparator", "Comparator"),
+                 ("clock_generator", "Clock generator"), ("excitation", "Excitation, 5 pF on the driven plate"),
+                 ("logic_buffers", "Logic's output buffers"))
+
+
+def supply_table(figures):
+    """Each block's average current over one conversion (``querycap.supply``), its share of the
+    sum, and the sum against the whole macro's current from VDD."""
+    currents = [(label, _positive(f"idd_{group}_uA", figures[f"idd_{group}_uA"])) for group, label in SUPPLY_GROUPS]
+    total = sum(value for _, value in currents)
+    whole = _positive("idd_uA", figures["idd_uA"])
+    if not math.isclose(total, figures["idd_sum_uA"], rel_tol=1e-3):
+        raise ValueError(f"the blocks sum to {total:.4g} uA, the run printed {figures['idd_sum_uA']!r}")
+    lines = [[label, f"{value:.3g}", f"{100 * value / total:.0f}"] for label, value in currents]
+    lines += [["Sum of the blocks", f"{total:.3g}", "100"], ["Whole macro, from VDD", f"{whole:.3g}", ""]]
+    return _table(["Block", "Current (uA)", "Share (%)"], lines)
+
+
+def render(root, run, run_name, supply=None, supply_name=None):
     """The datasheet's generated tables from the sign-off run folder `run`."""
     run = Path(run)
     values = read_values(run / "spec/values.csv")
@@ -205,7 +251,22 @@ def render(root, run, run_name):
         "",
         _indent(chopped_table(convert_figures)),
         "",
+        ".. table:: Flicker corners: OTA1's own, from its .noise spectrum, and the decoded output's, from"
+        f" the Allan deviation of consecutive {ALLAN_CYCLES}-cycle conversions of one element on the worst"
+        " die, unchopped and chopped, beside the conversion rate (model); 'below' means that the"
+        " deviation still fell as 1/sqrt(tau) at the record's longest averaging length",
+        "",
+        _indent(flicker_table(model_figures)),
+        "",
     ]
+    if supply is not None:
+        text += [
+            f".. table:: Supply current by block at tt over one 96-cycle conversion of 2.00 pF, Cp1 = Cp2 = 5 pF"
+            f" (transistors, qc_int1 extracted; {supply_name})",
+            "",
+            _indent(supply_table(read_figures(supply))),
+            "",
+        ]
     return "\n".join(text)
 
 
@@ -217,11 +278,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the datasheet's tables from a sign-off run.")
     parser.add_argument("run", help="the run's folder, for example build/signoff/querycap")
     parser.add_argument("--name", required=True, help="how the datasheet names the run")
+    parser.add_argument("--supply", help="command.log of a `make supply` run, for the table of current by block")
+    parser.add_argument("--supply-name", help="how the datasheet names that run")
     parser.add_argument("--out", default="doc/datasheet_tables.rst")
     args = parser.parse_args(argv)
     root = Path(__file__).resolve().parent.parent
     try:
-        text = render(root, args.run, args.name)
+        if (args.supply is None) != (args.supply_name is None):
+            raise ValueError("--supply and --supply-name go together")
+        text = render(root, args.run, args.name, args.supply, args.supply_name)
     except (OSError, KeyError, ValueError) as error:
         print(f"datasheet: {error!r}", file=sys.stderr)
         return 1

@@ -122,3 +122,40 @@ def test_corners_read_from_the_limits_file():
     assert corners["tt"] == (1.2, 27.0)
     assert corners["ss_cold"] == (1.08, -40.0)
     assert corners["ff_hot"] == (1.32, 105.0)
+
+
+def test_flicker_table_states_each_mode():
+    figures = {corner: {"flicker_corner_kHz": 12.0, "conversion_rate_1024_Hz": 195.1,
+                        "conversion_rate_chop_1024_Hz": 194.7,
+                        "adev_1024_constant": 0, "adev_1024_corner_found": 1, "adev_1024_corner_Hz": 2.5,
+                        "adev_chop_1024_constant": 0, "adev_chop_1024_corner_found": 0,
+                        "adev_chop_1024_corner_Hz": 0.19} for corner in datasheet.CORNERS}
+    figures["ss_cold"]["adev_chop_1024_constant"] = 1
+    table = datasheet.flicker_table(figures)
+    rows = {line.split()[0]: line for line in table.splitlines() if line[:1].isalpha()}
+    assert "12 kHz" in rows["tt"] and "2.5 Hz" in rows["tt"] and "below 0.19 Hz" in rows["tt"]
+    assert "none: every conversion decoded one code" in rows["ss_cold"]
+    figures["ff_hot"]["adev_1024_corner_Hz"] = -1.0
+    with pytest.raises(ValueError):
+        datasheet.flicker_table(figures)
+    del figures["ff_hot"]["adev_1024_corner_Hz"]
+    with pytest.raises(KeyError):
+        datasheet.flicker_table(figures)
+
+
+def test_supply_table_by_block():
+    figures = {"idd_ota1_bias_uA": 5.0, "idd_ota2_uA": 2.0, "idd_comparator_uA": 0.5,
+               "idd_clock_generator_uA": 1.5, "idd_excitation_uA": 3.0, "idd_logic_buffers_uA": 0.5,
+               "idd_sum_uA": 12.5, "idd_uA": 12.6}
+    table = datasheet.supply_table(figures)
+    rows = {line[:30].strip(): line.split()[-2:] for line in table.splitlines() if line[:1].isalpha()}
+    assert rows["OTA1 with its bias"] == ["5", "40"]
+    assert rows["Sum of the blocks"] == ["12.5", "100"]
+    assert rows["Whole macro, from VDD"][-1] == "12.6"
+    figures["idd_sum_uA"] = 13.0
+    with pytest.raises(ValueError):
+        datasheet.supply_table(figures)
+    figures["idd_sum_uA"] = 12.5
+    del figures["idd_comparator_uA"]
+    with pytest.raises(KeyError):
+        datasheet.supply_table(figures)
