@@ -22,9 +22,13 @@ Commit        Core-minutes         convert, s a    Change
 58f0d7b       439                  8.8             exc_inv and int1_step in decks of their own; exc_drive
                                                    left out of the sign-off; run beside one ngspice
                                                    run at nice 19 on another machine, SIGNOFF PASS
+29865a7       443                  8.7             the int1 fixture's sense levels ramp with the supply;
+                                                   run beside make crossings, SIGNOFF PASS
 ============  ===================  ==============  ======================================================
 
-The run on 58f0d7b (8 cores, 2026-12-22 16:00 to 17:04 UTC) counted 26,138 s user and 191 s
+The run on 29865a7 (8 cores, 2026-12-22 18:32 to 19:57 UTC, beside ``make crossings``) counted
+26,382 s user and 204 s system, with convert at 124.7 / 135.2 / 128.0 core-minutes and the same
+two reruns. The run on 58f0d7b (8 cores, 2026-12-22 16:00 to 17:04 UTC) counted 26,138 s user and 191 s
 system. convert's own counts were 126.8 / 137.0 / 130.1 core-minutes at tt / ss_cold / ff_hot,
 394 of the 439, over 861 cycles a corner (8.8 / 9.5 / 9.1 s of one core a cycle, one rerun at
 ss_cold and one at ff_hot included); the model bench counted 1.3 / 2.5 / 2.0. exc_drive, which

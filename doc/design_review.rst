@@ -473,7 +473,9 @@ reviewer. Each case below is covered by the run named; "the CI run" is the clean
      - One fixture: after the 200 kHz transient, alterparam lengthens the phases and a second
        transient gives the final value with the sample's own mismatch.
      - ``int1_settle`` with four samples at tt (0.30 to 0.31 mV; within each sample the four runs'
-       auto-zero levels agree to 0.039 mV).
+       auto-zero levels agree to 0.039 mV), and with four at each crossing in ``make crossings``
+       on 29865a7 (0.14 to 0.65 mV; two samples at ss_cold_bcs stopped, listed in the pending
+       list).
    * - DR47
      - At ss_cold a test point's conversion stopped at p2's rise and restarted from t = 0.
      - serious

@@ -41,8 +41,8 @@ in place of raiseb, the same slip on qc_exc's selected phases (step ratio -3.98 
 patched copy, int1_step). Both rows have decks of their own, exc_inv and int1_step: at ss_cold
 the patched copies stopped with "timestep too small" in exc_drive's seven-copy deck and in
 int1_settle's fourth run, and a stop voids every figure of its deck (Design failures, Chopped
-mode). In the clean-clone CI run on 58f0d7b (2026-12-22) the sign-off's fault check caught all
-four of the macro's configuration (145 s) and the layout fault of qc_int1's.
+mode). In the clean-clone CI runs on 58f0d7b and 29865a7 (2026-12-22) the sign-off's fault check caught all
+four of the macro's configuration (145 s and 144 s) and the layout fault of qc_int1's.
 
 Crossings
 ---------
@@ -50,27 +50,26 @@ Crossings
 ``make crossings`` runs each block's shortest bench once at the five crossings of the
 specification's ranges (``crossings/querycap.toml``: ss and ff at 105 C and 1.08 V, ff at -40 C and
 1.32 V, ss with the passives at bcs, ff with them at wcs) and writes ``doc/crossings.rst``. Its last
-run (2026-12-22, on the circuits of 33249ed, at low priority beside the clean-clone CI run) ran
-every bench at every crossing, each with four mismatch samples besides the nominal run. At ss,
-1.08 V and 105 C OTA1's lowest gain over OUT1 +-0.2 V is 37.1 dB, below the 42 dB row (three
-sizings tried, see Design failures); that case is listed in ``signoff/pending``. Everything else
-that ran holds its row at the crossings: OTA1's margins at least 91.3 degrees, its noise at most
-18.1 nV/rtHz, settling at most 0.65 mV on the nominal runs, offset within 0.24 mV, OTA2's margins
-at least 90.3 degrees, the strobe 12.3 to 47.3 ns ahead of p2's fall, the non-overlap gaps 25 to
-84 ns, no clock generator node more than 30 mV beyond a rail, start-up 4.98 us. The nominal
-start-up runs at ss_cold_bcs and ff_hot_wcs did not finish within the bench's 20 minutes in that
-run, so the sign-off's table marks the start-up row not measured there; their four mismatch
-samples each read 4.98 us. In the mismatch samples ``int1_settle``'s error reaches 1.7 to 2.7 mV
-at every crossing, against at most 0.65 mV on the nominal runs that the row judges; this was not
-examined. In some of the mismatch samples ``cmp_decide`` decides its +-2 mV inputs one way
-(``cmp_ok`` 0): the comparator's offset there exceeds the bench's 2 mV, which the loop tolerates
-as an offset at its quantizer. ``exc_drive`` prints a net charge (``cnet_fF``) of about -195 fF at
-the wcs cap corner and +195 fF at bcs: the MIM baseline moves 10 % against the bench's ideal
-2 pF element, which the trim's choice of BASE absorbs on a die.
+run (2026-12-22, on commit 29865a7, beside the clean-clone CI run on that commit) ran every bench
+at every crossing, each with four mismatch samples besides the nominal run. At ss, 1.08 V and
+105 C OTA1's lowest gain over OUT1 +-0.2 V is 37.1 dB, below the 42 dB row (three sizings tried,
+see Design failures); that case is listed in ``signoff/pending``. Every other row holds at every
+crossing on the nominal runs that the sign-off's table judges: OTA1's margins at least 91.3
+degrees, its noise at most 18.1 nV/rtHz, settling at most 0.65 mV, offset within 0.24 mV, OTA2's
+margins at least 90.3 degrees, the strobe 12.3 to 47.3 ns ahead of p2's fall, no clock generator
+node more than 28.2 mV beyond a rail, start-up 4.98 us, and the net charges of the two senses
+within 0.19 % of the element's. The mismatch samples agree: the clock generator's non-overlap
+gaps are 26.5 to 98.5 ns, the clock generator's nodes stay within 34.9 mV of the rails, start-up reads 4.98 us in every sample, and the two senses' net
+charges lie within 0.29 %. int1_settle's samples now take their final value from the same die
+(DR46) and read 0.14 to 0.65 mV, where the two-fixture bench read 1.7 to 2.7 mV. Two of its four
+samples at ss_cold_bcs stopped with "timestep too small" (one at 0.30 us in the supply ramp, one
+at 21.1 us), and gave no settling figure there (Design failures, Chopped mode; listed in
+``signoff/pending``). In some of the mismatch samples ``cmp_decide`` decides its +-2 mV inputs
+one way (``cmp_ok`` 0): the comparator's offset there exceeds the bench's 2 mV, which the loop
+tolerates as an offset at its quantizer. ``exc_drive`` prints a net charge (``cnet_fF``) of
+about -195 fF at the wcs cap corner and +195 fF at bcs: the MIM baseline moves 10 % against the
+bench's ideal 2 pF element, which the trim's choice of BASE absorbs on a die.
 
-
-qc_exc and qc_clkgen changed after that run (chopped mode, and the stop at ss_cold), and the
-crossings were not run again on them (listed in the pending list).
 
 Notes on the CI run on 33249ed
 ------------------------------

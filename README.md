@@ -75,8 +75,9 @@ each mode from 96-cycle conversions of 1.90 and 2.10 pF at the tester's conditio
 
 ## Results
 
-Every figure below comes from the clean-clone CI run on commit 58f0d7b (`bash .ci/run` with an
-empty HOME, 2026-12-22, 16:00 to 17:04 UTC), unless its line says otherwise. That run ended
+Every figure below comes from the clean-clone CI run on commit 29865a7 (`bash .ci/run` with an
+empty HOME, 2026-12-22, 18:32 to 19:57 UTC, beside `make crossings`), unless its line says
+otherwise. That run ended
 **SIGNOFF PASS** on both configurations (qc_int1's and the macro's), with every row met at every
 corner it is judged at and all four planted faults caught. Rows judged on qc_int1's extraction say
 so; every other cell is a schematic with estimated wire loads. Model figures are the model's
@@ -92,7 +93,7 @@ so; every other cell is a schematic with estimated wire loads. Model figures are
 | Supply current over the 2.00 pF conversion (supply_current) | <= 40 uA | 13.1 | 8.6 | 15.1 | qc_int1 extracted, rest schematic | met |
 | OTA1 lowest DC gain over OUT1 +-0.2 V (ota1_gain; stretch 50 dB) | >= 42 dB | 64.3 | 59.7 | 51.6 | extracted | met |
 | OTA1 input noise at 100 kHz (ota1_noise) | <= 20 nV/rtHz | 15.2 | 11.9 | 17.7 | extracted | met |
-| OUT1 error at the end of p2 after a full-scale step (int1_settling) | <= 1 mV | 0.30 | 0.17 | 0.66 | extracted | met |
+| OUT1 error at the end of p2 after a full-scale step (int1_settling) | <= 1 mV | 0.30 | 0.16 | 0.66 | extracted | met |
 | Full-scale step against its capacitor ratio, sense further from 1 (int1_step) | 0.9 to 1.1 | 1.038 | 1.052 | 0.969 | extracted | met |
 | Net charge with INV high plus with INV low, against the element's (exc_inv_symmetry, project's row) | <= 1 % | 0.063 | 0.023 | 0.150 | schematic | met |
 | Model against transistors (model_agreement), chopped on residue-free values (model_agreement_chopped) | <= 1 fF | 0.167 / 0.215 | | | model and transistors | met |
@@ -108,8 +109,8 @@ reads +0.52 fF chopped against +0.49 at ss_cold and -0.52 against -0.63 at ff_ho
 most of the ff_hot error on OTA1's gain drift, which the two modes share, and finds the output's
 flicker corner below 0.27 Hz in both modes, against 195 Hz at 1024 cycles, while OTA1's own lies
 at 32 to 89 kHz (`doc/model.rst`). The chopped test points at 1.92, 2.00 and 2.08 pF
-(`make chopped-points`, last run on 80a2e23 at nice 19 beside a CI run, 2026-12-22; the circuits
-have changed only in comments since) read +0.19 / +0.19 / 0.00 fF at tt, +0.40 / +0.40 / +0.40 at ss_cold and
+(`make chopped-points`, last run on 80a2e23 at nice 19 beside a CI run, 2026-12-22; what
+convert simulates has changed only in comments since) read +0.19 / +0.19 / 0.00 fF at tt, +0.40 / +0.40 / +0.40 at ss_cold and
 -0.25 / -0.42 / -0.25 at ff_hot.
 
 ## Commands
@@ -168,12 +169,12 @@ it out), and Python 3 with NumPy and pytest; the datasheet's plots also need mat
 
 ## CI
 
-The clean-clone CI run on 58f0d7b (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run`,
-8 cores, 2026-12-22 16:00 to 17:04 UTC, beside a `make supply` and a pip install at nice 19) took
-64 minutes and ended SIGNOFF PASS (Results). `/usr/bin/time` counted 26,138 s user and 191 s
-system, **439 core-minutes** against the budget of 160 (listed as `ci_cpu_budget`). convert
-counted 126.8 / 137.0 / 130.1 core-minutes at tt / ss_cold / ff_hot, 8.8 / 9.5 / 9.1 s of one
+The clean-clone CI run on 29865a7 (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run`,
+8 cores, 2026-12-22 18:32 to 19:57 UTC, beside `make crossings` for most of its run) took
+85 minutes and ended SIGNOFF PASS (Results). `/usr/bin/time` counted 26,382 s user and 204 s
+system, **443 core-minutes** against the budget of 160 (listed as `ci_cpu_budget`). convert
+counted 124.7 / 135.2 / 128.0 core-minutes at tt / ss_cold / ff_hot, 8.7 / 9.4 / 8.9 s of one
 core a clock cycle over 861 cycles a corner, its reruns included: one conversion stopped at
-ss_cold (test_200) and one at ff_hot (trim_210) and ran again. The same counts read 8.1 to 8.9 s a
-cycle in the run on 80a2e23 on another machine. The history, the levers and why reltol 1e-3 and
-16-cycle probes were not taken are in `doc/ci_cost.rst`.
+ss_cold (test_200) and one at ff_hot (trim_210) and ran again. The run on 58f0d7b, with only a `make supply` at nice 19 beside it on the
+same machine two hours earlier, counted 439 core-minutes in 64 minutes. The history, the levers
+and why reltol 1e-3 and 16-cycle probes were not taken are in `doc/ci_cost.rst`.
