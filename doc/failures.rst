@@ -441,6 +441,14 @@ runs.
   parentheses, so that an empty one leaves "()", which no expression takes, and form each row's
   figure from all of its runs or none. The same samples then printed no err_mV and no
   step_ratio where a run they need had stopped.
+- **exc_inv_symmetry compares two dies in a mismatch sample.** Read at review: exc_inv takes
+  the INV-low and INV-high charges from two copies of qc_exc, whose MIM baselines draw their own
+  mismatch in a sample (0.29 % at most in the crossings' samples against 0.19 % on the nominal
+  runs, make crossings on 29865a7). Cause: the inverted copy was split out of exc_drive as it
+  stood. Tried: one copy, INV raised in the second cycle's p2 and the third cycle's transfer
+  taken as the inverted one; that deck stopped with "timestep too small" at 9.945 us, node
+  vidd#branch, at tt, at p2d's fall, where the latch passes INV to the plates (signoff sim,
+  2026-12-22). Not mended; listed in the pending list.
 
 Logic
 -----

@@ -175,6 +175,9 @@ The clean-clone CI run on 29865a7 (`HOME=$(mktemp -d) CI=true /usr/bin/time -v b
 system, **443 core-minutes** against the budget of 160 (listed as `ci_cpu_budget`). convert
 counted 124.7 / 135.2 / 128.0 core-minutes at tt / ss_cold / ff_hot, 8.7 / 9.4 / 8.9 s of one
 core a clock cycle over 861 cycles a corner, its reruns included: one conversion stopped at
-ss_cold (test_200) and one at ff_hot (trim_210) and ran again. The run on 58f0d7b, with only a `make supply` at nice 19 beside it on the
+ss_cold (test_200) and one at ff_hot (trim_210) and ran again. convert's 387.8 core-minutes are
+88 % of the run (its own budget is 100); the model bench counted 1.5 / 3.4 / 2.6, and the rest,
+about 48 core-minutes, is the build, the tests, qc_int1's sign-off, the block benches, the flow
+and the four planted faults. The run on 58f0d7b, with only a `make supply` at nice 19 beside it on the
 same machine two hours earlier, counted 439 core-minutes in 64 minutes. The history, the levers
 and why reltol 1e-3 and 16-cycle probes were not taken are in `doc/ci_cost.rst`.
